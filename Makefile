@@ -1,0 +1,29 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all cells test check signoff clean
+
+all: cells
+
+cells:
+	rm -rf build/gds build/mag
+	mkdir -p build
+	$(MAGIC) scripts/cells.tcl < /dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
+	@tail -n 1 build/cells.log
+
+test:
+	tclsh tests/all.tcl
+
+signoff: cells
+	@status=0; \
+	for config in signoff/lofts.toml signoff/ssi_dac.toml; do \
+		signoff run $$config || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+set leaves {
+    lofts_nfet_unit lofts_pfet_unit lofts_switch lofts_cmim_unit
+    lofts_ptap_strip lofts_ntap_strip
+}
+set checks {
+    {lofts_check_nfet_unit lofts_nfet_unit lofts_ptap_strip -join B}
+    {lofts_check_pfet_unit lofts_pfet_unit lofts_ntap_strip -join B}
+    {lofts_check_switch lofts_switch lofts_ptap_strip -gap 0.3}
+    {lofts_check_cmim_unit lofts_cmim_unit lofts_ptap_strip -gap 0.3}
+}
+
+proc stream {name} {
+    set path build/gds/$name.gds
+    gds write $path
+    if {![file exists $path] || [file size $path] == 0} {
+        error "no GDS written for $name"
+    }
+}
+
+proc build {leaves checks} {
+    lappend ::auto_path [file normalize tcl]
+    package require lofts
+    file mkdir build/mag build/gds
+    set lofts::mag_path [list [file normalize cells/mag]]
+    addpath cells/mag
+    gds library false
+
+    foreach leaf $leaves {
+        load [lofts::find_cell $leaf]
+        stream $leaf
+    }
+
+    # check cells are saved outside the source tree
+    foreach check $checks {
+        set name [lindex $check 0]
+        lofts::check_cell {*}$check
+        select top cell
+        set here [pwd]
+        cd build/mag
+        save $name
+        cd $here
+        stream $name
+    }
+    puts "built [llength $leaves] leaf cells and [llength $checks] check cells"
+}
+
+if {[catch {build $leaves $checks} message]} {
+    puts stderr "cells: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,4 @@
+package ifneeded lofts 0.1 [list apply {{dir} {
+    source [file join $dir lofts.tcl]
+    source [file join $dir check.tcl]
+}} $dir]

@@ -1,0 +1,4 @@
+gds
+<< metal1 >>
+rect 0 0 10 10
+<< end >>

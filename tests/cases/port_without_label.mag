@@ -1,0 +1,7 @@
+magic
+tech ihp-sg13g2
+<< metal1 >>
+rect 0 0 10 10
+<< labels >>
+port 1 nsew
+<< end >>
