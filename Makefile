@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells test check signoff clean
+.PHONY: all cells test check signoff unit clean
 
 all: cells
 
@@ -27,3 +27,10 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+unit:
+	rm -rf build/sim/unit
+	mkdir -p build/sim/unit
+	cp sim/unit_op.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/unit/
+	cd build/sim/unit && PDK=ihp-sg13g2 ngspice -b unit_op.sp > unit_op.log 2>&1 || { cat unit_op.log; exit 1; }
+	@grep -E '^(temp|vgs|gm_id|vdsat|c_unit_ff =)' build/sim/unit/unit_op.log
