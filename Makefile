@@ -15,7 +15,7 @@ cells:
 test:
 	tclsh tests/all.tcl
 
-signoff: cells
+signoff:
 	@status=0; \
 	for config in signoff/lofts.toml signoff/ssi_dac.toml; do \
 		signoff run $$config || status=1; \
@@ -23,7 +23,10 @@ signoff: cells
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+check:
+	$(MAKE) cells
+	$(MAKE) test
+	$(MAKE) signoff
 
 clean:
 	rm -rf build
