@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and the plan was fixed for every finding. The table keeps each finding with the case that showed it and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - With a fixed charging level no C meets the peak row at ss_bcs and -40 C and the edge row at ff_wcs and 125 C. Trimmed at 27 C, the charge still grows 6 to 7 % from -40 to 125 C.
+     - Trim units in the MIM array, a charging level that tracks the plateau gate voltage, a steep turn-off of M5 and a small load on a1.
+     - Not built yet: the pulse and jitter rows at all 21 conditions, the attempt records of the sizing study and the crossing run.
+   * - R2
+     - high
+     - The matching budget left out M3 and the path by which M1 also lowers the plateau. 100 um2 devices give 2.9 to 3.2 % against the 3 % row.
+     - A budget from charge sensitivities per mV measured at -40 C, aiming at 2.4 %, with M1 the largest.
+     - Not built yet: the halves row and the sensitivity table of the sizing study.
+   * - R3
+     - high
+     - With complementary edges both steering switches are off for about 70 ps, and the raw output peak reaches 2.6 to 4.3 times the mean against 1.6.
+     - Make-before-break steering drive with the crossing above the switch source plus a threshold, and small switches.
+     - Not built yet: the peak and residual rows after extraction and a steering case of the pulse bench with the crossing moved.
+   * - R4
+     - high
+     - A netlister that copies the layout lets a doubled MIM array pass LVS.
+     - The netlister reads the parameter file alone.
+     - Not built yet: the layout-only faults that must fail lvs.
+   * - R5
+     - medium
+     - Unit sizes frozen before the sizing study would force redrawn cells and reworked tilers.
+     - Provisional units first, final units from the sizing study, tilers after it. A new unit is a new leaf cell.
+     - The unit sizes in the library manual are marked provisional, and the tiling procedures come after the sizing study in the order of work.
+   * - R6
+     - medium
+     - With M5 of one or two units a 10 % change is a fraction of a unit.
+     - M5 of each half is a multiple of ten units, and the mirror tiler takes unequal counts per half.
+     - Not built yet: the two M5 faults. The mirror unit carries 1 uA so that ten units give the plateau.
+   * - R7
+     - medium
+     - A Monte Carlo row without corners runs at the typical corner only.
+     - The locked halves row names tt, ss_bcs and ff_wcs at three temperatures.
+     - The locked limits of the DAC. Not built yet: the halves bench and the characterisation run.
+   * - R8
+     - medium
+     - A library configuration with no bench row can never pass.
+     - The fixed-seed Monte Carlo on the tiled mirror and pair as binding rows of the library.
+     - The locked limits of the library. Not built yet: the match bench.
+   * - R9
+     - medium
+     - A bare device leaf breaks LU.b.
+     - Each device leaf is signed off in a check cell with its tap row, each tiled primitive inside its guard ring.
+     - drc of the four check cells in ``signoff/lofts.toml``. Not built yet: the primitives in their rings.
+   * - R10
+     - medium
+     - The gate-channel charge of the triode M3 loads the falling node and pulls the shared M3/M4 gate line by 57 mV with 32/4 um cascodes.
+     - The fall model includes the triode M3 and the kickback, and the bias lines are decoupled or split per half.
+     - Not built yet: the sizing code's comparison with ngspice and the noise and jitter rows.
+   * - R11
+     - low
+     - The jitter figure and the residual current differ by a factor of about 140, and the static noise bench misses the duration noise of M1.
+     - The jitter figure times Q is compared with the edge current times 1 ns, and the charge noise with the spectrum plus the duration term.
+     - Not built yet: the cross-check tests of the jitter and noise benches.
+   * - R12
+     - low
+     - Default tolerances moved the 1 ns charge step by 8 %.
+     - The jitter bench runs at reltol 1e-5 and chgtol 1e-18.
+     - Not built yet: a tolerance case of the jitter bench tests.
+   * - S1
+     - high
+     - Sign-off takes each corner's trim code from the corner name, which a chip cannot know. A chip with C 10 % low left at the middle code gives a peak ratio near 1.70.
+     - The trim code is found at 27 C by a procedure from pin measurements alone, and the trim search uses that procedure.
+     - Not built yet: the trim search and its table, and the trim procedure of the datasheet.
+   * - S2
+     - medium
+     - No figure reports the plateau current. The ratio rows do not see a plateau of 7.4 uA, and the noise and supply rows become easier.
+     - The pulse and noise benches print the plateau current at nominal Iref0, and it must lie within a stated tolerance of 10 uA at every condition.
+     - Not built yet: a plateau row of the project's own in the DAC configuration.

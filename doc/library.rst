@@ -1,0 +1,132 @@
+Library
+=======
+
+Leaf cells
+----------
+
+Every leaf cell is one Magic layout in ``cells/mag`` with a SPICE subcircuit of its own in ``cells/spice``. The subcircuit is written by hand from the intended circuit, never extracted, so that LVS compares two independent descriptions. Every port is labelled on metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - content
+   * - lofts_nfet_unit
+     - D G S B
+     - one sg13_lv_nmos finger, W/L = 2 um / 2 um, with a dummy finger of the same size on each side
+   * - lofts_pfet_unit
+     - D G S B
+     - the same with sg13_lv_pmos, in its own n-well
+   * - lofts_switch
+     - A B G GB VSUB
+     - one sg13_lv_nmos, W/L = 1 um / 0.13 um, with a dummy of W = 0.5 um on each side
+   * - lofts_cmim_unit
+     - TOP BOT
+     - one cap_cmim of 5 um by 5 um, top plate on TopMetal1, bottom plate on Metal5
+   * - lofts_ptap_strip
+     - VSS
+     - a 1 um piece of p+ substrate tap with its Metal1 strap
+   * - lofts_ntap_strip
+     - VDD
+     - a 1 um piece of n+ well tap with its n-well and Metal1 strap
+
+The fingers of a device unit share one diffusion. The dummy gates and the outer diffusions are tied to B on a Metal1 rail along the bottom edge, so each dummy is an off device from D or S to B. The main gate contact sits above the diffusion and the dummy gate contacts below it.
+
+In the switch, the main device and its dummies share the diffusion of each terminal. Each dummy has both diffusions on its own terminal and is driven by GB, the complement of G, so that it takes back the channel charge that the switch releases. The diffusion narrows to the dummy width between the two contact columns of each terminal.
+
+Tap strips abut into rows. Their contact areas end 0.09 um inside the diffusion, so that the contacts of two abutting strips keep the 0.18 um contact spacing.
+
+Unit sizes
+----------
+
+The unit sizes are provisional, and the sizing study may add units. The mirror unit carries 1 uA, so that ten units give the 10 uA plateau and M5 of each half can be ten units. A W/L near 1 at that current keeps the units in moderate inversion. The table gives the diode-connected units at 1 uA and the typical corner, from ``make unit`` (``sim/unit_op.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - nfet Vgs
+     - nfet gm/Id
+     - nfet Vdsat
+     - pfet Vsg
+     - pfet gm/Id
+     - pfet Vdsat
+   * - -40 C
+     - 318 mV
+     - 22.5 /V
+     - 104 mV
+     - 501 mV
+     - 13.5 /V
+     - 140 mV
+   * - 27 C
+     - 283 mV
+     - 18.1 /V
+     - 130 mV
+     - 484 mV
+     - 11.6 /V
+     - 167 mV
+   * - 125 C
+     - 224 mV
+     - 13.6 /V
+     - 170 mV
+     - 439 mV
+     - 9.6 /V
+     - 204 mV
+
+The MIM unit is sized to the trim step. The same run gives 38.3 fF for one unit at the typical corner, against 37.5 fF from the area term alone at 1.5 fF/um2, so the perimeter adds about 2 %. With C near 1.75 pF a unit is 2.2 % of C, inside the trim step of at most 3 %.
+
+Check cells
+-----------
+
+A device leaf alone breaks the latch-up rule LU.b, which wants a p-tap within 20 um of every n+ diffusion in the substrate. Each device leaf is therefore signed off in a check cell, which ``lofts::check_cell`` assembles in Magic from the leaf and a row of tap strips centred under it. The leaf's port labels are copied into the top cell over paint of their own layer, because Magic attaches a label only to paint in its own cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check cell
+     - strip
+     - placement
+     - ports
+   * - lofts_check_nfet_unit
+     - lofts_ptap_strip
+     - abutted, B joins VSS
+     - D G S VSS
+   * - lofts_check_pfet_unit
+     - lofts_ntap_strip
+     - abutted, B joins VDD, the wells merge
+     - D G S VDD
+   * - lofts_check_switch
+     - lofts_ptap_strip
+     - 0.3 um below GB
+     - A B G GB VSS
+   * - lofts_check_cmim_unit
+     - lofts_ptap_strip
+     - 0.3 um below the bottom plate
+     - TOP BOT VSS
+
+The strip row overhangs the leaf by 0.28 um on each side. ``make`` runs ``scripts/cells.tcl`` in Magic, which streams every leaf and check cell to ``build/gds`` and saves the check cells in ``build/mag``. Nothing under ``build`` is committed.
+
+Sign-off
+--------
+
+``signoff/lofts.toml`` lists the four check cells, and each passes drc, lvs and pex. The two match rows of the library wait for the tiled mirror and pair, and stand in ``signoff/pending``.
+
+Run times
+---------
+
+The times below are from one run of ``.ci/run`` on a fresh clone with an empty HOME, on this machine with 8 cores, at the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - ``make`` (Magic, ten layouts)
+     - 1 s
+   * - ``signoff run signoff/lofts.toml``
+     - 16 s, of which drc 14 s
+   * - ``signoff run signoff/ssi_dac.toml``
+     - under 1 s
+   * - whole ``.ci/run``
+     - 16 s

@@ -1,0 +1,40 @@
+# Lofts
+
+Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks built from them. Leaf cells are drawn by hand in Magic, and Magic Tcl procedures place them into larger cells. The first block is the fully differential switched shaped-current (SSI) feedback DAC of a single-bit continuous-time delta-sigma modulator, at 1.2 V with sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| Magic | leaf cells, check cells, GDS |
+| KLayout | the kit's DRC deck, through `signoff` |
+| Netgen | LVS, through `signoff` |
+| ngspice | benches and unit runs |
+| Tcl 8.6 with tcllib | the library, the build scripts and the tests (tcltest) |
+| `signoff` | sign-off of both configurations |
+
+`signoff` judges what the project builds. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make` | builds every leaf and check cell from source into build/ (build/gds, build/mag) |
+| `make check` | builds, runs the tests, runs `signoff run` on signoff/lofts.toml and signoff/ssi_dac.toml, then prints signoff/pending |
+| `make test` | the tcltest suite alone, on an existing build |
+| `make unit` | the operating-point run of the mirror units and the MIM unit (doc/library.rst) |
+
+The test suite ends with a line `N passed, N failed`. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
+
+## Layout of the repository
+
+| folder | holds |
+| --- | --- |
+| cells/mag | leaf cells, one Magic cell per file |
+| cells/spice | leaf and check-cell schematics, written apart from the layouts |
+| tcl/lofts | the Tcl package `lofts` |
+| scripts | Magic batch scripts run by make |
+| sim | hand-run ngspice decks |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | tcltest cases, with inputs in tests/cases |
+| doc | reference manual of the library and the DAC |
