@@ -115,7 +115,7 @@ Sign-off
 Run times
 ---------
 
-The times below are from one run of ``.ci/run`` on a fresh clone with an empty HOME, on this machine with 8 cores, at the commit that added this section.
+The step times below are from one run of the steps on a fresh clone with an empty HOME, and the time of the whole ``.ci/run`` from another run on a fresh clone. Both ran on this machine with 8 cores, on the leaf and check cells of this section.
 
 .. list-table::
    :header-rows: 1
@@ -123,10 +123,12 @@ The times below are from one run of ``.ci/run`` on a fresh clone with an empty H
    * - step
      - time
    * - ``make`` (Magic, ten layouts)
-     - 1 s
+     - 0.8 s
+   * - ``make test``
+     - 0.1 s
    * - ``signoff run signoff/lofts.toml``
-     - 16 s, of which drc 14 s
+     - 11 s, nearly all of it drc
    * - ``signoff run signoff/ssi_dac.toml``
-     - under 1 s
+     - 1.5 s
    * - whole ``.ci/run``
      - 16 s
