@@ -1,0 +1,17 @@
+SSI DAC pulse bench
+.include timing.spice
+.include stimulus.spice
+
+.options method=gear
+.csparam stop={(periods+0.3)*ts}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p $&stop 0 100p
+let iout = -i(voutp)
+let ivdd = -i(vdd)
+let ivref = -i(vref)
+let ivcm = -i(vcm)
+wrdata pulse.txt iout ivdd ivref ivcm
+.endc
+.end

@@ -1,0 +1,45 @@
+bare devices of one DAC half at the plateau bias, for the sizing code
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ssi_dac_params.spice
+.temp 27
+
+* iref0, vref and vcm, which dac/sizing.tcl writes into the folder the deck runs in
+.include sizing_bias.spice
+
+* reference stack
+Iref 0 iref {iref0}
+XM4 iref iref mirror 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m4_units}
+XM2 mirror mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
+
+* discharge branch on the plateau, top plate at the charging level
+Vtop top 0 {vref}
+XM3 top iref a1 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m3_units}
+XM1 a1 mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
+Vdrain drain 0 {vcm}
+XM5 drain a1 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5p_units}
+
+* M3 in deep triode, drain and source on a copy of a1
+Ecopy copy 0 a1 0 1
+XM3T copy iref copy 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m3_units}
+
+* one MIM unit charged at 1 V/us, so that 1 nA of current is 1 fF
+XC ctop 0 cap_cmim w={cap_w} l={cap_l}
+VC ctop 0 pwl(0 0 1u 1)
+
+.control
+set num_threads=1
+op
+let va1 = v(a1)
+let vth5 = @n.xm5.nsg13_lv_nmos[vth]
+let vdsat3 = @n.xm3.nsg13_lv_nmos[vdss]
+let cg5 = @n.xm5.nsg13_lv_nmos[cgg]
+let cch3 = @n.xm3t.nsg13_lv_nmos[cgs] + @n.xm3t.nsg13_lv_nmos[cgd]
+print va1 vth5 vdsat3 cg5 cch3
+
+tran 10n 1u
+meas tran c_unit avg i(VC) from=0.2u to=0.8u
+let c_unit = -c_unit * 1e-6
+print c_unit
+.endc
+.end

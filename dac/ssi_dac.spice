@@ -1,0 +1,50 @@
+* fully differential SSI feedback DAC
+.include ssi_dac_params.spice
+
+.subckt ssi_dac_half TOP OUT VDD VSS VCHG VCM BIAS_CASCODE BIAS_MIRROR PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
+
+* charging switch, pmos because VCHG sits near the supply
+XS1 VCHG PHI1B TOP VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XS1A VCHG PHI1 VCHG VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
+XS1B TOP PHI1 TOP VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
+
+* discharge branch and output device
+XM3 TOP BIAS_CASCODE A1 VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m3_units}
+XM1 A1 BIAS_MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
+XM5 DRAIN A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
+
+* steering pair, make-before-break from the data drive
+XSO DRAIN D OUT VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XSOA DRAIN DB DRAIN VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSOB OUT DB OUT VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSC DRAIN DB VCM VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XSCA DRAIN D DRAIN VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSCB VCM D VCM VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+
+* capacitor with its trim units, whose bottom plates the trim code grounds
+XC TOP VSS cap_cmim w={cap_w} l={cap_l} m={c_units}
+XT0 TOP BOTTOM0 cap_cmim w={cap_w} l={cap_l} m={trim0_units}
+XT1 TOP BOTTOM1 cap_cmim w={cap_w} l={cap_l} m={trim1_units}
+XT2 TOP BOTTOM2 cap_cmim w={cap_w} l={cap_l} m={trim2_units}
+XT3 TOP BOTTOM3 cap_cmim w={cap_w} l={cap_l} m={trim3_units}
+XTS0 BOTTOM0 TRIM0 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=1
+XTS1 BOTTOM1 TRIM1 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=2
+XTS2 BOTTOM2 TRIM2 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=4
+XTS3 BOTTOM3 TRIM3 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=8
+.ends
+
+* PHI2 and PHI2B gate DP and DN in the quantizer latch and have no load here
+.subckt ssi_dac VDD VSS VREF VCM IREF PHI1 PHI1B PHI2 PHI2B DP DPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 OUTP OUTN
+
+* shared reference stack, Iref0 sunk into IREF
+XM4 IREF IREF MIRROR VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m4_units}
+XM2 MIRROR MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
+
+* bias line decoupling against the kick of the triode M3
+XDC IREF VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
+XDM MIRROR VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
+
+* the charging level is VREF itself in this attempt
+XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
+XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
+.ends

@@ -1,0 +1,83 @@
+namespace eval lofts {
+    variable plateau_from 20e-9
+    variable plateau_to 60e-9
+}
+
+# clock timing of the DAC benches, and the measured period: the last one, a quarter period late
+proc lofts::bench_timing {path} {
+    set params [lofts::read_params $path]
+    foreach name {ts edge nonoverlap periods} {
+        if {![dict exists $params $name]} {
+            error "lofts: $path gives no $name"
+        }
+    }
+    set ts [dict get $params ts]
+    set periods [dict get $params periods]
+    if {$ts <= 0 || $periods < 3 || $periods != int($periods)} {
+        error "lofts: $path needs ts above 0 and a whole number of periods of at least 3"
+    }
+    dict set params phase_start [expr {($periods - 0.5) * $ts}]
+    dict set params phase_end [expr {$periods * $ts}]
+    dict set params window_start [expr {($periods - 0.75) * $ts}]
+    dict set params window_end [expr {($periods + 0.25) * $ts}]
+    return $params
+}
+
+proc lofts::pulse_figures {table timing} {
+    variable plateau_from
+    variable plateau_to
+    set times [dict get $table time]
+    set output [dict get $table iout]
+    set from [dict get $timing window_start]
+    set to [dict get $timing window_end]
+    set ts [dict get $timing ts]
+
+    set charge [lofts::integral $times $output $from $to]
+    if {$charge <= 0} {
+        error "lofts: the pulse charge [format %.3g $charge] C is not positive"
+    }
+    set peak [lofts::maximum $times $output $from $to]
+    set edge_time [expr {[dict get $timing phase_end] - [dict get $timing edge]}]
+    set edge_current [lofts::value_at $times $output $edge_time]
+    set start [dict get $timing phase_start]
+    set plateau [lofts::average $times $output [expr {$start + $plateau_from}] [expr {$start + $plateau_to}]]
+
+    set supply 0.0
+    foreach name {ivdd ivref ivcm} {
+        set supply [expr {$supply + abs([lofts::average $times [dict get $table $name] $from $to])}]
+    }
+
+    return [dict create \
+        peak_ratio [expr {$peak / ($charge / ($ts / 2.0))}] \
+        supply_ua [expr {$supply * 1e6}] \
+        residual_pct [expr {100.0 * $edge_current / $peak}] \
+        plateau_ua [expr {$plateau * 1e6}] \
+        charge_pc [expr {$charge * 1e12}] \
+        edge_ua [expr {$edge_current * 1e6}]]
+}
+
+# charge change for the phase-end edge moved early and late, the worse of the two
+proc lofts::edge_figures {early nominal late shift edge_current} {
+    foreach {name value} [list early $early nominal $nominal late $late shift $shift edge_current $edge_current] {
+        if {![string is double -strict $value]} {
+            error "lofts: $name '$value' is not a number"
+        }
+    }
+    if {$nominal <= 0} {
+        error "lofts: the nominal pulse charge $nominal is not positive"
+    }
+    if {$shift <= 0} {
+        error "lofts: the edge shift $shift must be positive"
+    }
+    set worse [expr {max(abs($late - $nominal), abs($nominal - $early))}]
+    return [dict create \
+        dq_per_ns_pct [expr {100.0 * $worse / $nominal / ($shift * 1e9)}] \
+        edge_dq_fc [expr {$worse * 1e15}] \
+        edge_current_fc [expr {$edge_current * $shift * 1e15}]]
+}
+
+proc lofts::print_figures {figures} {
+    dict for {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+}

@@ -1,0 +1,1 @@
+.param ts=390.625n edge=fast

@@ -1,0 +1,2 @@
+* no parameters here
+R1 a 0 1k

@@ -1,0 +1,1 @@
+.param edge=100p nonoverlap=1n periods=3 jitter_shift=1n
