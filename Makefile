@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells test check signoff unit clean
+.PHONY: all cells test check signoff unit sizing clean
 
 all: cells
 
@@ -37,3 +37,6 @@ unit:
 	cp sim/unit_op.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/unit/
 	cd build/sim/unit && PDK=ihp-sg13g2 ngspice -b unit_op.sp > unit_op.log 2>&1 || { cat unit_op.log; exit 1; }
 	@grep -E '^(temp|vgs|gm_id|vdsat|c_unit_ff =)' build/sim/unit/unit_op.log
+
+sizing:
+	tclsh dac/sizing.tcl

@@ -4,7 +4,8 @@ bare devices of one DAC half at the plateau bias, for the sizing code
 .include ssi_dac_params.spice
 .temp 27
 
-* iref0, vref and vcm, which dac/sizing.tcl writes into the folder the deck runs in
+* dac/sizing.tcl writes iref0, vref and vcm into the folder that ngspice runs in.
+* ngspice looks for an include beside the deck first and then in that folder.
 .include sizing_bias.spice
 
 * reference stack
@@ -38,8 +39,8 @@ let cch3 = @n.xm3t.nsg13_lv_nmos[cgs] + @n.xm3t.nsg13_lv_nmos[cgd]
 print va1 vth5 vdsat3 cg5 cch3
 
 tran 10n 1u
-meas tran c_unit avg i(VC) from=0.2u to=0.8u
-let c_unit = -c_unit * 1e-6
+meas tran unit_current avg i(VC) from=0.2u to=0.8u
+let c_unit = -unit_current * 1e-6
 print c_unit
 .endc
 .end

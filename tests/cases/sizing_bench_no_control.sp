@@ -1,0 +1,3 @@
+a bench with no control block
+.include timing.spice
+.end

@@ -1,0 +1,324 @@
+set sizing_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $sizing_root dac sizing.tcl]
+namespace import tcltest::*
+
+set sizing_cases [file join $sizing_root tests cases]
+set sizing_scratch [file join $sizing_root build sizing tests]
+file delete -force $sizing_scratch
+file mkdir $sizing_scratch
+
+proc sizing_inputs {args} {
+    dict merge $lofts::sizing::inputs $args
+}
+
+proc sizing_read {name} {
+    set handle [open [file join $::sizing_cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc sizing_ns {value} {
+    format %.4f [expr {$value * 1e9}]
+}
+
+# hand calculation at Iref1 = 10 uA, VREF = 1.1 V and a 60 ns margin
+#   tsat per unit = 38 fF * (1.1 - 0.3 - 0.125) V / 10 uA = 2.565 ns
+#   tlin per unit = 38 fF * (0.3 - 0.23) V / 10 uA = 0.266 ns
+#   tlin of cg5 and cch3 = 0.45 pF * 0.07 V / 10 uA = 3.15 ns
+#   window = 390.625 ns / 2 - 60 ns = 135.3125 ns
+#   units = floor((135.3125 - 3.15) / (2.565 + 0.266)) = floor(46.68) = 46, of which 8 are trim
+#   tsat = 46 * 2.565 = 117.99 ns, tlin = 46 * 0.266 + 3.15 = 15.386 ns, together 133.376 ns
+# so 46 units fit up to a margin of 195.3125 - 133.376 = 61.9365 ns,
+# and 9 units (one fixed and 8 of trim) need 9 * 2.831 + 3.15 = 28.629 ns, a margin of at most 166.6835 ns
+set sizing_hand {va1 0.3 vth5 0.23 vdsat3 0.125 cg5 0.2e-12 cch3 0.25e-12 c_unit 38e-15}
+
+test sizing-hand-times {tsat and tlin of 46 units match the hand calculation} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 1 46]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {117.9900 15.3860}
+
+test sizing-hand-units {the hand operating point chooses 46 units at mid-code} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs] 1
+} -result 46
+
+test sizing-hand-k {k = 2 doubles Iref1 and halves both times} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 2 46]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {58.9950 7.6930}
+
+test sizing-margin-inside {a margin just inside the limit keeps 46 units} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.93] 1
+} -result 46
+
+test sizing-margin-past {a margin just past the limit leaves the window one unit too small for 46} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.94] 1
+} -result 45
+
+test sizing-margin-least {a margin just inside the least window keeps one fixed unit} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 166.68] 1
+} -result 9
+
+test sizing-margin-none {a margin that no whole number of units fits fails} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 166.69] 1
+} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 28.63 ns and 28.62 ns are left before the margin}
+
+test sizing-margin-phase {a margin longer than phase 2 fails} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 200] 1
+} -returnCodes error -match glob -result {sizing: no whole number of MIM units fits the timing window, *}
+
+# trim range and step against C at mid-code, 8 of 15 units switched in
+test sizing-trim-widest {46 units give -17.4 % to +15.2 % in steps of 2.17 %} -body {
+    set trim [lofts::sizing::check_trim 46 [sizing_inputs]]
+    lmap name {low high step} {format %.2f [expr {[dict get $trim $name] * 100}]}
+} -result {-17.39 15.22 2.17}
+
+test sizing-trim-short {47 units reach only +14.9 %} -body {
+    lofts::sizing::check_trim 47 [sizing_inputs]
+} -returnCodes error -result {sizing: the trim units reach +14.89 % of C, short of +15 %}
+
+test sizing-trim-short-low {47 units with the mid-code at 7 reach only -14.9 %} -body {
+    lofts::sizing::check_trim 47 [sizing_inputs trim_code 7]
+} -returnCodes error -result {sizing: the trim units reach -14.89 % of C, short of -15 %}
+
+test sizing-trim-low-inside {46 units with the mid-code at 7 reach -15.2 % and +17.4 %} -body {
+    set trim [lofts::sizing::check_trim 46 [sizing_inputs trim_code 7]]
+    lmap name {low high} {format %.2f [expr {[dict get $trim $name] * 100}]}
+} -result {-15.22 17.39}
+
+test sizing-trim-finest {34 units give steps of 2.94 %} -body {
+    format %.2f [expr {[dict get [lofts::sizing::check_trim 34 [sizing_inputs]] step] * 100}]
+} -result 2.94
+
+test sizing-trim-coarse {33 units give steps just over 3 %} -body {
+    lofts::sizing::check_trim 33 [sizing_inputs]
+} -returnCodes error -result {sizing: the trim step is 3.03 % of C, over 3 %}
+
+test sizing-trim-not-binary {trim units that are not binary fail} -body {
+    lofts::sizing::check_trim 40 [sizing_inputs trim_units {1 2 4 7}]
+} -returnCodes error -result {sizing: the trim units {1 2 4 7} are not binary}
+
+test sizing-trim-code {a trim code beyond four bits fails} -body {
+    lofts::sizing::check_trim 40 [sizing_inputs trim_code 16]
+} -returnCodes error -result {sizing: trim code 16 is outside 0 to 15}
+
+# mirror units
+set sizing_units {m1_units 10 m2_units 10 m3_units 10 m4_units 10 m5p_units 10 m5n_units 10}
+
+test sizing-units-plain {ten units everywhere give k = 1 and a 1:1 mirror} -body {
+    lofts::sizing::check_units $sizing_units [sizing_inputs]
+} -result {k 1.0 mirror_ratio 1.0 m5_units 10}
+
+test sizing-units-k {twenty units of M1 and M3 give k = 2} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 20 m3_units 20}] [sizing_inputs]] k
+} -result 2.0
+
+test sizing-units-halves-pn {more units of M5 in half P than in half N fail} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20}] [sizing_inputs]
+} -returnCodes error -result {sizing: M5 has 20 units in half P and 10 in half N, they must be equal}
+
+test sizing-units-halves-np {more units of M5 in half N than in half P fail} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m5n_units 20}] [sizing_inputs]
+} -returnCodes error -result {sizing: M5 has 10 units in half P and 20 in half N, they must be equal}
+
+test sizing-units-tens {M5 of eleven units fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m5p_units 11 m5n_units 11 m2_units 11}] [sizing_inputs]
+} -returnCodes error -result {sizing: M5 has 11 units, not a multiple of ten}
+
+test sizing-units-plateau {a 2:1 mirror at Iref0 = 10 uA fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20 m5n_units 20}] [sizing_inputs]
+} -returnCodes error -result {sizing: M5 of 20 units over M2 of 10 units gives a plateau of 20 uA at Iref0 = 10 uA, not 10 uA}
+
+test sizing-units-half-bias {a 2:1 mirror at Iref0 = 5 uA gives the plateau} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20 m5n_units 20}] [sizing_inputs iref0 5e-6]] mirror_ratio
+} -result 2.0
+
+test sizing-units-cascode {a cascode ratio unlike the mirror ratio fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m3_units 20}] [sizing_inputs]
+} -returnCodes error -result {sizing: M3/M1 of 20/10 units and M4/M2 of 10/10 units differ, so a1 would not follow the mirror node}
+
+test sizing-units-bias-inside {Iref0 off by 0.5 ppm still gives the plateau} -body {
+    dict get [lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10.000005e-6]] mirror_ratio
+} -result 1.0
+
+test sizing-units-bias-past {Iref0 off by 2 ppm fails} -body {
+    lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10.00002e-6]
+} -returnCodes error -result {sizing: M5 of 10 units over M2 of 10 units gives a plateau of 10.00002 uA at Iref0 = 10.00002 uA, not 10 uA}
+
+test sizing-units-missing {a parameter file without M4 fails} -body {
+    lofts::sizing::check_units [dict remove $sizing_units m4_units] [sizing_inputs]
+} -returnCodes error -result {sizing: no m4_units in the parameter file}
+
+# device data from the op run
+test sizing-op-good {a real op log gives all six values} -body {
+    set device [lofts::sizing::parse_values [sizing_read sizing_op_good.txt] $lofts::sizing::device_names good]
+    lofts::sizing::check_device $device
+    dict get $device c_unit
+} -result 3.83e-14
+
+test sizing-op-missing {an op log without cch3 fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_missing.txt] $lofts::sizing::device_names missing
+} -returnCodes error -result {sizing: no value of cch3 in missing}
+
+test sizing-op-garbled {an op log with a garbled cch3 fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_garbled.txt] $lofts::sizing::device_names garbled
+} -returnCodes error -result {sizing: cch3 = '2.511846e-13x' in garbled is not a number}
+
+test sizing-op-nan {an op log with vth5 = nan fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_nan.txt] $lofts::sizing::device_names nan
+} -returnCodes error -result {sizing: vth5 = 'nan' in nan is not a number}
+
+test sizing-op-twice {an op log that prints va1 twice fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_twice.txt] $lofts::sizing::device_names twice
+} -returnCodes error -result {sizing: va1 is printed 2 times in twice}
+
+test sizing-op-empty {an empty op log fails} -body {
+    lofts::sizing::parse_values {} $lofts::sizing::device_names empty
+} -returnCodes error -result {sizing: no value of va1 in empty}
+
+test sizing-device-missing {device data without c_unit fails} -body {
+    lofts::sizing::times [dict remove $sizing_hand c_unit] [sizing_inputs] 1 46
+} -returnCodes error -result {sizing: no c_unit in the device data}
+
+test sizing-device-garbled {device data with a garbled vdsat3 fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vdsat3 0.125V] [sizing_inputs] 1 46
+} -returnCodes error -result {sizing: vdsat3 = '0.125V' in the device data is not a number}
+
+test sizing-device-threshold {a plateau gate voltage at the threshold of M5 fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand va1 0.23] [sizing_inputs] 1 46
+} -returnCodes error -result {sizing: the plateau gate voltage va1 = 0.23 V is not above the threshold vth5 = 0.23 V of M5}
+
+test sizing-device-negative {a negative gate capacitance of M5 fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand cg5 -1e-15] [sizing_inputs] 1 46
+} -returnCodes error -result {sizing: cg5 = -1e-15 must not be below 0}
+
+test sizing-device-unit {a MIM unit of 0 F fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand c_unit 0] [sizing_inputs] 1 46
+} -returnCodes error -result {sizing: c_unit = 0 must be above 0}
+
+test sizing-device-vref {a charging level at va1 + vdsat3 fails} -body {
+    lofts::sizing::times $sizing_hand [sizing_inputs vref 0.425] 1 46
+} -returnCodes error -result {sizing: vref = 0.425 V is not above va1 + vdsat3 = 0.425 V}
+
+# parameter file
+test sizing-params-real {the parameter file of the schematic reads} -body {
+    set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
+    lmap name {unit_w m5p_units trim3_units} {dict get $params $name}
+} -result {2u 10 8}
+
+test sizing-params-absent {a parameter file that does not exist fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_nofile.txt]
+} -returnCodes error -match glob -result {sizing: no parameter file */sizing_nofile.txt}
+
+test sizing-params-garbled {a line that is not a parameter fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_garbled.txt]
+} -returnCodes error -match glob -result {sizing: unparsed line 3 in */sizing_params_garbled.txt: c_units=52}
+
+test sizing-params-fraction {half a unit fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_fraction.txt]
+} -returnCodes error -match glob -result {sizing: c_units = 52.5 in * is not a whole number of units}
+
+test sizing-params-twice {a parameter set twice fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_twice.txt]
+} -returnCodes error -match glob -result {sizing: parameter c_units set twice in */sizing_params_twice.txt}
+
+test sizing-params-empty {a parameter file of comments alone fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_empty.txt]
+} -returnCodes error -match glob -result {sizing: no parameters in */sizing_params_empty.txt}
+
+test sizing-params-spaced {a parameter written with spaces around its sign fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_spaced.txt]
+} -returnCodes error -match glob -result {sizing: unparsed item 'c_units' on line 2 in */sizing_params_spaced.txt}
+
+test sizing-params-zero {no unit of C fails} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_zero.txt]
+} -returnCodes error -match glob -result {sizing: c_units = 0 in * is not a whole number of units}
+
+test sizing-params-one {one unit of C reads} -body {
+    lofts::sizing::read_params [file join $sizing_cases sizing_params_one.txt]
+} -result {c_units 1}
+
+test sizing-params-write {rewriting keeps every name and sets the header and the new units} -body {
+    set path [file join $sizing_scratch params.spice]
+    file copy -force [file join $sizing_root dac ssi_dac_params.spice] $path
+    set before [lofts::sizing::read_params $path]
+    set after [lofts::sizing::write_params $path {c_units 38 trim0_units 1}]
+    set handle [open $path r]
+    set first [gets $handle]
+    close $handle
+    list $first [expr {[dict keys $before] eq [dict keys $after]}] [dict get $after c_units] \
+        [dict get $after unit_w]
+} -result {{* written by the sizing code (dac/sizing.tcl), do not edit by hand} 1 38 2u}
+
+test sizing-params-unknown {rewriting a name the file lacks fails} -body {
+    set path [file join $sizing_scratch params.spice]
+    file copy -force [file join $sizing_root dac ssi_dac_params.spice] $path
+    lofts::sizing::write_params $path {c_count 38}
+} -returnCodes error -match glob -result {sizing: */params.spice has no parameter c_count}
+
+test sizing-params-whole {rewriting with a fraction of a unit fails} -body {
+    set path [file join $sizing_scratch params.spice]
+    file copy -force [file join $sizing_root dac ssi_dac_params.spice] $path
+    lofts::sizing::write_params $path {c_units 38.5}
+} -returnCodes error -result {sizing: c_units = 38.5 is not a whole number of units}
+
+# pulse deck and the ngspice runs
+test sizing-deck-bench {the pulse deck keeps the bench and adds the crossings} -body {
+    set deck [lofts::sizing::pulse_deck [file join $sizing_root benches pulse.sp] [sizing_inputs] $sizing_hand]
+    list [regexp -line {^\.include /\S+/benches/timing.spice$} $deck] \
+        [regexp -line {^meas tran saturation_end when overdrive=0.125 fall=1 td=\$&open$} $deck] \
+        [regexp -line {^alter vref dc=1.1$} $deck]
+} -result {1 1 1}
+
+test sizing-deck-no-control {a bench without a control block fails} -body {
+    lofts::sizing::pulse_deck [file join $sizing_cases sizing_bench_no_control.sp] [sizing_inputs] $sizing_hand
+} -returnCodes error -match glob -result {sizing: */sizing_bench_no_control.sp must hold one control block with one tran}
+
+test sizing-pulse-fake {a pulse log without tlin fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_pulse_fake.txt] {tsat_simulated_ns tlin_simulated_ns} fake
+} -returnCodes error -result {sizing: no value of tlin_simulated_ns in fake}
+
+test sizing-pulse-negative {a pulse log with a negative tsat fails} -body {
+    lofts::sizing::pulse_times [sizing_read sizing_pulse_negative.txt] negative
+} -returnCodes error -result {sizing: tsat_simulated_ns = -123.4495 in negative is not a positive time}
+
+test sizing-pulse-times {a pulse log with both times reads} -body {
+    set text [string map {{= -1.234495e+02} {= 1.234495e+02}} [sizing_read sizing_pulse_negative.txt]]
+    lofts::sizing::pulse_times $text positive
+} -result {tsat_simulated_ns 123.4495 tlin_simulated_ns 30.226}
+
+test sizing-deck-absent {a pulse bench that does not exist fails} -body {
+    lofts::sizing::pulse_deck [file join $sizing_cases sizing_nobench.sp] [sizing_inputs] $sizing_hand
+} -returnCodes error -match glob -result {sizing: no pulse bench */sizing_nobench.sp}
+
+test sizing-run-no-deck {a deck that does not exist fails} -body {
+    lofts::sizing::run_ngspice [file join $sizing_cases sizing_nodeck.sp] $sizing_scratch nodeck.log 10
+} -returnCodes error -match glob -result {sizing: no ngspice deck */sizing_nodeck.sp}
+
+test sizing-run-no-kit {a kit root without the kit fails} -body {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) /nokit
+    catch {lofts::sizing::run_ngspice [file join $sizing_cases sizing_broken.sp] $sizing_scratch nokit.log 10} message
+    if {$saved eq ""} {unset ::env(PDK_ROOT)} else {set ::env(PDK_ROOT) $saved}
+    set message
+} -result {sizing: no ngspice setup of the kit at /nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+
+test sizing-run-broken {needs ngspice, a deck that ngspice rejects fails} -body {
+    lofts::sizing::run_ngspice [file join $sizing_cases sizing_broken.sp] $sizing_scratch broken.log 30
+} -returnCodes error -match glob -result {sizing: ngspice failed with exit status 1 on */sizing_broken.sp, see */broken.log}
+
+test sizing-run-slow {needs ngspice, a run over its time limit fails} -body {
+    lofts::sizing::run_ngspice [file join $sizing_cases sizing_slow.sp] $sizing_scratch slow.log 1
+} -returnCodes error -match glob -result {sizing: ngspice timed out after 1 s on */sizing_slow.sp, see */slow.log}
+
+test sizing-run-error-line {needs ngspice, a run that ends normally after an error fails} -body {
+    lofts::sizing::run_ngspice [file join $sizing_cases sizing_error_line.sp] $sizing_scratch error.log 30
+} -returnCodes error -match glob -result {sizing: ngspice reported 'Error: RHS "v(nonode) * 2" invalid' on */sizing_error_line.sp, see */error.log}
+
+test sizing-run-op {needs ngspice, the op deck gives device data in the range of the kit} -body {
+    set device [lofts::sizing::run_op [file join $sizing_scratch op] [sizing_inputs]]
+    dict with device {}
+    list [expr {$va1 > 0.2 && $va1 < 0.4}] [expr {$vth5 > 0.1 && $vth5 < $va1}] \
+        [expr {$vdsat3 > 0.05 && $vdsat3 < 0.2}] [expr {$cg5 > 1e-14 && $cg5 < 1e-12}] \
+        [expr {$cch3 > 1e-14 && $cch3 < 1e-12}] [expr {abs($c_unit - 38.3e-15) < 1e-15}]
+} -result {1 1 1 1 1 1}
