@@ -10,19 +10,19 @@ bare devices of one DAC half at the plateau bias, for the sizing code
 
 * reference stack
 Iref 0 iref {iref0}
-XM4 iref iref mirror 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m4_units}
+XM4 iref iref mirror 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m4_units}
 XM2 mirror mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
 
 * discharge branch on the plateau, top plate at the charging level
 Vtop top 0 {vref}
-XM3 top iref a1 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m3_units}
+XM3 top iref a1 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 XM1 a1 mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 Vdrain drain 0 {vcm}
 XM5 drain a1 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5p_units}
 
 * M3 in deep triode, drain and source on a copy of a1
 Ecopy copy 0 a1 0 1
-XM3T copy iref copy 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m3_units}
+XM3T copy iref copy 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 
 * one MIM unit charged at 1 V/us, so that 1 nA of current is 1 fF
 XC ctop 0 cap_cmim w={cap_w} l={cap_l}

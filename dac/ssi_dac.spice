@@ -9,7 +9,7 @@ XS1A VCHG PHI1 VCHG VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
 XS1B TOP PHI1 TOP VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
 
 * discharge branch and output device
-XM3 TOP BIAS_CASCODE A1 VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m3_units}
+XM3 TOP BIAS_CASCODE A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 XM1 A1 BIAS_MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 XM5 DRAIN A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
 
@@ -37,7 +37,7 @@ XTS3 BOTTOM3 TRIM3 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=8
 .subckt ssi_dac VDD VSS VREF VCM IREF PHI1 PHI1B PHI2 PHI2B DP DPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 OUTP OUTN
 
 * shared reference stack, Iref0 sunk into IREF
-XM4 IREF IREF MIRROR VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m4_units}
+XM4 IREF IREF MIRROR VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m4_units}
 XM2 MIRROR MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
 
 * bias line decoupling against the kick of the triode M3
