@@ -1,5 +1,6 @@
 * supplies, references, clocks and data of the DAC benches, with the phase-end edge moved by shift
-.param shift=0
+* and the steering drive's crossing by crossing
+.param shift=0 crossing=0
 
 VDD vdd 0 {vdd}
 VREF vref 0 1.1
@@ -16,7 +17,7 @@ VPHI2B phi2b 0 pulse({vdd} 0 {ts/2} {edge} {edge} {ts/2-edge+shift} {ts})
 
 * make-before-break: DP rises before DPB falls, and DPB rises before DP falls
 VDP dp 0 pulse(0 {vdd} {ts/2} {edge} {edge} {ts/2+shift} {ts})
-VDPB dpb 0 pulse({vdd} 0 {ts/2+edge} {edge} {edge} {ts/2-2*edge+shift} {ts})
+VDPB dpb 0 pulse({vdd} 0 {ts/2+edge+crossing} {edge} {edge} {ts/2-2*edge+shift} {ts})
 VDN dn 0 0
 VDNB dnb 0 {vdd}
 

@@ -16,7 +16,7 @@ namespace eval lofts::sizing {
         trim_range 0.15
         trim_step 0.03
     }
-    variable device_names {va1 vth5 vdsat3 cg5 cch3 c_unit}
+    variable device_names {va1 vth5 vdsat3 vds3_deep cg5 cch3 c_unit}
     variable header "* written by the sizing code (dac/sizing.tcl), do not edit by hand"
 }
 
@@ -174,7 +174,7 @@ proc lofts::sizing::check_device {device} {
         }
         set $name $value
     }
-    foreach name {vth5 vdsat3 c_unit} {
+    foreach name {vth5 vdsat3 vds3_deep c_unit} {
         if {[set $name] <= 0} {
             error "sizing: $name = [set $name] must be above 0"
         }
@@ -187,12 +187,16 @@ proc lofts::sizing::check_device {device} {
     if {$va1 <= $vth5} {
         error "sizing: the plateau gate voltage va1 = $va1 V is not above the threshold vth5 = $vth5 V of M5"
     }
+    if {$vds3_deep >= $vdsat3} {
+        error "sizing: the deep triode drain voltage vds3_deep = $vds3_deep V of M3 is not below its saturation voltage vdsat3 = $vdsat3 V"
+    }
 }
 
-# equation 5 of the SSI paper, with the channel of the triode M3 in the fall
+# equation 5 of the SSI paper, with the channel of the triode M3 in the fall.
+# tsat spans regions R.1 and R.2, so it ends with M3 in deep triode rather than at its saturation edge.
 proc lofts::sizing::times {device inputs k units} {
     check_device $device
-    foreach name {va1 vth5 vdsat3 cg5 cch3 c_unit} {
+    foreach name {va1 vth5 vdsat3 vds3_deep cg5 cch3 c_unit} {
         set $name [dict get $device $name]
     }
     set vref [dict get $inputs vref]
@@ -201,7 +205,7 @@ proc lofts::sizing::times {device inputs k units} {
         error "sizing: vref = $vref V is not above va1 + vdsat3 = [expr {$va1 + $vdsat3}] V"
     }
     set capacitance [expr {$units * $c_unit}]
-    set tsat [expr {$capacitance * ($vref - $va1 - $vdsat3) / $current}]
+    set tsat [expr {($capacitance * ($vref - $va1 - $vdsat3) + ($capacitance + $cch3) * ($vdsat3 - $vds3_deep)) / $current}]
     set tlin [expr {($capacitance + $cg5 + $cch3) * ($va1 - $vth5) / $current}]
     return [dict create tsat $tsat tlin $tlin]
 }
@@ -222,10 +226,8 @@ proc lofts::sizing::mid_units {inputs} {
 proc lofts::sizing::choose_units {device inputs k} {
     set phase [expr {0.5 / [dict get $inputs fs]}]
     set available [expr {$phase - [dict get $inputs margin_ns] * 1e-9}]
-    set one [times $device $inputs $k 1]
-    set none [times $device $inputs $k 0]
-    set fixed [dict get $none tlin]
-    set slope [expr {[dict get $one tsat] + [dict get $one tlin] - $fixed}]
+    set fixed [total [times $device $inputs $k 0]]
+    set slope [expr {[total [times $device $inputs $k 1]] - $fixed}]
 
     # rounding near the limit is settled on the times themselves
     set units [expr {max(0, int(floor(($available - $fixed) / $slope)))}]
@@ -377,9 +379,9 @@ proc lofts::sizing::pulse_deck {bench inputs device} {
         if {$word eq ".endc"} {
             incr ends
             lappend deck \
-                "let overdrive = v(xdut.topp) - v(xdut.xp.a1)" \
+                "let vds3 = v(xdut.topp) - v(xdut.xp.a1)" \
                 "meas tran open when v(phi1)=$half fall=last" \
-                "meas tran saturation_end when overdrive=[dict get $device vdsat3] fall=1 td=\$&open" \
+                "meas tran saturation_end when vds3=[dict get $device vds3_deep] fall=1 td=\$&open" \
                 "meas tran fall_end when v(xdut.xp.a1)=[dict get $device vth5] fall=1 td=\$&open" \
                 "let tsat_simulated_ns = (saturation_end - open) * 1e9" \
                 "let tlin_simulated_ns = (fall_end - saturation_end) * 1e9" \

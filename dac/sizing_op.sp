@@ -24,6 +24,11 @@ XM5 drain a1 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5p_units}
 Ecopy copy 0 a1 0 1
 XM3T copy iref copy 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 
+* M3 in deep triode carrying Iref1, source at the threshold of M5
+Ideep 0 deep_drain {iref0*m1_units/m2_units}
+XM3D deep_drain iref deep_source 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
+Vdeep deep_source 0 0
+
 * one MIM unit charged at 1 V/us, so that 1 nA of current is 1 fF
 XC ctop 0 cap_cmim w={cap_w} l={cap_l}
 VC ctop 0 pwl(0 0 1u 1)
@@ -37,6 +42,12 @@ let vdsat3 = @n.xm3.nsg13_lv_nmos[vdss]
 let cg5 = @n.xm5.nsg13_lv_nmos[cgg]
 let cch3 = @n.xm3t.nsg13_lv_nmos[cgs] + @n.xm3t.nsg13_lv_nmos[cgd]
 print va1 vth5 vdsat3 cg5 cch3
+
+* triode copy at vth5
+alter vdeep dc = $&vth5
+op
+let vds3_deep = v(deep_drain) - v(deep_source)
+print vds3_deep
 
 tran 10n 1u
 meas tran unit_current avg i(VC) from=0.2u to=0.8u

@@ -23,45 +23,46 @@ proc sizing_ns {value} {
 }
 
 # hand calculation at Iref1 = 10 uA, VREF = 1.1 V and a 60 ns margin
-#   tsat per unit = 38 fF * (1.1 - 0.3 - 0.125) V / 10 uA = 2.565 ns
+#   tsat per unit = 38 fF * ((1.1 - 0.3 - 0.125) + (0.125 - 0.025)) V / 10 uA = 2.945 ns
+#   tsat of cch3 = 0.25 pF * (0.125 - 0.025) V / 10 uA = 2.5 ns
 #   tlin per unit = 38 fF * (0.3 - 0.23) V / 10 uA = 0.266 ns
 #   tlin of cg5 and cch3 = 0.45 pF * 0.07 V / 10 uA = 3.15 ns
 #   window = 390.625 ns / 2 - 60 ns = 135.3125 ns
-#   units = floor((135.3125 - 3.15) / (2.565 + 0.266)) = floor(46.68) = 46, of which 8 are trim
-#   tsat = 46 * 2.565 = 117.99 ns, tlin = 46 * 0.266 + 3.15 = 15.386 ns, together 133.376 ns
-# so 46 units fit up to a margin of 195.3125 - 133.376 = 61.9365 ns,
-# and 9 units (one fixed and 8 of trim) need 9 * 2.831 + 3.15 = 28.629 ns, a margin of at most 166.6835 ns
-set sizing_hand {va1 0.3 vth5 0.23 vdsat3 0.125 cg5 0.2e-12 cch3 0.25e-12 c_unit 38e-15}
+#   units = floor((135.3125 - 2.5 - 3.15) / (2.945 + 0.266)) = floor(40.38) = 40, of which 8 are trim
+#   tsat = 40 * 2.945 + 2.5 = 120.3 ns, tlin = 40 * 0.266 + 3.15 = 13.79 ns, together 134.09 ns
+# so 40 units fit up to a margin of 195.3125 - 134.09 = 61.2225 ns,
+# and 9 units (one fixed and 8 of trim) need 9 * 3.211 + 5.65 = 34.549 ns, a margin of at most 160.7635 ns
+set sizing_hand {va1 0.3 vth5 0.23 vdsat3 0.125 vds3_deep 0.025 cg5 0.2e-12 cch3 0.25e-12 c_unit 38e-15}
 
-test sizing-hand-times {tsat and tlin of 46 units match the hand calculation} -body {
-    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 1 46]
+test sizing-hand-times {tsat and tlin of 40 units match the hand calculation} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 1 40]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {117.9900 15.3860}
+} -result {120.3000 13.7900}
 
-test sizing-hand-units {the hand operating point chooses 46 units at mid-code} -body {
+test sizing-hand-units {the hand operating point chooses 40 units at mid-code} -body {
     lofts::sizing::choose_units $sizing_hand [sizing_inputs] 1
-} -result 46
+} -result 40
 
 test sizing-hand-k {k = 2 doubles Iref1 and halves both times} -body {
-    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 2 46]
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 2 40]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {58.9950 7.6930}
+} -result {60.1500 6.8950}
 
-test sizing-margin-inside {a margin just inside the limit keeps 46 units} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.93] 1
-} -result 46
+test sizing-margin-inside {a margin just inside the limit keeps 40 units} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.22] 1
+} -result 40
 
-test sizing-margin-past {a margin just past the limit leaves the window one unit too small for 46} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.94] 1
-} -result 45
+test sizing-margin-past {a margin just past the limit leaves the window one unit too small for 40} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.23] 1
+} -result 39
 
 test sizing-margin-least {a margin just inside the least window keeps one fixed unit} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 166.68] 1
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 160.76] 1
 } -result 9
 
 test sizing-margin-none {a margin that no whole number of units fits fails} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 166.69] 1
-} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 28.63 ns and 28.62 ns are left before the margin}
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 160.77] 1
+} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 34.55 ns and 34.54 ns are left before the margin}
 
 test sizing-margin-phase {a margin longer than phase 2 fails} -body {
     lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 200] 1
@@ -150,11 +151,11 @@ test sizing-units-missing {a parameter file without M4 fails} -body {
 } -returnCodes error -result {sizing: no m4_units in the parameter file}
 
 # device data from the op run
-test sizing-op-good {a real op log gives all six values} -body {
+test sizing-op-good {a real op log gives all seven values} -body {
     set device [lofts::sizing::parse_values [sizing_read sizing_op_good.txt] $lofts::sizing::device_names good]
     lofts::sizing::check_device $device
-    dict get $device c_unit
-} -result 3.83e-14
+    list [dict size $device] [dict get $device vds3_deep] [dict get $device c_unit]
+} -result {7 0.03197924 3.83e-14}
 
 test sizing-op-missing {an op log without cch3 fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_missing.txt] $lofts::sizing::device_names missing
@@ -162,7 +163,15 @@ test sizing-op-missing {an op log without cch3 fails} -body {
 
 test sizing-op-garbled {an op log with a garbled cch3 fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_garbled.txt] $lofts::sizing::device_names garbled
-} -returnCodes error -result {sizing: cch3 = '2.511846e-13x' in garbled is not a number}
+} -returnCodes error -result {sizing: cch3 = '2.511799e-13x' in garbled is not a number}
+
+test sizing-op-deep-missing {an op log without vds3_deep fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_deep_missing.txt] $lofts::sizing::device_names missing
+} -returnCodes error -result {sizing: no value of vds3_deep in missing}
+
+test sizing-op-deep-garbled {an op log with a garbled vds3_deep fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_deep_garbled.txt] $lofts::sizing::device_names garbled
+} -returnCodes error -result {sizing: vds3_deep = '3.197924e-02V' in garbled is not a number}
 
 test sizing-op-nan {an op log with vth5 = nan fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_nan.txt] $lofts::sizing::device_names nan
@@ -183,6 +192,32 @@ test sizing-device-missing {device data without c_unit fails} -body {
 test sizing-device-garbled {device data with a garbled vdsat3 fails} -body {
     lofts::sizing::times [dict replace $sizing_hand vdsat3 0.125V] [sizing_inputs] 1 46
 } -returnCodes error -result {sizing: vdsat3 = '0.125V' in the device data is not a number}
+
+test sizing-device-deep-missing {device data without vds3_deep fails} -body {
+    lofts::sizing::times [dict remove $sizing_hand vds3_deep] [sizing_inputs] 1 40
+} -returnCodes error -result {sizing: no vds3_deep in the device data}
+
+test sizing-device-deep-garbled {device data with a garbled vds3_deep fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 25mV] [sizing_inputs] 1 40
+} -returnCodes error -result {sizing: vds3_deep = '25mV' in the device data is not a number}
+
+test sizing-device-deep-zero {a deep triode drain voltage of 0 V fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0] [sizing_inputs] 1 40
+} -returnCodes error -result {sizing: vds3_deep = 0 must be above 0}
+
+test sizing-device-deep-least {a deep triode drain voltage of 1 uV gives the times} -body {
+    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 1e-6] [sizing_inputs] 1 40]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {124.7248 13.7900}
+
+test sizing-device-deep-most {a deep triode drain voltage 1 mV under vdsat3 gives the times} -body {
+    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.124] [sizing_inputs] 1 40]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {102.7770 13.7900}
+
+test sizing-device-deep-saturation {a deep triode drain voltage equal to vdsat3 fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.125] [sizing_inputs] 1 40
+} -returnCodes error -result {sizing: the deep triode drain voltage vds3_deep = 0.125 V of M3 is not below its saturation voltage vdsat3 = 0.125 V}
 
 test sizing-device-threshold {a plateau gate voltage at the threshold of M5 fails} -body {
     lofts::sizing::times [dict replace $sizing_hand va1 0.23] [sizing_inputs] 1 46
@@ -266,9 +301,10 @@ test sizing-params-whole {rewriting with a fraction of a unit fails} -body {
 test sizing-deck-bench {the pulse deck keeps the bench and adds the crossings} -body {
     set deck [lofts::sizing::pulse_deck [file join $sizing_root benches pulse.sp] [sizing_inputs] $sizing_hand]
     list [regexp -line {^\.include /\S+/benches/timing.spice$} $deck] \
-        [regexp -line {^meas tran saturation_end when overdrive=0.125 fall=1 td=\$&open$} $deck] \
+        [regexp -line {^meas tran saturation_end when vds3=0.025 fall=1 td=\$&open$} $deck] \
+        [regexp -line {^meas tran fall_end when v\(xdut.xp.a1\)=0.23 fall=1 td=\$&open$} $deck] \
         [regexp -line {^alter vref dc=1.1$} $deck]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test sizing-deck-no-control {a bench without a control block fails} -body {
     lofts::sizing::pulse_deck [file join $sizing_cases sizing_bench_no_control.sp] [sizing_inputs] $sizing_hand
@@ -319,6 +355,7 @@ test sizing-run-op {needs ngspice, the op deck gives device data in the range of
     set device [lofts::sizing::run_op [file join $sizing_scratch op] [sizing_inputs]]
     dict with device {}
     list [expr {$va1 > 0.2 && $va1 < 0.4}] [expr {$vth5 > 0.1 && $vth5 < $va1}] \
-        [expr {$vdsat3 > 0.05 && $vdsat3 < 0.2}] [expr {$cg5 > 1e-14 && $cg5 < 1e-12}] \
-        [expr {$cch3 > 1e-14 && $cch3 < 1e-12}] [expr {abs($c_unit - 38.3e-15) < 1e-15}]
-} -result {1 1 1 1 1 1}
+        [expr {$vdsat3 > 0.05 && $vdsat3 < 0.2}] [expr {$vds3_deep > 0.02 && $vds3_deep < 0.05}] \
+        [expr {$cg5 > 1e-14 && $cg5 < 1e-12}] [expr {$cch3 > 1e-14 && $cch3 < 1e-12}] \
+        [expr {abs($c_unit - 38.3e-15) < 1e-15}]
+} -result {1 1 1 1 1 1 1}
