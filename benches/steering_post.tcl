@@ -3,11 +3,12 @@ package require lofts
 
 if {[catch {
     set timing [lofts::bench_timing benches/timing.spice]
+    set figures [dict create]
     foreach run {early late} {
         set table [lofts::read_table [file join $env(SIGNOFF_DIR) steering_$run.txt] {iout ivdd ivref ivcm}]
-        set figures [lofts::pulse_figures $table $timing]
-        puts "peak_ratio_$run = [format %.6g [dict get $figures peak_ratio]]"
+        dict set figures peak_ratio_$run [dict get [lofts::pulse_figures $table $timing] peak_ratio]
     }
+    lofts::print_figures $figures
 } message]} {
     puts stderr "steering: $message"
     exit 1

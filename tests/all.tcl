@@ -19,7 +19,8 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set outcomes {}
-configure -testdir $here -file *.test -singleproc 1 -verbose e
+file mkdir [file join [file dirname $here] build tests]
+configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -verbose e
 
 # a listed miss still fails, is printed, and does not fail the suite
 set misses {}
@@ -31,7 +32,15 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
-runAllTests
+# a file that stops with an error counts as one failed case
+foreach file [lsort [glob -directory $here *.test]] {
+    puts [file tail $file]
+    if {[catch {source $file} message]} {
+        puts "test file error: $message"
+        lappend outcomes [file tail $file] failed
+    }
+    cd $here
+}
 
 set counts [dict create passed 0 failed 0 skipped 0]
 set unlisted {}

@@ -129,3 +129,25 @@ test pulse-post-garbled {the jitter script fails on a garbled waveform} -setup {
 } -cleanup {
     removeDirectory post_garbled
 } -match glob -result {1 {jitter: lofts: *'2.0000000Oe-06' is not a number*}}
+
+test pulse-post-steering {the steering script prints both peak ratios} -setup {
+    set folder [makeDirectory post_steering]
+    write_table $folder steering_early.txt [ideal_table $timing] {iout ivdd ivref ivcm}
+    write_table $folder steering_late.txt [ideal_table $timing 20e-6] {iout ivdd ivref ivcm}
+} -body {
+    cd $root
+    run_post steering_post.tcl $folder
+} -cleanup {
+    removeDirectory post_steering
+} -result {0 {peak_ratio_early = 1
+peak_ratio_late = 1}}
+
+test pulse-post-steering-missing {the steering script fails without its late run} -setup {
+    set folder [makeDirectory post_steering_missing]
+    write_table $folder steering_early.txt [ideal_table $timing] {iout ivdd ivref ivcm}
+} -body {
+    cd $root
+    run_post steering_post.tcl $folder
+} -cleanup {
+    removeDirectory post_steering_missing
+} -match glob -result {1 {steering: lofts: cannot read waveform *steering_late.txt*}}

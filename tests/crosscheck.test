@@ -1,0 +1,67 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require lofts
+source [file join $root dac sizing.tcl]
+namespace import tcltest::*
+
+# one bench at tt and 27 C on the schematic, through signoff, and the figures its measurement printed
+proc crosscheck_figures {bench} {
+    cd $::root
+    set folder [file join $::root build signoff ssi_dac.sim.$bench]
+    file delete -force $folder
+
+    # a missed row makes signoff exit 1, so the run is judged by the figures it left
+    catch {exec signoff sim signoff/ssi_dac.toml $bench --schematic --corner tt --at temp=27 2>@1}
+    set logs [glob -nocomplain [file join $::root build signoff ssi_dac.sim.$bench spec $bench * post.log]]
+    if {[llength $logs] != 1} {
+        error "crosscheck: expected one run of $bench, found [llength $logs]"
+    }
+    set handle [open [lindex $logs 0] r]
+    set text [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "crosscheck: $bench printed no figures"
+    }
+    return $figures
+}
+
+set pulse [crosscheck_figures pulse]
+set jitter [crosscheck_figures jitter]
+
+# the sizing model at the same point
+set inputs $lofts::sizing::inputs
+set device [lofts::sizing::run_op [file join $root build crosscheck op] $inputs]
+set params [lofts::sizing::read_params [file join $root dac ssi_dac_params.spice]]
+set units [expr {[dict get $params c_units] + [lofts::sizing::mid_units $inputs]}]
+set model [lofts::sizing::times $device $inputs 1 $units]
+
+# the 1 ns charge step is the edge current for 1 ns, a factor of 2 or the wrong edge is far outside 20 %
+test crosscheck-edge {the charge step of the jitter bench matches the edge current times 1 ns} -body {
+    set ratio [expr {[dict get $jitter edge_dq_fc] / [dict get $jitter edge_current_fc]}]
+    expr {abs($ratio - 1) < 0.2 ? "within" : "off by ratio $ratio"}
+} -result within
+
+# charge by hand: the plateau current for the saturated time and half the fall
+test crosscheck-charge {the pulse charge matches plateau times effective width} -body {
+    set width [expr {[dict get $model tsat] + [dict get $model tlin] / 2.0}]
+    set hand [expr {[dict get $pulse plateau_ua] * 1e-6 * $width * 1e12}]
+    set ratio [expr {[dict get $pulse charge_pc] / $hand}]
+    expr {abs($ratio - 1) < 0.25 ? "within" : "off by ratio $ratio"}
+} -result within
+
+# supply by hand: Iref0, Iref1 of each half while C discharges or charges, M5 into VCM in phase 1,
+# and half N's pulse into VCM
+test crosscheck-supply {the supply current matches its budget} -body {
+    set ts [expr {1.0 / [dict get $inputs fs]}]
+    set iref0 [dict get $inputs iref0]
+    set busy [expr {(0.5 * $ts + [dict get $model tsat] + [dict get $model tlin]) / $ts}]
+    set plateau [expr {[dict get $pulse plateau_ua] * 1e-6}]
+    set charge [expr {[dict get $pulse charge_pc] * 1e-12}]
+    set hand [expr {$iref0 + 2 * $iref0 * $busy + 2 * $plateau * 0.5 + $charge / $ts}]
+    set ratio [expr {[dict get $pulse supply_ua] * 1e-6 / $hand}]
+    expr {abs($ratio - 1) < 0.2 ? "within" : "off by ratio $ratio"}
+} -result within
