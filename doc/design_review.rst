@@ -16,17 +16,17 @@ The plan was reviewed before design work started, and the plan was fixed for eve
      - high
      - With a fixed charging level no C meets the peak row at ss_bcs and -40 C and the edge row at ff_wcs and 125 C. Trimmed at 27 C, the charge still grows 6 to 7 % from -40 to 125 C.
      - Trim units in the MIM array, a charging level that tracks the plateau gate voltage, a steep turn-off of M5 and a small load on a1.
-     - Not built yet: the pulse and jitter rows at all 21 conditions, the attempt records of the sizing study and the crossing run.
+     - The pulse and jitter rows at all 21 conditions on the schematic, and the attempts recorded in the sizing study. Not built yet: the crossing run and the tracking measures.
    * - R2
      - high
      - The matching budget left out M3 and the path by which M1 also lowers the plateau. 100 um2 devices give 2.9 to 3.2 % against the 3 % row.
      - A budget from charge sensitivities per mV measured at -40 C, aiming at 2.4 %, with M1 the largest.
-     - Not built yet: the halves row and the sensitivity table of the sizing study.
+     - The sensitivity table of the sizing study (``make sensitivity``). Not built yet: the halves row.
    * - R3
      - high
      - With complementary edges both steering switches are off for about 70 ps, and the raw output peak reaches 2.6 to 4.3 times the mean against 1.6.
      - Make-before-break steering drive with the crossing above the switch source plus a threshold, and small switches.
-     - Not built yet: the peak and residual rows after extraction and a steering case of the pulse bench with the crossing moved.
+     - The make-before-break drive of ``benches/stimulus.spice``, the peak and residual rows on the schematic, and the steering bench with the crossing moved 50 ps either way, held at 1.6 by two rows of the project at the ss corners and -40 C. Not built yet: the same rows after extraction.
    * - R4
      - high
      - A netlister that copies the layout lets a doubled MIM array pass LVS.
@@ -61,17 +61,17 @@ The plan was reviewed before design work started, and the plan was fixed for eve
      - medium
      - The gate-channel charge of the triode M3 loads the falling node and pulls the shared M3/M4 gate line by 57 mV with 32/4 um cascodes.
      - The fall model includes the triode M3 and the kickback, and the bias lines are decoupled or split per half.
-     - Not built yet: the sizing code's comparison with ngspice and the noise and jitter rows.
+     - The sizing code's R.2 term with the channel of M3 and its comparison with ngspice (``make sizing``), the decoupled bias lines of the schematic, and the jitter row. Not built yet: the noise row.
    * - R11
      - low
      - The jitter figure and the residual current differ by a factor of about 140, and the static noise bench misses the duration noise of M1.
      - The jitter figure times Q is compared with the edge current times 1 ns, and the charge noise with the spectrum plus the duration term.
-     - Not built yet: the cross-check tests of the jitter and noise benches.
+     - ``crosscheck-edge`` in ``tests/crosscheck.test`` for the jitter bench. Not built yet: the noise cross-check.
    * - R12
      - low
      - Default tolerances moved the 1 ns charge step by 8 %.
      - The jitter bench runs at reltol 1e-5 and chgtol 1e-18.
-     - Not built yet: a tolerance case of the jitter bench tests.
+     - The tolerances of ``benches/jitter.sp``, and ``crosscheck-tolerance``, which reruns the jitter bench at default tolerances at ff_wcs and 125 C and wants the charge step within 2 %.
    * - S1
      - high
      - Sign-off takes each corner's trim code from the corner name, which a chip cannot know. A chip with C 10 % low left at the middle code gives a peak ratio near 1.70.
@@ -81,4 +81,4 @@ The plan was reviewed before design work started, and the plan was fixed for eve
      - medium
      - No figure reports the plateau current. The ratio rows do not see a plateau of 7.4 uA, and the noise and supply rows become easier.
      - The pulse and noise benches print the plateau current at nominal Iref0, and it must lie within a stated tolerance of 10 uA at every condition.
-     - Not built yet: a plateau row of the project's own in the DAC configuration.
+     - The plateau_current row of the project on the pulse bench. Not built yet: the same figure on the noise bench.

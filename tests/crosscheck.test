@@ -4,15 +4,19 @@ package require lofts
 source [file join $root dac sizing.tcl]
 namespace import tcltest::*
 
-# one bench at tt and 27 C on the schematic, through signoff, and the figures its measurement printed
-proc crosscheck_figures {bench} {
-    cd $::root
-    set folder [file join $::root build signoff ssi_dac.sim.$bench]
+# one bench on the schematic, through signoff, and the figures its measurement printed
+proc crosscheck_figures {bench {project ""} {corner tt} {temperature 27}} {
+    if {$project eq ""} {
+        set project $::root
+    }
+    cd $project
+    set folder [file join $project build signoff ssi_dac.sim.$bench]
     file delete -force $folder
 
     # a missed row makes signoff exit 1, so the run is judged by the figures it left
-    catch {exec signoff sim signoff/ssi_dac.toml $bench --schematic --corner tt --at temp=27 2>@1}
-    set logs [glob -nocomplain [file join $::root build signoff ssi_dac.sim.$bench spec $bench * post.log]]
+    catch {exec signoff sim signoff/ssi_dac.toml $bench --schematic --corner $corner --at temp=$temperature 2>@1}
+    cd $::root
+    set logs [glob -nocomplain [file join $folder spec $bench * post.log]]
     if {[llength $logs] != 1} {
         error "crosscheck: expected one run of $bench, found [llength $logs]"
     }
@@ -64,4 +68,32 @@ test crosscheck-supply {the supply current matches its budget} -body {
     set hand [expr {$iref0 + 2 * $iref0 * $busy + 2 * $plateau * 0.5 + $charge / $ts}]
     set ratio [expr {[dict get $pulse supply_ua] * 1e-6 / $hand}]
     expr {abs($ratio - 1) < 0.2 ? "within" : "off by ratio $ratio"}
+} -result within
+
+# the jitter bench again at default tolerances, in a copy of the project, where the edge current is largest
+proc default_tolerance_copy {} {
+    set copy [file join $::root build tests tolerance]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {signoff dac benches tcl} {
+        file copy [file join $::root $folder] $copy
+    }
+    set path [file join $copy benches jitter.sp]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line {^\.options method=gear reltol=1e-5 chgtol=1e-18$} $text {.options method=gear} text] != 1} {
+        error "crosscheck: the jitter deck has no tight tolerance line to relax"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $copy
+}
+
+test crosscheck-tolerance {the 1 ns charge step barely moves at default tolerances} -body {
+    set tight [crosscheck_figures jitter $root ff_wcs 125]
+    set loose [crosscheck_figures jitter [default_tolerance_copy] ff_wcs 125]
+    set change [expr {abs([dict get $loose edge_dq_fc] / [dict get $tight edge_dq_fc] - 1)}]
+    expr {$change < 0.02 ? "within" : "moved by [format %.1f [expr {$change * 100}]] %"}
 } -result within

@@ -1,0 +1,82 @@
+SSI feedback DAC
+================
+
+The DAC is the fully differential switched shaped-current feedback DAC of a single-bit continuous-time delta-sigma modulator, after the SSI paper (section III.A). It runs from 1.2 V at a 2.56 MHz clock with return-to-zero data, and it uses only sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
+
+Circuit
+-------
+
+The schematic is ``dac/ssi_dac.spice``. Every size comes from ``dac/ssi_dac_params.spice``, which the sizing code writes and which the layout procedures will read.
+
+Both halves share the reference stack M2/M4. IREF sinks Iref0 into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 and a steering pair.
+
+In phase 1 the pmos switch S1 connects TOP to the charging level, which is VREF in the present design. M1/M3 draw Iref1 through S1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 opens and C discharges through M3 and M1. M5 has its gate on a1 and mirrors M2 while M3 is saturated. Once M3 enters the triode region, a1 follows TOP down and M5 turns off.
+
+The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement. S1 is a pmos switch because VREF lies too close to the supply for an nmos switch to pass it.
+
+The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats and adds almost nothing. The two bias lines are decoupled to VSS by MIM arrays against the channel charge that the triode M3 draws from the cascode gate line.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground. VDD only biases the wells of the pmos switches.
+   * - VREF
+     - reference input
+     - charging level of C
+   * - VCM
+     - reference input
+     - dump node at the output common-mode voltage, 0.6 V in the testbenches
+   * - IREF
+     - bias input
+     - Iref0 of 10 uA, sunk into the M2/M4 stack
+   * - PHI1, PHI1B
+     - clock inputs
+     - phase 1 and its complement, which drive S1 and its dummies
+   * - PHI2, PHI2B
+     - clock inputs
+     - phase 2 and its complement. They gate DP and DN in the quantizer latch and have no load in the DAC.
+   * - DP, DPB, DN, DNB
+     - data inputs
+     - return-to-zero steering data and complements, make-before-break
+   * - TRIM0 to TRIM3
+     - static inputs
+     - capacitor trim code, common to both halves
+   * - OUTP, OUTN
+     - current outputs
+     - to the virtual grounds of the first integrator
+
+Benches
+-------
+
+The benches share ``benches/timing.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises before DP falls, so each steering pair makes before it breaks. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The Tcl measurement code in ``tcl/lofts/pulse.tcl`` reads the waveforms that each deck writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures
+     - method
+   * - pulse
+     - peak_ratio, supply_ua, residual_pct, plateau_ua, charge_pc, edge_ua
+     - Q is the integral of the OUTP current over the measured period. The peak is the greatest raw OUTP current, switching glitches included. The residual and edge current are read one edge time before the phase-end edge starts. The supply is the sum of the average currents from VDD, VREF and VCM, and IREF is fed from VDD. The plateau is the mean output current from 20 ns to 60 ns into phase 2.
+   * - jitter
+     - dq_per_ns_pct, edge_dq_fc, edge_current_fc
+     - Three runs with PHI2, DP, DPB and the following PHI1 edge moved by -1, 0 and +1 ns, at reltol 1e-5 and chgtol 1e-18. The worse of the two charge changes over the nominal charge.
+   * - steering
+     - peak_ratio_early, peak_ratio_late
+     - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
+
+The project adds three rows of its own to the specification. The two steering rows hold the raw peak ratio at 1.6 at both ss corners and -40 C, where the steering switches turn on last. The plateau row holds the plateau within 5 % of 10 uA at every condition, because the ratio rows cannot see a wrong plateau and the noise and supply rows get easier below it.
+
+Cross-checks
+------------
+
+``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model, and the supply current within 20 % of its budget of Iref0, Iref1 of each half while its capacitor discharges or charges, the M5 plateau into VCM in phase 1 and the pulse of half N. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %.

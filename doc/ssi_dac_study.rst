@@ -1,0 +1,152 @@
+Sizing study of the SSI DAC
+===========================
+
+The study sizes the DAC so that every timing row holds at all 21 conditions, the seven corners at -40, 27 and 125 C. Until the layout exists, sign-off judges each row on the schematic, as the item ROW/schematic. Every attempt below names its parameters and the worst figure of each row, first at ss_bcs and -40 C and at ff_wcs and 125 C, where the pulse sits nearest the two edges of the timing window.
+
+Sizing code
+-----------
+
+``dac/sizing.tcl`` (``make sizing``) takes the clock frequency, the 10 uA plateau, the charging level VREF, a margin before the end of phase 2 and device data from an operating-point run of bare kit devices at the plateau bias (``dac/sizing_op.sp``). From equation 5 of the SSI paper, extended with the channel of the triode M3 (design review R10), it predicts
+
+.. math::
+
+   T_{sat} = \frac{C (V_{REF} - V_{a1} - V_{dsat3}) + (C + C_{ch3})(V_{dsat3} - V_{ds3,deep})}{I_{ref1}}, \qquad
+   T_{lin} = \frac{(C + C_{g5} + C_{ch3})(V_{a1} - V_{th5})}{I_{ref1}}
+
+where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vds3,deep is the drain voltage of M3 in deep triode, carrying Iref1 with its source at the threshold of M5. C is the largest whole number of MIM units, with the trim at mid-code, for which Tsat + Tlin ends the margin before phase 2 ends. The code keeps the trim groups binary and checks that they reach at least -15 % and +15 % of C in steps of at most 3 %. It writes ``dac/ssi_dac_params.spice`` and then simulates the pulse at tt and 27 C. The simulated Tsat ends when V(TOP) - V(a1) falls to Vds3,deep, and Tlin when a1 falls to Vth5.
+
+At a margin of 60 ns the code chose 32 fixed units, 40 units (1.53 pF) at mid-code, with a trim range of -20.0 % to +17.5 % in steps of 2.5 %. The margin is large because a smaller one asks for more units than four binary groups of one unit can trim by 15 %. The table is from ``make sizing`` at commit 381034a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time
+     - predicted
+     - simulated
+     - error
+   * - Tsat
+     - 120.8 ns
+     - 131.7 ns
+     - -8.2 %
+   * - Tlin
+     - 13.1 ns
+     - 3.0 ns
+     - +333 %
+   * - Tsat + Tlin
+     - 133.9 ns
+     - 134.7 ns
+     - -0.6 %
+
+The sum is predicted well, but the split is not. In the simulation a1 does not wait at its plateau until M3 is in deep triode. It droops through R.1 and falls through most of R.2, so when V(TOP) - V(a1) reaches Vds3,deep only the last 9 mV of the fall remain. The timing window depends on the sum alone.
+
+Attempt 1, fixed charging level
+-------------------------------
+
+The first attempt charges C to VREF itself, with the provisional units of the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - mirror unit, M1, M2, M5
+     - W/L = 2 um / 2 um, 10 units each, M5 10 units in each half
+   * - cascode M3, M4
+     - W/L = 2 um / 2 um, 10 units each
+   * - switches
+     - W/L = 1 um / 0.13 um, dummies 0.5 um
+   * - C
+     - 32 fixed units and trim groups of 1, 2, 4 and 8 units, 40 units (1.53 pF) at mid-code
+   * - bias line decoupling
+     - 26 MIM units on each line
+   * - VREF, VCM, Iref0
+     - 1.1 V, 0.6 V, 10 uA
+
+The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 381034a, which ran the pulse, jitter and steering benches at every condition. The plateau row was added afterwards, and its figures are from the same design at commit bd78f6d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0023
+     - 0.0614
+     - 0.0614 at ff_wcs, 125 C
+   * - peak_current
+     - 1.6
+     - 4.18
+     - 2.82
+     - 4.18 at ss_bcs, -40 C
+   * - supply_current
+     - 50 uA
+     - 44.8
+     - 50.2
+     - 50.2 at ff_wcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 10.7
+     - 13.9
+     - 13.9 at ff_wcs, 125 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 0.11
+     - 4.23
+     - 4.23 at ff_wcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 4.15
+     - not run
+     - 4.15 at ss_bcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 4.28
+     - not run
+     - 4.28 at ss_bcs, -40 C
+
+Only one condition misses the edge row and one the supply row, both at ff_wcs and 125 C, where the pulse runs longest. Every condition misses the peak row, for two reasons. The steering switches inject their gate charge into OUTP within the 100 ps of each edge, because under make-before-break drive a dummy switches one edge time after its own switch and cannot cancel the charge as it flows. At ss_bcs and -40 C the raw peak is then near three times the plateau. The plateau also droops by about a quarter through phase 2, because a1 follows the drain of the 2 um cascode M3 with a gain of about 1/36, so the plateau starts above its mean. The plateau is too high at every condition for the same reason. Moving the steering crossing by 50 ps either way changes the peak ratio at ss_bcs and -40 C by less than 3 %.
+
+Probes after attempt 1
+----------------------
+
+Three probes of ``signoff sim`` on the schematic of attempt 1, with the switch width alone reduced to 0.3 um (dummies 0.15 um), point at the next attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - figures with 0.3 um switches
+   * - ss_bcs, -40 C
+     - peak ratio 2.80, Q 0.94 pC, plateau 9.7 uA
+   * - ff_wcs, 125 C
+     - peak ratio 1.63, Q 1.95 pC, plateau 13.3 uA, 0.0507 %/ns
+
+Smaller switches remove most of the glitch. The pulse charge then still differs by a factor of two between the two crossings, which is the empty timing window of design review R1 that the pulse-width tracking must close.
+
+Threshold sensitivities
+-----------------------
+
+``make sensitivity`` (``sim/sensitivity.sp``) shifts the threshold of one device of half P by 1 mV through its delvto and takes the change of the OUTP pulse charge, at tt and -40 C on attempt 1, at reltol 1e-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - charge change per mV
+   * - M1
+     - +4.17 %
+   * - M3
+     - -1.71 %
+   * - M5
+     - -2.16 %
+
+At 1 uA per 2 um by 2 um unit the devices run near weak inversion (gm/Id of 22.5 /V at -40 C), and the sensitivities are two to three times those that the design review found with 8 um by 8 um devices. With 40 um2 per device and 3.9 mV um for the threshold mismatch, the three devices of one half give 3.1 % of charge for one sigma, which is far over the halves row. The Monte Carlo work must size from these figures, with M1 again the largest.
+
+Run times
+---------
+
+On this machine with 8 cores, one pulse run took about 20 s, one jitter run of three transients at the tight tolerances about 28 s, and the whole ``signoff run signoff/ssi_dac.toml`` on the schematic 2 min 14 s of wall time and 16 min 21 s of processor time.

@@ -23,8 +23,10 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make check` | builds, runs the tests, runs `signoff run` on signoff/lofts.toml and signoff/ssi_dac.toml, then prints signoff/pending |
 | `make test` | the tcltest suite alone, on an existing build |
 | `make unit` | the operating-point run of the mirror units and the MIM unit (doc/library.rst) |
+| `make sizing` | the sizing code of the DAC, which rewrites dac/ssi_dac_params.spice and compares its times with ngspice (doc/ssi_dac_study.rst) |
+| `make sensitivity` | the charge change of the DAC per mV of threshold shift in M1, M3 and M5 |
 
-The test suite ends with a line `N passed, N failed`. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
+The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse and jitter benches through `signoff sim` and take about two minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
 ## Layout of the repository
 
@@ -32,7 +34,9 @@ The test suite ends with a line `N passed, N failed`. A case that fails today st
 | --- | --- |
 | cells/mag | leaf cells, one Magic cell per file |
 | cells/spice | leaf and check-cell schematics, written apart from the layouts |
-| tcl/lofts | the Tcl package `lofts` |
+| tcl/lofts | the Tcl package `lofts`, with the measurement code of the benches |
+| dac | the DAC schematic, its parameter file and the sizing code |
+| benches | the DAC testbenches that `signoff` runs, and their measurement scripts |
 | scripts | Magic batch scripts run by make |
 | sim | hand-run ngspice decks |
 | signoff | sign-off configurations, the locked limits and the pending list |
