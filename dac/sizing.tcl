@@ -1,5 +1,7 @@
 namespace eval lofts::sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    lappend ::auto_path [file join $root tcl]
+    package require lofts
 
     # the timing is sized with the trim code at mid-scale. A 60 ns margin is the shortest
     # round one that keeps C inside the trim range of 1 to 8 units with the tt device data.
@@ -285,52 +287,6 @@ proc lofts::sizing::check_trim {units inputs} {
     return [dict create low $low high $high step $step]
 }
 
-proc lofts::sizing::run_ngspice {deck folder log seconds} {
-    if {![file readable $deck]} {
-        error "sizing: no ngspice deck $deck"
-    }
-    foreach tool {ngspice timeout} {
-        if {[auto_execok $tool] eq ""} {
-            error "sizing: $tool is not installed"
-        }
-    }
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set init [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $init]} {
-        error "sizing: no ngspice setup of the kit at $init"
-    }
-    file mkdir $folder
-    file copy -force $init [file join $folder .spiceinit]
-
-    # the shell's PDK names another kit, and the kit's setup reads it
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec timeout $seconds env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1
-    } message options]
-    cd $here
-
-    set path [file join $folder $log]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "sizing: ngspice did not run on $deck: $message"
-        }
-        if {[lindex $code 2] == 124} {
-            error "sizing: ngspice timed out after $seconds s on $deck, see $path"
-        }
-        error "sizing: ngspice failed with exit status [lindex $code 2] on $deck, see $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set errors [regexp -all -inline -line {^\s*Error\M.*$} $text]
-    if {[llength $errors] > 0} {
-        error "sizing: ngspice reported '[string trim [lindex $errors 0]]' on $deck, see $path"
-    }
-    return $text
-}
-
 proc lofts::sizing::run_op {folder inputs} {
     variable root
     variable device_names
@@ -342,7 +298,7 @@ proc lofts::sizing::run_op {folder inputs} {
     close $handle
 
     set deck [file join $root dac sizing_op.sp]
-    set text [run_ngspice $deck $folder sizing_op.log 120]
+    set text [lofts::run_ngspice $deck $folder sizing_op.log 120]
     set device [parse_values $text $device_names [file join $folder sizing_op.log]]
     check_device $device
     return $device
@@ -414,7 +370,7 @@ proc lofts::sizing::run_pulse {folder inputs device} {
     puts $handle [pulse_deck [file join $root benches pulse.sp] $inputs $device]
     close $handle
 
-    set text [run_ngspice $deck $folder sizing_pulse.log 900]
+    set text [lofts::run_ngspice $deck $folder sizing_pulse.log 900]
     pulse_times $text [file join $folder sizing_pulse.log]
 }
 

@@ -328,28 +328,28 @@ test sizing-deck-absent {a pulse bench that does not exist fails} -body {
 } -returnCodes error -match glob -result {sizing: no pulse bench */sizing_nobench.sp}
 
 test sizing-run-no-deck {a deck that does not exist fails} -body {
-    lofts::sizing::run_ngspice [file join $sizing_cases sizing_nodeck.sp] $sizing_scratch nodeck.log 10
-} -returnCodes error -match glob -result {sizing: no ngspice deck */sizing_nodeck.sp}
+    lofts::run_ngspice [file join $sizing_cases sizing_nodeck.sp] $sizing_scratch nodeck.log 10
+} -returnCodes error -match glob -result {lofts: no ngspice deck */sizing_nodeck.sp}
 
 test sizing-run-no-kit {a kit root without the kit fails} -body {
     set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
     set ::env(PDK_ROOT) /nokit
-    catch {lofts::sizing::run_ngspice [file join $sizing_cases sizing_broken.sp] $sizing_scratch nokit.log 10} message
+    catch {lofts::run_ngspice [file join $sizing_cases sizing_broken.sp] $sizing_scratch nokit.log 10} message
     if {$saved eq ""} {unset ::env(PDK_ROOT)} else {set ::env(PDK_ROOT) $saved}
     set message
-} -result {sizing: no ngspice setup of the kit at /nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+} -result {lofts: no ngspice setup of the kit at /nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
 
 test sizing-run-broken {needs ngspice, a deck that ngspice rejects fails} -body {
-    lofts::sizing::run_ngspice [file join $sizing_cases sizing_broken.sp] $sizing_scratch broken.log 30
-} -returnCodes error -match glob -result {sizing: ngspice failed with exit status 1 on */sizing_broken.sp, see */broken.log}
+    lofts::run_ngspice [file join $sizing_cases sizing_broken.sp] $sizing_scratch broken.log 30
+} -returnCodes error -match glob -result {lofts: ngspice failed with exit status 1 on */sizing_broken.sp, see */broken.log}
 
 test sizing-run-slow {needs ngspice, a run over its time limit fails} -body {
-    lofts::sizing::run_ngspice [file join $sizing_cases sizing_slow.sp] $sizing_scratch slow.log 1
-} -returnCodes error -match glob -result {sizing: ngspice timed out after 1 s on */sizing_slow.sp, see */slow.log}
+    lofts::run_ngspice [file join $sizing_cases sizing_slow.sp] $sizing_scratch slow.log 1
+} -returnCodes error -match glob -result {lofts: ngspice timed out after 1 s on */sizing_slow.sp, see */slow.log}
 
 test sizing-run-error-line {needs ngspice, a run that ends normally after an error fails} -body {
-    lofts::sizing::run_ngspice [file join $sizing_cases sizing_error_line.sp] $sizing_scratch error.log 30
-} -returnCodes error -match glob -result {sizing: ngspice reported 'Error: RHS "v(nonode) * 2" invalid' on */sizing_error_line.sp, see */error.log}
+    lofts::run_ngspice [file join $sizing_cases sizing_error_line.sp] $sizing_scratch error.log 30
+} -returnCodes error -match glob -result {lofts: ngspice reported 'Error: RHS "v(nonode) * 2" invalid' on */sizing_error_line.sp, see */error.log}
 
 test sizing-run-op {needs ngspice, the op deck gives device data in the range of the kit} -body {
     set device [lofts::sizing::run_op [file join $sizing_scratch op] [sizing_inputs]]
