@@ -21,10 +21,10 @@ VDPB dpb 0 pulse({vdd} 0 {ts/2+edge+crossing} {edge} {edge} {ts/2-2*edge+shift} 
 VDN dn 0 0
 VDNB dnb 0 {vdd}
 
-* trim at mid-code
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 {vdd}
+* trim code bits, which the deck gives as trim_bit0 to trim_bit3
+VT0 trim0 0 {vdd*trim_bit0}
+VT1 trim1 0 {vdd*trim_bit1}
+VT2 trim2 0 {vdd*trim_bit2}
+VT3 trim3 0 {vdd*trim_bit3}
 
 Xdut vdd 0 vref vcm iref phi1 phi1b phi2 phi2b dp dpb dn dnb trim0 trim1 trim2 trim3 outp outn ssi_dac

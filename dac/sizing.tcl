@@ -321,6 +321,7 @@ proc lofts::sizing::pulse_deck {bench inputs device} {
         ".lib cornerCAP.lib cap_typ" \
         ".temp 27" \
         ".param vdd=[dict get $inputs vdd]" \
+        [lofts::trim_params [dict get $inputs trim_code]] \
         ".include [file join $root dac ssi_dac.spice]"]
     set controls 0
     set transients 0

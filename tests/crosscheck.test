@@ -16,7 +16,7 @@ proc crosscheck_figures {bench {project ""} {corner tt} {temperature 27}} {
     # a missed row makes signoff exit 1, so the run is judged by the figures it left
     catch {exec signoff sim signoff/ssi_dac.toml $bench --schematic --corner $corner --at temp=$temperature 2>@1}
     cd $::root
-    set logs [glob -nocomplain [file join $folder spec $bench * post.log]]
+    set logs [glob -nocomplain [file join $folder spec $bench * command.log]]
     if {[llength $logs] != 1} {
         error "crosscheck: expected one run of $bench, found [llength $logs]"
     }

@@ -71,7 +71,7 @@ test pulse-edge-garbled {a garbled charge fails} -body {
     lofts::edge_figures 1.997e-12 2.0OOe-12 2.002e-12 1e-9 3e-6
 } -returnCodes error -result {lofts: nominal '2.0OOe-12' is not a number}
 
-# the measurement scripts that follow the decks
+# reports of the benches from the waveforms in a folder
 
 proc write_table {folder file table names} {
     set handle [open [file join $folder $file] w]
@@ -86,68 +86,89 @@ proc write_table {folder file table names} {
     close $handle
 }
 
-proc run_post {script folder} {
-    set env_before [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $::root benches $script] 2>@1} output]
-    unset ::env(SIGNOFF_DIR)
-    return [list $status $output]
-}
-
-test pulse-post-ideal {the pulse script prints its figures} -setup {
-    set folder [makeDirectory post_ideal]
+test pulse-report-ideal {the pulse report of an ideal pulse} -setup {
+    set folder [makeDirectory report_ideal]
     write_table $folder pulse.txt [ideal_table $timing] {iout ivdd ivref ivcm}
 } -body {
-    cd $root
-    run_post pulse_post.tcl $folder
+    rounded [lofts::bench_report pulse $folder $timing]
 } -cleanup {
-    removeDirectory post_ideal
-} -result {0 {peak_ratio = 1
-supply_ua = 5
-residual_pct = 100
-plateau_ua = 10
-charge_pc = 1.95313
-edge_ua = 10}}
+    removeDirectory report_ideal
+} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10}
 
-test pulse-post-missing {the pulse script fails without its waveform} -setup {
-    set folder [makeDirectory post_missing]
+test pulse-report-missing {the pulse report fails without its waveform} -setup {
+    set folder [makeDirectory report_missing]
 } -body {
-    cd $root
-    run_post pulse_post.tcl $folder
+    lofts::bench_report pulse $folder $timing
 } -cleanup {
-    removeDirectory post_missing
-} -match glob -result {1 {pulse: lofts: cannot read waveform *}}
+    removeDirectory report_missing
+} -returnCodes error -match glob -result {lofts: cannot read waveform *pulse.txt}
 
-test pulse-post-garbled {the jitter script fails on a garbled waveform} -setup {
-    set folder [makeDirectory post_garbled]
+test pulse-report-jitter {the jitter report of three ideal pulses, the late one longer} -setup {
+    set folder [makeDirectory report_jitter]
+    set table [ideal_table $timing]
+    foreach run {early nominal} {
+        write_table $folder jitter_$run.txt $table iout
+    }
+    set times [dict get $table time]
+    set end [dict get $timing phase_end]
+    dict set table time [lreplace $times 3 4 [expr {$end + 1e-9}] [expr {$end + 1e-9}]]
+    write_table $folder jitter_late.txt $table iout
+} -body {
+    rounded [lofts::bench_report jitter $folder $timing]
+} -cleanup {
+    removeDirectory report_jitter
+} -result {dq_per_ns_pct 0.512 edge_dq_fc 10 edge_current_fc 10}
+
+test pulse-report-jitter-garbled {the jitter report fails on a garbled waveform} -setup {
+    set folder [makeDirectory report_garbled]
     foreach run {early nominal late} {
         file copy [file join $root tests cases table_garbled.txt] [file join $folder jitter_$run.txt]
     }
 } -body {
-    cd $root
-    run_post jitter_post.tcl $folder
+    lofts::bench_report jitter $folder $timing
 } -cleanup {
-    removeDirectory post_garbled
-} -match glob -result {1 {jitter: lofts: *'2.0000000Oe-06' is not a number*}}
+    removeDirectory report_garbled
+} -returnCodes error -match glob -result {*'2.0000000Oe-06' is not a number}
 
-test pulse-post-steering {the steering script prints both peak ratios} -setup {
-    set folder [makeDirectory post_steering]
+test pulse-report-steering {the steering report gives both peak ratios} -setup {
+    set folder [makeDirectory report_steering]
     write_table $folder steering_early.txt [ideal_table $timing] {iout ivdd ivref ivcm}
     write_table $folder steering_late.txt [ideal_table $timing 20e-6] {iout ivdd ivref ivcm}
 } -body {
-    cd $root
-    run_post steering_post.tcl $folder
+    rounded [lofts::bench_report steering $folder $timing]
 } -cleanup {
-    removeDirectory post_steering
-} -result {0 {peak_ratio_early = 1
-peak_ratio_late = 1}}
+    removeDirectory report_steering
+} -result {peak_ratio_early 1 peak_ratio_late 1}
 
-test pulse-post-steering-missing {the steering script fails without its late run} -setup {
-    set folder [makeDirectory post_steering_missing]
+test pulse-report-steering-missing {the steering report fails without its late run} -setup {
+    set folder [makeDirectory report_steering_missing]
     write_table $folder steering_early.txt [ideal_table $timing] {iout ivdd ivref ivcm}
 } -body {
-    cd $root
-    run_post steering_post.tcl $folder
+    lofts::bench_report steering $folder $timing
 } -cleanup {
-    removeDirectory post_steering_missing
-} -match glob -result {1 {steering: lofts: cannot read waveform *steering_late.txt*}}
+    removeDirectory report_steering_missing
+} -returnCodes error -match glob -result {lofts: cannot read waveform *steering_late.txt}
+
+test pulse-report-unknown {an unknown bench fails} -body {
+    lofts::bench_report noise [temporaryDirectory] $timing
+} -returnCodes error -result {lofts: no bench named noise}
+
+# the command that signoff runs
+
+proc run_bench {args} {
+    cd $::root
+    set status [catch {exec env {*}$args tclsh benches/run.tcl pulse 2>@1} output]
+    return [list $status $output]
+}
+
+test pulse-run-no-folder {the bench command fails outside signoff} -body {
+    run_bench -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_CORNER
+} -match glob -result {1 {bench: SIGNOFF_DIR is not set*}}
+
+test pulse-run-no-code {the bench command fails at a corner without a trim code} -setup {
+    set folder [makeDirectory run_no_code]
+} -body {
+    run_bench SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice SIGNOFF_CORNER=nokit
+} -cleanup {
+    removeDirectory run_no_code
+} -match glob -result {1 {bench: lofts: dac/trim_table.txt has no trim code for corner nokit*}}

@@ -81,3 +81,36 @@ proc lofts::print_figures {figures} {
         puts "$name = [format %.6g $value]"
     }
 }
+
+# figures of one bench from the waveforms its deck wrote into a folder
+proc lofts::bench_report {bench folder timing} {
+    switch -- $bench {
+        pulse {
+            set table [lofts::read_table [file join $folder pulse.txt] {iout ivdd ivref ivcm}]
+            return [lofts::pulse_figures $table $timing]
+        }
+        jitter {
+            set from [dict get $timing window_start]
+            set to [dict get $timing window_end]
+            foreach run {early nominal late} {
+                set table [lofts::read_table [file join $folder jitter_$run.txt] iout]
+                set charge($run) [lofts::integral [dict get $table time] [dict get $table iout] $from $to]
+            }
+            set edge_time [expr {[dict get $timing phase_end] - [dict get $timing edge]}]
+            set table [lofts::read_table [file join $folder jitter_nominal.txt] iout]
+            set edge_current [lofts::value_at [dict get $table time] [dict get $table iout] $edge_time]
+            return [lofts::edge_figures $charge(early) $charge(nominal) $charge(late) [dict get $timing jitter_shift] $edge_current]
+        }
+        steering {
+            set figures [dict create]
+            foreach run {early late} {
+                set table [lofts::read_table [file join $folder steering_$run.txt] {iout ivdd ivref ivcm}]
+                dict set figures peak_ratio_$run [dict get [lofts::pulse_figures $table $timing] peak_ratio]
+            }
+            return $figures
+        }
+        default {
+            error "lofts: no bench named $bench"
+        }
+    }
+}
