@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells test check signoff unit sizing sensitivity clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim clean
 
 all: cells
 
@@ -26,6 +26,7 @@ signoff:
 check:
 	$(MAKE) cells
 	$(MAKE) test
+	$(MAKE) trim
 	$(MAKE) signoff
 
 clean:
@@ -44,8 +45,15 @@ sizing:
 sensitivity:
 	rm -rf build/sim/sensitivity
 	mkdir -p build/sim/sensitivity
-	cp sim/sensitivity.sp dac/ssi_dac.spice dac/ssi_dac_params.spice benches/timing.spice benches/stimulus.spice \
+	cp sim/sensitivity.sp dac/ssi_dac.spice dac/ssi_dac_params.spice benches/timing.spice benches/supplies.spice benches/stimulus.spice \
 		$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/sensitivity/
 	cd build/sim/sensitivity && PDK=ihp-sg13g2 ngspice -b sensitivity.sp > sensitivity.log 2>&1 || { cat sensitivity.log; exit 1; }
 	@! grep -i '^error' build/sim/sensitivity/sensitivity.log
 	tclsh sim/sensitivity.tcl build/sim/sensitivity
+
+trim:
+	rm -rf build/trim
+	mkdir -p build/trim
+	tclsh dac/trim.tcl corners | tr ' ' '\n' | xargs -P $$(nproc) -I{} sh -c 'tclsh dac/trim.tcl corner {} > build/trim/{}.log 2>&1 || { cat build/trim/{}.log; exit 1; }'
+	@cat build/trim/*.log
+	tclsh dac/trim.tcl table

@@ -1,5 +1,6 @@
 SSI DAC jitter bench
 .include timing.spice
+.include supplies.spice
 .include stimulus.spice
 
 * default tolerances move the 1 ns charge step by several percent

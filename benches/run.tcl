@@ -15,24 +15,8 @@ proc run_bench {bench} {
     }
     set folder $env(SIGNOFF_DIR)
     set code [lofts::trim_code dac/trim_table.txt $env(SIGNOFF_CORNER)]
-
-    set handle [open $deck r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set text [list "[lindex $lines 0], $env(SIGNOFF_CORNER), trim code $code" \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        [lofts::trim_params $code]]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)$} $line -> name] && [file pathtype $name] eq "relative"} {
-            set line ".include [file normalize [file join benches $name]]"
-        }
-        lappend text $line
-    }
     set run [file join $folder $bench.sp]
-    set handle [open $run w]
-    puts $handle [join $text \n]
-    close $handle
+    lofts::write_bench_deck $deck $run [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] $code
 
     lofts::run_ngspice $run $folder $bench.log 1800
     set timing [lofts::bench_timing benches/timing.spice]

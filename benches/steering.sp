@@ -1,5 +1,6 @@
 SSI DAC steering bench
 .include timing.spice
+.include supplies.spice
 .include stimulus.spice
 
 .options method=gear

@@ -5,7 +5,9 @@ pulse charge of half P per mV of threshold shift in M1, M3 and M5, tt and -40 C
 .param vdd=1.2
 .include ssi_dac.spice
 .include timing.spice
+.include supplies.spice
 .include stimulus.spice
+.param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1
 
 .options method=gear reltol=1e-5 chgtol=1e-18
 .csparam stop={(periods+0.3)*ts}

@@ -84,3 +84,24 @@ proc lofts::pick_code {ratios target} {
     }
     return $best
 }
+
+# a bench deck behind its models, netlist and trim code, with its own includes made absolute
+proc lofts::write_bench_deck {deck run lines code} {
+    if {![file readable $deck]} {
+        error "lofts: no bench deck $deck"
+    }
+    set handle [open $deck r]
+    set source [split [read $handle] \n]
+    close $handle
+    set text [list "[lindex $source 0], trim code $code" {*}$lines [lofts::trim_params $code]]
+    foreach line [lrange $source 1 end] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> name] && [file pathtype $name] eq "relative"} {
+            set line ".include [file normalize [file join [file dirname $deck] $name]]"
+        }
+        lappend text $line
+    }
+    set handle [open $run w]
+    puts $handle [join $text \n]
+    close $handle
+    return $run
+}

@@ -1,0 +1,15 @@
+* supplies, references, outputs and trim code of the DAC benches, and the DAC
+VDD vdd 0 {vdd}
+VREF vref 0 1.1
+VCM vcm 0 0.6
+VOUTP outp 0 0.6
+VOUTN outn 0 0.6
+IREF vdd iref 10u
+
+* trim code bits, which the deck gives as trim_bit0 to trim_bit3
+VT0 trim0 0 {vdd*trim_bit0}
+VT1 trim1 0 {vdd*trim_bit1}
+VT2 trim2 0 {vdd*trim_bit2}
+VT3 trim3 0 {vdd*trim_bit3}
+
+Xdut vdd 0 vref vcm iref phi1 phi1b phi2 phi2b dp dpb dn dnb trim0 trim1 trim2 trim3 outp outn ssi_dac

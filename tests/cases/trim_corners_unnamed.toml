@@ -1,0 +1,3 @@
+[[corner]]
+process = "ss"
+cap = "bcs"
