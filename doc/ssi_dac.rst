@@ -56,7 +56,7 @@ Pins
 Benches
 -------
 
-The benches share ``benches/timing.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises before DP falls, so each steering pair makes before it breaks. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The Tcl measurement code in ``tcl/lofts/pulse.tcl`` reads the waveforms that each deck writes.
+The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises before DP falls, so each steering pair makes before it breaks. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +75,11 @@ The benches share ``benches/timing.spice`` and ``benches/stimulus.spice``. The c
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
 
 The project adds three rows of its own to the specification. The two steering rows hold the raw peak ratio at 1.6 at both ss corners and -40 C, where the steering switches turn on last. The plateau row holds the plateau within 5 % of 10 uA at every condition, because the ratio rows cannot see a wrong plateau and the noise and supply rows get easier below it.
+
+Trim
+----
+
+The trim code of a chip is chosen at 27 C from two currents that can be measured on its pins. The first is the static plateau, the OUTP current with PHI1 and DP held high, so that S1 holds the top plate at the charging level and M5 runs at the start of its plateau (``benches/static.sp``). The second is the mean OUTP current with DP pulsing in every period. Their ratio is the effective width of the pulse over Ts. The code whose ratio lies nearest 0.28 is kept, the lower of two that tie. The ratio grows with the code, so the trim search ``dac/trim.tcl`` (``make trim``) measures the codes 0 and 15 and then bisects, six runs at each of the seven process and capacitor corners. It fails if the target lies outside the ratios of codes 0 and 15. It writes ``build/trim/trim_table.txt``, and sign-off compares that table with the committed ``dac/trim_table.txt``. A chip's user can apply the same procedure with an ammeter on OUTP.
 
 Cross-checks
 ------------

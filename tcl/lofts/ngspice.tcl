@@ -18,6 +18,11 @@ proc lofts::run_ngspice {deck folder log seconds} {
     file mkdir $folder
     file copy -force $init [file join $folder .spiceinit]
 
+    # ngspice spreads a run over every core unless told otherwise, and parallel runs then stall
+    set handle [open [file join $folder .spiceinit] a]
+    puts $handle "set num_threads=1"
+    close $handle
+
     # the shell's PDK names another kit, and the kit's setup reads it
     set here [pwd]
     cd $folder
