@@ -18,12 +18,15 @@ Every leaf cell is one Magic layout in ``cells/mag`` with a SPICE subcircuit of 
    * - lofts_pfet_unit
      - D G S B
      - the same with sg13_lv_pmos, in its own n-well
-   * - lofts_switch
+   * - lofts_nswitch
      - A B G GB VSUB
-     - one sg13_lv_nmos, W/L = 1 um / 0.13 um, with a dummy of W = 0.5 um on each side
+     - one sg13_lv_nmos, W/L = 0.3 um / 0.13 um, with a dummy of W = 0.15 um on each side
+   * - lofts_pswitch
+     - A B G GB VWELL
+     - the same with sg13_lv_pmos, in its own n-well
    * - lofts_cmim_unit
      - TOP BOT
-     - one cap_cmim of 5 um by 5 um, top plate on TopMetal1, bottom plate on Metal5
+     - one cap_cmim of 4.5 um by 4.5 um, top plate on TopMetal1, bottom plate on Metal5
    * - lofts_ptap_strip
      - VSS
      - a 1 um piece of p+ substrate tap with its Metal1 strap
@@ -33,14 +36,14 @@ Every leaf cell is one Magic layout in ``cells/mag`` with a SPICE subcircuit of 
 
 The fingers of a device unit share one diffusion. The dummy gates and the outer diffusions are tied to B on a Metal1 rail along the bottom edge, so each dummy is an off device from D or S to B. The main gate contact sits above the diffusion and the dummy gate contacts below it.
 
-In the switch, the main device and its dummies share the diffusion of each terminal. Each dummy has both diffusions on its own terminal and is driven by GB, the complement of G, so that it takes back the channel charge that the switch releases. The diffusion narrows to the dummy width between the two contact columns of each terminal.
+In a switch, the main device and its dummies share the diffusion of each terminal. Each dummy has both diffusions on its own terminal and is driven by GB, the complement of G, so that it takes back the channel charge that the switch releases. A 0.15 um dummy is too narrow for a contact, so the diffusion narrows to a neck under each dummy gate and widens again to 0.3 um at the contacts, 0.07 um clear of the gate.
 
 Tap strips abut into rows. Their contact areas end 0.09 um inside the diffusion, so that the contacts of two abutting strips keep the 0.18 um contact spacing.
 
 Unit sizes
 ----------
 
-The unit sizes are provisional, and the sizing study may add units. The mirror unit carries 1 uA, so that ten units give the 10 uA plateau and M5 of each half can be ten units. A W/L near 1 at that current keeps the units in moderate inversion. The table gives the diode-connected units at 1 uA and the typical corner, from ``make unit`` (``sim/unit_op.sp``).
+The mirror units are those of the first sizing attempts. The switch and MIM units were redrawn from the later attempts of the sizing study, and the first switch (1 um) and MIM unit (5 um) were retired. The mirror unit carries 1 uA, so that ten units give the 10 uA plateau and M5 of each half can be ten units. A W/L near 1 at that current keeps the units in moderate inversion. The table gives the diode-connected units at 1 uA and the typical corner, from ``make unit`` (``sim/unit_op.sp``).
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +77,7 @@ The unit sizes are provisional, and the sizing study may add units. The mirror u
      - 9.6 /V
      - 204 mV
 
-The MIM unit is sized to the trim step. The same run gives 38.3 fF for one unit at the typical corner, against 37.5 fF from the area term alone at 1.5 fF/um2, so the perimeter adds about 2 %. With C near 1.75 pF a unit is 2.2 % of C, inside the trim step of at most 3 %.
+The MIM unit is sized to the trim step. The same run gives 31.1 fF for one unit at the typical corner, against 30.4 fF from the area term alone at 1.5 fF/um2, so the perimeter adds about 2 %. Four binary trim groups of 1 to 8 units reach 15 % of C either way in steps of at most 3 % only for 34 to 46 units at mid-code, so C lies between 1.06 pF and 1.43 pF.
 
 Check cells
 -----------
@@ -96,10 +99,14 @@ A device leaf alone breaks the latch-up rule LU.b, which wants a p-tap within 20
      - lofts_ntap_strip
      - abutted, B joins VDD, the wells merge
      - D G S VDD
-   * - lofts_check_switch
+   * - lofts_check_nswitch
      - lofts_ptap_strip
      - 0.3 um below GB
      - A B G GB VSS
+   * - lofts_check_pswitch
+     - lofts_ntap_strip
+     - abutted below the n-well, the wells merge
+     - A B G GB VDD
    * - lofts_check_cmim_unit
      - lofts_ptap_strip
      - 0.3 um below the bottom plate
@@ -110,12 +117,12 @@ The strip row overhangs the leaf by 0.28 um on each side. ``make`` runs ``script
 Sign-off
 --------
 
-``signoff/lofts.toml`` lists the four check cells, and each passes drc, lvs and pex. The two match rows of the library wait for the tiled mirror and pair, and stand in ``signoff/pending``.
+``signoff/lofts.toml`` lists the five check cells, and each passes drc, lvs and pex. The two match rows of the library wait for the tiled mirror and pair, and stand in ``signoff/pending``.
 
 Run times
 ---------
 
-The step times below are from one run of the steps on a fresh clone with an empty HOME, and the time of the whole ``.ci/run`` from another run on a fresh clone. Both ran on this machine with 8 cores, on the leaf and check cells of this section.
+The step times below are from one run of the steps on a fresh clone with an empty HOME, and the time of the whole ``.ci/run`` from another run on a fresh clone. Both ran on this machine with 8 cores, on the first six leaf cells and four check cells.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,12 @@
 set leaves {
-    lofts_nfet_unit lofts_pfet_unit lofts_switch lofts_cmim_unit
+    lofts_nfet_unit lofts_pfet_unit lofts_nswitch lofts_pswitch lofts_cmim_unit
     lofts_ptap_strip lofts_ntap_strip
 }
 set checks {
     {lofts_check_nfet_unit lofts_nfet_unit lofts_ptap_strip -join B}
     {lofts_check_pfet_unit lofts_pfet_unit lofts_ntap_strip -join B}
-    {lofts_check_switch lofts_switch lofts_ptap_strip -gap 0.3}
+    {lofts_check_nswitch lofts_nswitch lofts_ptap_strip -gap 0.3}
+    {lofts_check_pswitch lofts_pswitch lofts_ntap_strip}
     {lofts_check_cmim_unit lofts_cmim_unit lofts_ptap_strip -gap 0.3}
 }
 

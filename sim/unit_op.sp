@@ -9,7 +9,7 @@ Ip gp 0 1u
 Vdd vdd 0 1.2
 
 * one MIM unit charged at 1 V/us, so that 1 nA of current is 1 fF
-Xc top 0 cap_cmim w=5u l=5u
+Xc top 0 cap_cmim w=4.5u l=4.5u
 Vc top 0 pwl(0 0 1u 1)
 
 .control

@@ -8,15 +8,15 @@ set lofts::mag_path [list [file join $root cells mag] [file join $root tests cas
 # option errors are raised before Magic is needed
 
 test check-gap-negative {a gap just below zero fails} -body {
-    lofts::check_cell check lofts_switch lofts_ptap_strip -gap -0.001
+    lofts::check_cell check lofts_nswitch lofts_ptap_strip -gap -0.001
 } -returnCodes error -result {lofts: gap '-0.001' must be a number not below 0}
 
 test check-gap-garbled {a garbled gap fails} -body {
-    lofts::check_cell check lofts_switch lofts_ptap_strip -gap 0.3um
+    lofts::check_cell check lofts_nswitch lofts_ptap_strip -gap 0.3um
 } -returnCodes error -result {lofts: gap '0.3um' must be a number not below 0}
 
 test check-option-unknown {an unknown option fails} -body {
-    lofts::check_cell check lofts_switch lofts_ptap_strip -spacing 0.3
+    lofts::check_cell check lofts_nswitch lofts_ptap_strip -spacing 0.3
 } -returnCodes error -result {lofts: unknown option -spacing}
 
 test check-leaf-missing {a leaf with no layout fails} -body {
@@ -24,11 +24,11 @@ test check-leaf-missing {a leaf with no layout fails} -body {
 } -returnCodes error -match glob -result {lofts: no layout for cell 'lofts_nokit_unit' in *}
 
 test check-join-unknown {joining a port the leaf lacks fails} -body {
-    lofts::check_cell check lofts_switch lofts_ptap_strip -join VSUB
-} -returnCodes error -result {lofts: lofts_switch has no port VSUB to join}
+    lofts::check_cell check lofts_nswitch lofts_ptap_strip -join VSUB
+} -returnCodes error -result {lofts: lofts_nswitch has no port VSUB to join}
 
 test check-strip-ports {a strip with two ports fails} -body {
-    lofts::check_cell check lofts_switch two_port_strip
+    lofts::check_cell check lofts_nswitch two_port_strip
 } -returnCodes error -result {lofts: tap strip two_port_strip must have exactly one port}
 
 # built check cells, read back from build/mag
@@ -46,9 +46,13 @@ test check-built-pfet {the pfet check cell has the leaf's ports with B joined to
     built_ports lofts_check_pfet_unit
 } -result {D G S VDD}
 
-test check-built-switch {the switch check cell keeps every leaf port and adds the tap} -body {
-    built_ports lofts_check_switch
+test check-built-nswitch {the nmos switch check cell keeps every leaf port and adds the tap} -body {
+    built_ports lofts_check_nswitch
 } -result {A B G GB VSS}
+
+test check-built-pswitch {the pmos switch check cell keeps every leaf port and adds the tap} -body {
+    built_ports lofts_check_pswitch
+} -result {A B G GB VDD}
 
 test check-built-cmim {the MIM check cell keeps both plates and adds the tap} -body {
     built_ports lofts_check_cmim_unit
