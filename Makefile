@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim headroom clean
 
 all: cells
 
@@ -57,3 +57,6 @@ trim:
 	tclsh dac/trim.tcl corners | tr ' ' '\n' | xargs -P $$(nproc) -I{} sh -c 'tclsh dac/trim.tcl corner {} > build/trim/{}.log 2>&1 || { cat build/trim/{}.log; exit 1; }'
 	@cat build/trim/*.log
 	tclsh dac/trim.tcl table
+
+headroom:
+	tclsh sim/headroom.tcl

@@ -14,6 +14,9 @@ VDNB dnb 0 {vdd}
 .control
 op
 let static_ua = -i(voutp) * 1e6
-print static_ua
+let charge_level = v(xdut.topp)
+let source_vsd = v(vdd) - v(xdut.xp.source)
+let source_vdsat = abs(@n.xdut.xp.xmc.nsg13_lv_pmos[vdss])
+print static_ua charge_level source_vsd source_vdsat
 .endc
 .end

@@ -1,15 +1,23 @@
-* clocks and data of the DAC benches, with the phase-end edge moved by shift
-* and the steering drive's crossing by crossing
+* clocks and data of the DAC benches, with the steering drive's crossing moved by crossing
+* and the phase-end edge of the measured period, the last one, moved by shift
 .param shift=0 crossing=0
 
-* phase 1 rises one non-overlap after phase 2 falls, and falls one non-overlap before it rises
-VPHI1 phi1 0 pulse(0 {vdd} {nonoverlap+shift} {edge} {edge} {ts/2-2*nonoverlap-edge-shift} {ts})
-VPHI1B phi1b 0 pulse({vdd} 0 {nonoverlap+shift} {edge} {edge} {ts/2-2*nonoverlap-edge-shift} {ts})
-VPHI2 phi2 0 pulse(0 {vdd} {ts/2} {edge} {edge} {ts/2-edge+shift} {ts})
-VPHI2B phi2b 0 pulse({vdd} 0 {ts/2} {edge} {edge} {ts/2-edge+shift} {ts})
+* the settling periods, counted pulses that stop before the measured one
+VPHI1S phi1s 0 pulse(0 {vdd} {nonoverlap} {edge} {edge} {ts/2-2*nonoverlap-edge} {ts} {periods})
+VPHI1BS phi1bs 0 pulse({vdd} 0 {nonoverlap} {edge} {edge} {ts/2-2*nonoverlap-edge} {ts} {periods})
+VPHI2S phi2s 0 pulse(0 {vdd} {ts/2} {edge} {edge} {ts/2-edge} {ts} {periods-1})
+VPHI2BS phi2bs 0 pulse({vdd} 0 {ts/2} {edge} {edge} {ts/2-edge} {ts} {periods-1})
+VDPS dps 0 pulse(0 {vdd} {ts/2} {edge} {edge} {ts/2} {ts} {periods-1})
+VDPBS dpbs 0 pulse({vdd} 0 {ts/2+edge+crossing} {edge} {edge} {ts/2-2*edge} {ts} {periods-1})
+
+* the measured phase 2 and the phase 1 after it, added in series
+VPHI1 phi1 phi1s pulse(0 {vdd} {periods*ts+nonoverlap+shift} {edge} {edge} {ts/2-2*nonoverlap-edge-shift} {ts} 1)
+VPHI1B phi1b phi1bs pulse(0 {-vdd} {periods*ts+nonoverlap+shift} {edge} {edge} {ts/2-2*nonoverlap-edge-shift} {ts} 1)
+VPHI2 phi2 phi2s pulse(0 {vdd} {(periods-0.5)*ts} {edge} {edge} {ts/2-edge+shift} {ts} 1)
+VPHI2B phi2b phi2bs pulse(0 {-vdd} {(periods-0.5)*ts} {edge} {edge} {ts/2-edge+shift} {ts} 1)
 
 * make-before-break: DP rises before DPB falls, and DPB rises before DP falls
-VDP dp 0 pulse(0 {vdd} {ts/2} {edge} {edge} {ts/2+shift} {ts})
-VDPB dpb 0 pulse({vdd} 0 {ts/2+edge+crossing} {edge} {edge} {ts/2-2*edge+shift} {ts})
+VDP dp dps pulse(0 {vdd} {(periods-0.5)*ts} {edge} {edge} {ts/2+shift} {ts} 1)
+VDPB dpb dpbs pulse(0 {-vdd} {(periods-0.5)*ts+edge+crossing} {edge} {edge} {ts/2-2*edge+shift} {ts} 1)
 VDN dn 0 0
 VDNB dnb 0 {vdd}

@@ -1,6 +1,6 @@
 * supplies, references, outputs and trim code of the DAC benches, and the DAC
 VDD vdd 0 {vdd}
-VREF vref 0 1.1
+VREF vref 0 0.35
 VCM vcm 0 0.6
 VOUTP outp 0 0.6
 VOUTN outn 0 0.6

@@ -3,13 +3,13 @@ namespace eval lofts::sizing {
     lappend ::auto_path [file join $root tcl]
     package require lofts
 
-    # the timing is sized with the trim code at mid-scale. A 60 ns margin is the shortest
-    # round one that keeps C inside the trim range of 1 to 8 units with the tt device data.
+    # the timing is sized with the trim code at mid-scale. A 60 ns margin is the shortest multiple
+    # of 10 ns that keeps C inside the trim range of 1 to 8 units with the tt device data.
     variable inputs {
         fs 2.56e6
         plateau 10e-6
         iref0 10e-6
-        vref 1.1
+        vref 0.35
         vcm 0.6
         vdd 1.2
         margin_ns 60
@@ -18,7 +18,7 @@ namespace eval lofts::sizing {
         trim_range 0.15
         trim_step 0.03
     }
-    variable device_names {va1 vth5 vdsat3 vds3_deep cg5 cch3 c_unit}
+    variable device_names {vchg va1 vth5 vdsat3 vds3_deep cg5 cch3 c_unit}
     variable header "* written by the sizing code (dac/sizing.tcl), do not edit by hand"
 }
 
@@ -117,7 +117,7 @@ proc lofts::sizing::write_params {path values} {
 
 # mirror ratios from the unit counts of the parameter file
 proc lofts::sizing::check_units {params inputs} {
-    foreach name {m1_units m2_units m3_units m4_units m5p_units m5n_units} {
+    foreach name {m1_units m2_units m3_units m4_units m5p_units m5n_units m7_units p_units charge_units} {
         if {![dict exists $params $name]} {
             error "sizing: no $name in the parameter file"
         }
@@ -140,7 +140,15 @@ proc lofts::sizing::check_units {params inputs} {
         error [format "sizing: M5 of %d units over M2 of %d units gives a plateau of %.7g uA at Iref0 = %.7g uA, not %.7g uA" \
             $m5p_units $m2_units [expr {$ratio * $iref0 * 1e6}] [expr {$iref0 * 1e6}] [expr {$plateau * 1e6}]]
     }
-    return [dict create k [expr {double($m1_units) / $m2_units}] mirror_ratio $ratio m5_units $m5p_units]
+
+    # charging current and Iref1, both in currents of one M2 unit
+    set charge [expr {double($m7_units) * $charge_units / $p_units}]
+    if {$charge <= $m1_units} {
+        error [format "sizing: the charging current of %.7g uA (M7 %d, MP %d and MC %d units) is not above Iref1 = %.7g uA, so the clamp would carry nothing" \
+            [expr {$charge / $m2_units * $iref0 * 1e6}] $m7_units $p_units $charge_units [expr {double($m1_units) / $m2_units * $iref0 * 1e6}]]
+    }
+    return [dict create k [expr {double($m1_units) / $m2_units}] mirror_ratio $ratio m5_units $m5p_units \
+        charge_ratio [expr {$charge / $m2_units}]]
 }
 
 # lines of the form name = number, each name exactly once
@@ -176,7 +184,7 @@ proc lofts::sizing::check_device {device} {
         }
         set $name $value
     }
-    foreach name {vth5 vdsat3 vds3_deep c_unit} {
+    foreach name {vchg vth5 vdsat3 vds3_deep c_unit} {
         if {[set $name] <= 0} {
             error "sizing: $name = [set $name] must be above 0"
         }
@@ -196,18 +204,19 @@ proc lofts::sizing::check_device {device} {
 
 # equation 5 of the SSI paper, with the channel of the triode M3 in the fall.
 # tsat spans regions R.1 and R.2, so it ends with M3 in deep triode rather than at its saturation edge.
+# the fall starts from the charging level that the clamp replica sets in phase 1.
 proc lofts::sizing::times {device inputs k units} {
+    variable device_names
     check_device $device
-    foreach name {va1 vth5 vdsat3 vds3_deep cg5 cch3 c_unit} {
+    foreach name $device_names {
         set $name [dict get $device $name]
     }
-    set vref [dict get $inputs vref]
     set current [expr {$k * [dict get $inputs iref0]}]
-    if {$vref <= $va1 + $vdsat3} {
-        error "sizing: vref = $vref V is not above va1 + vdsat3 = [expr {$va1 + $vdsat3}] V"
+    if {$vchg <= $va1 + $vdsat3} {
+        error "sizing: the charging level vchg = $vchg V is not above va1 + vdsat3 = [expr {$va1 + $vdsat3}] V"
     }
     set capacitance [expr {$units * $c_unit}]
-    set tsat [expr {($capacitance * ($vref - $va1 - $vdsat3) + ($capacitance + $cch3) * ($vdsat3 - $vds3_deep)) / $current}]
+    set tsat [expr {($capacitance * ($vchg - $va1 - $vdsat3) + ($capacitance + $cch3) * ($vdsat3 - $vds3_deep)) / $current}]
     set tlin [expr {($capacitance + $cg5 + $cch3) * ($va1 - $vth5) / $current}]
     return [dict create tsat $tsat tlin $tlin]
 }
@@ -293,8 +302,8 @@ proc lofts::sizing::run_op {folder inputs} {
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder sizing_bias.spice] w]
-    puts $handle [format ".param iref0=%s vref=%s vcm=%s" \
-        [dict get $inputs iref0] [dict get $inputs vref] [dict get $inputs vcm]]
+    puts $handle [format ".param iref0=%s vref=%s vcm=%s vdd=%s" \
+        [dict get $inputs iref0] [dict get $inputs vref] [dict get $inputs vcm] [dict get $inputs vdd]]
     close $handle
 
     set deck [file join $root dac sizing_op.sp]
@@ -388,6 +397,7 @@ proc lofts::sizing::pulse_times {text source} {
 proc lofts::sizing::main {} {
     variable root
     variable inputs
+    variable device_names
     set path [file join $root dac ssi_dac_params.spice]
     set build [file join $root build sizing]
 
@@ -421,11 +431,17 @@ proc lofts::sizing::main {} {
     puts [format "k = %g" $k]
     puts [format "mirror_ratio = %g" [dict get $mirror mirror_ratio]]
     puts "m5_units = [dict get $mirror m5_units]"
+    puts [format "charge_ratio = %g" [dict get $mirror charge_ratio]]
+    foreach name $device_names {
+        puts "$name = [dict get $device $name]"
+    }
     puts "margin_ns = [dict get $inputs margin_ns]"
     flush stdout
 
     set simulated [run_pulse [file join $build pulse] $inputs $device]
-    foreach name {tsat tlin} {
+    dict set predicted total [total $predicted]
+    dict set simulated total_simulated_ns [expr {[dict get $simulated tsat_simulated_ns] + [dict get $simulated tlin_simulated_ns]}]
+    foreach name {tsat tlin total} {
         set model [expr {[dict get $predicted $name] * 1e9}]
         set run [dict get $simulated ${name}_simulated_ns]
         puts [format "%s_predicted_ns = %.1f" $name $model]

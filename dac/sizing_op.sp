@@ -13,8 +13,15 @@ Iref 0 iref {iref0}
 XM4 iref iref mirror 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m4_units}
 XM2 mirror mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
 
+* clamp replica on VREF through its switch, carrying the charging current less Iref1
+Iclamp 0 chg {iref0*m7_units/m2_units*charge_units/p_units - iref0*m1_units/m2_units}
+XMR chg chg clamp 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={replica_units}
+XSR clamp vgate vclamp 0 sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+Vgate vgate 0 {vdd}
+Vclamp vclamp 0 {vref}
+
 * discharge branch on the plateau, top plate at the charging level
-Vtop top 0 {vref}
+Etop top 0 chg 0 1
 XM3 top iref a1 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 XM1 a1 mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 Vdrain drain 0 {vcm}
@@ -36,12 +43,13 @@ VC ctop 0 pwl(0 0 1u 1)
 .control
 set num_threads=1
 op
+let vchg = v(chg)
 let va1 = v(a1)
 let vth5 = @n.xm5.nsg13_lv_nmos[vth]
 let vdsat3 = @n.xm3.nsg13_lv_nmos[vdss]
 let cg5 = @n.xm5.nsg13_lv_nmos[cgg]
 let cch3 = @n.xm3t.nsg13_lv_nmos[cgs] + @n.xm3t.nsg13_lv_nmos[cgd]
-print va1 vth5 vdsat3 cg5 cch3
+print vchg va1 vth5 vdsat3 cg5 cch3
 
 * triode copy at vth5
 alter vdeep dc = $&vth5

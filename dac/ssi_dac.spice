@@ -1,12 +1,20 @@
 * fully differential SSI feedback DAC
 .include ssi_dac_params.spice
 
-.subckt ssi_dac_half TOP OUT VDD VSS VCHG VCM BIAS_CASCODE BIAS_MIRROR PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
+.subckt ssi_dac_half TOP OUT VDD VSS VREF VCM BIAS_CASCODE BIAS_MIRROR PBIAS PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
 
-* charging switch, pmos because VCHG sits near the supply
-XS1 VCHG PHI1B TOP VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
-XS1A VCHG PHI1 VCHG VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
+* charging current, gated to phase 1
+XMC SOURCE PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={charge_units}
+XS1 SOURCE PHI1B TOP VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XS1A SOURCE PHI1 SOURCE VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
 XS1B TOP PHI1 TOP VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
+
+* clamp, a replica of M5 standing on VREF, which sets the charging level in phase 1
+* so that the swing of TOP follows VREF and not the gate voltage of M5
+XMR TOP TOP CLAMP VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={replica_units}
+XSR CLAMP PHI1 VREF VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XSRA CLAMP PHI1B CLAMP VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 
 * discharge branch and output device
 XM3 TOP BIAS_CASCODE A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
@@ -44,7 +52,10 @@ XM2 MIRROR MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
 XDC IREF VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 XDM MIRROR VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 
-* the charging level is VREF itself in this attempt
-XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
-XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
+* bias of the charging current sources
+XM7 PBIAS MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m7_units}
+XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={p_units}
+
+XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR PBIAS PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
+XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR PBIAS PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
 .ends

@@ -127,6 +127,84 @@ Three probes of ``signoff sim`` on the schematic of attempt 1, with the switch w
 
 Smaller switches remove most of the glitch. The pulse charge then still differs by a factor of two between the two crossings, which is the empty timing window of design review R1 that the pulse-width tracking must close.
 
+Attempt 2, trim alone
+---------------------
+
+The second attempt keeps every size of attempt 1 and applies the trim code that the trim search found for each corner (``make trim``, target ratio 0.28). The codes were 7 at tt, 6 at ss_wcs, 9 at ff_bcs, 14 at ss_bcs, 2 at ff_wcs, 8 at sf and 6 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 148ef7f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0025
+     - 0.0323
+     - 0.0323 at ff_wcs, 125 C
+   * - peak_current
+     - 1.6
+     - 3.67
+     - 3.25
+     - 3.84 at ff_bcs, -40 C
+   * - supply_current
+     - 50 uA
+     - 45.3
+     - 49.1
+     - 49.1 at ff_wcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 10.9
+     - 13.8
+     - 13.8 at ff_wcs, 125 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 0.13
+     - 1.99
+     - 1.99 at ff_wcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 3.64
+     - not run
+     - 3.64 at ss_bcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 3.76
+     - not run
+     - 3.76 at ss_bcs, -40 C
+
+The trim brings the edge and supply rows inside their limits at every condition. The peak row still misses everywhere. With the fixed charging level, the charge still moves with temperature after the trim at 27 C (at tt the peak ratio runs from 3.09 at 125 C to 3.69 at -40 C), and the glitch of the 1 um steering switches sits on top.
+
+Probes after attempt 2
+----------------------
+
+Nine probes of ``signoff sim`` on attempt 2 with 0.3 um switches, alone and with cascodes of 4 um and 8 um length, at the trim codes of attempt 2, gave these peak ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - ff_bcs, -40 C
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+   * - 0.3 um switches
+     - 2.33
+     - 2.45
+     - 1.88
+   * - and 4 um cascodes
+     - 2.25
+     - 2.36
+     - 1.82
+   * - and 8 um cascodes
+     - 2.15
+     - 2.27
+     - 1.76
+
+At -40 C the pulse is short, 1.07 to 1.33 pC against 1.69 pC at ff_wcs and 125 C, because the swing of TOP from a fixed VREF shrinks as the gate voltage of M5 rises in the cold. Longer cascodes flatten the plateau a little but lengthen the fall (the residual at ff_wcs and 125 C rose from 3.3 % to 8.2 %). The charge must follow the gate voltage of M5, which the tracking charging level of attempt 3 provides.
+
 Threshold sensitivities
 -----------------------
 

@@ -41,7 +41,8 @@ set inputs $lofts::sizing::inputs
 set device [lofts::sizing::run_op [file join $root build crosscheck op] $inputs]
 set params [lofts::sizing::read_params [file join $root dac ssi_dac_params.spice]]
 set units [expr {[dict get $params c_units] + [lofts::sizing::mid_units $inputs]}]
-set model [lofts::sizing::times $device $inputs 1 $units]
+set k [dict get [lofts::sizing::check_units $params $inputs] k]
+set model [lofts::sizing::times $device $inputs $k $units]
 
 # the 1 ns charge step is the edge current for 1 ns, a factor of 2 or the wrong edge is far outside 20 %
 test crosscheck-edge {the charge step of the jitter bench matches the edge current times 1 ns} -body {
@@ -57,15 +58,19 @@ test crosscheck-charge {the pulse charge matches plateau times effective width} 
     expr {abs($ratio - 1) < 0.25 ? "within" : "off by ratio $ratio"}
 } -result within
 
-# supply by hand: Iref0, Iref1 of each half while C discharges or charges, M5 into VCM in phase 1,
-# and half N's pulse into VCM
+# supply by hand: Iref0, the bias branch and the charging sources from VDD in phase 1, the clamp current
+# that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N
 test crosscheck-supply {the supply current matches its budget} -body {
     set ts [expr {1.0 / [dict get $inputs fs]}]
     set iref0 [dict get $inputs iref0]
-    set busy [expr {(0.5 * $ts + [dict get $model tsat] + [dict get $model tlin]) / $ts}]
+    set iref1 [expr {$k * $iref0}]
+    set bias [expr {$iref0 * [dict get $params m7_units] / [dict get $params m2_units]}]
+    set charging [expr {$bias * [dict get $params charge_units] / [dict get $params p_units]}]
+    set discharge [expr {[dict get $model tsat] + [dict get $model tlin]}]
+    set clamp [expr {2 * abs(($charging - $iref1) * 0.5 - $iref1 * $discharge / $ts)}]
     set plateau [expr {[dict get $pulse plateau_ua] * 1e-6}]
     set charge [expr {[dict get $pulse charge_pc] * 1e-12}]
-    set hand [expr {$iref0 + 2 * $iref0 * $busy + 2 * $plateau * 0.5 + $charge / $ts}]
+    set hand [expr {$iref0 + $bias + $charging + $clamp + $plateau + $charge / $ts}]
     set ratio [expr {[dict get $pulse supply_ua] * 1e-6 / $hand}]
     expr {abs($ratio - 1) < 0.2 ? "within" : "off by ratio $ratio"}
 } -result within

@@ -22,50 +22,55 @@ proc sizing_ns {value} {
     format %.4f [expr {$value * 1e9}]
 }
 
-# hand calculation at Iref1 = 10 uA, VREF = 1.1 V and a 60 ns margin
-#   tsat per unit = 38 fF * ((1.1 - 0.3 - 0.125) + (0.125 - 0.025)) V / 10 uA = 2.945 ns
-#   tsat of cch3 = 0.25 pF * (0.125 - 0.025) V / 10 uA = 2.5 ns
-#   tlin per unit = 38 fF * (0.3 - 0.23) V / 10 uA = 0.266 ns
-#   tlin of cg5 and cch3 = 0.45 pF * 0.07 V / 10 uA = 3.15 ns
-#   window = 390.625 ns / 2 - 60 ns = 135.3125 ns
-#   units = floor((135.3125 - 2.5 - 3.15) / (2.945 + 0.266)) = floor(40.38) = 40, of which 8 are trim
-#   tsat = 40 * 2.945 + 2.5 = 120.3 ns, tlin = 40 * 0.266 + 3.15 = 13.79 ns, together 134.09 ns
-# so 40 units fit up to a margin of 195.3125 - 134.09 = 61.2225 ns,
-# and 9 units (one fixed and 8 of trim) need 9 * 3.211 + 5.65 = 34.549 ns, a margin of at most 160.7635 ns
-set sizing_hand {va1 0.3 vth5 0.23 vdsat3 0.125 vds3_deep 0.025 cg5 0.2e-12 cch3 0.25e-12 c_unit 38e-15}
+# hand calculation at Iref1 = 5 uA (k = 0.5), a charging level of 0.8 V and a 40 ns margin
+#   tsat per unit = 31 fF * ((0.8 - 0.3 - 0.125) + (0.125 - 0.025)) V / 5 uA = 2.945 ns
+#   tsat of cch3 = 0.15 pF * (0.125 - 0.025) V / 5 uA = 3 ns
+#   tlin per unit = 31 fF * (0.3 - 0.23) V / 5 uA = 0.434 ns
+#   tlin of cg5 and cch3 = 0.35 pF * 0.07 V / 5 uA = 4.9 ns
+#   window = 390.625 ns / 2 - 40 ns = 155.3125 ns
+#   units = floor((155.3125 - 3 - 4.9) / (2.945 + 0.434)) = floor(43.63) = 43, of which 8 are trim
+#   tsat = 43 * 2.945 + 3 = 129.635 ns, tlin = 43 * 0.434 + 4.9 = 23.562 ns, together 153.197 ns
+# so 43 units fit up to a margin of 195.3125 - 153.197 = 42.1155 ns,
+# and 9 units (one fixed and 8 of trim) need 9 * 3.379 + 7.9 = 38.311 ns, a margin of at most 157.0015 ns
+set sizing_hand {vchg 0.8 va1 0.3 vth5 0.23 vdsat3 0.125 vds3_deep 0.025 cg5 0.2e-12 cch3 0.15e-12 c_unit 31e-15}
 
-test sizing-hand-times {tsat and tlin of 40 units match the hand calculation} -body {
-    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 1 40]
+test sizing-hand-times {tsat and tlin of 43 units match the hand calculation} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 0.5 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {120.3000 13.7900}
+} -result {129.6350 23.5620}
 
-test sizing-hand-units {the hand operating point chooses 40 units at mid-code} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs] 1
-} -result 40
+test sizing-hand-units {the hand operating point chooses 43 units at mid-code} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 40] 0.5
+} -result 43
 
-test sizing-hand-k {k = 2 doubles Iref1 and halves both times} -body {
-    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 2 40]
+test sizing-hand-k {k = 1 doubles Iref1 and halves both times} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 1 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {60.1500 6.8950}
+} -result {64.8175 11.7810}
 
-test sizing-margin-inside {a margin just inside the limit keeps 40 units} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.22] 1
-} -result 40
+test sizing-hand-vref {the fall starts from vchg, so VREF itself leaves the times alone} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs vref 1.1] 0.5 43]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {129.6350 23.5620}
 
-test sizing-margin-past {a margin just past the limit leaves the window one unit too small for 40} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 61.23] 1
-} -result 39
+test sizing-margin-inside {a margin just inside the limit keeps 43 units} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 42.11] 0.5
+} -result 43
+
+test sizing-margin-past {a margin just past the limit leaves the window one unit too small for 43} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 42.12] 0.5
+} -result 42
 
 test sizing-margin-least {a margin just inside the least window keeps one fixed unit} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 160.76] 1
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 157.00] 0.5
 } -result 9
 
 test sizing-margin-none {a margin that no whole number of units fits fails} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 160.77] 1
-} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 34.55 ns and 34.54 ns are left before the margin}
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 157.01] 0.5
+} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 38.31 ns and 38.30 ns are left before the margin}
 
 test sizing-margin-phase {a margin longer than phase 2 fails} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 200] 1
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 200] 0.5
 } -returnCodes error -match glob -result {sizing: no whole number of MIM units fits the timing window, *}
 
 # trim range and step against C at mid-code, 8 of 15 units switched in
@@ -103,16 +108,16 @@ test sizing-trim-code {a trim code beyond four bits fails} -body {
     lofts::sizing::check_trim 40 [sizing_inputs trim_code 16]
 } -returnCodes error -result {sizing: trim code 16 is outside 0 to 15}
 
-# mirror units
-set sizing_units {m1_units 10 m2_units 10 m3_units 10 m4_units 10 m5p_units 10 m5n_units 10}
+# mirror units, as the schematic has them: Iref1 of 5 uA and a charging current of 10 uA
+set sizing_units {m1_units 5 m2_units 10 m3_units 5 m4_units 10 m5p_units 10 m5n_units 10 m7_units 2 p_units 1 charge_units 5}
 
-test sizing-units-plain {ten units everywhere give k = 1 and a 1:1 mirror} -body {
+test sizing-units-plain {the units of the schematic give k = 0.5, a 1:1 mirror and a charging current of Iref0} -body {
     lofts::sizing::check_units $sizing_units [sizing_inputs]
-} -result {k 1.0 mirror_ratio 1.0 m5_units 10}
+} -result {k 0.5 mirror_ratio 1.0 m5_units 10 charge_ratio 1.0}
 
-test sizing-units-k {twenty units of M1 and M3 give k = 2} -body {
-    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 20 m3_units 20}] [sizing_inputs]] k
-} -result 2.0
+test sizing-units-k {ten units of M1 and M3 with twice the charging current give k = 1} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m3_units 10 charge_units 10}] [sizing_inputs]] k
+} -result 1.0
 
 test sizing-units-halves-pn {more units of M5 in half P than in half N fail} -body {
     lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20}] [sizing_inputs]
@@ -136,7 +141,7 @@ test sizing-units-half-bias {a 2:1 mirror at Iref0 = 5 uA gives the plateau} -bo
 
 test sizing-units-cascode {a cascode ratio unlike the mirror ratio fails} -body {
     lofts::sizing::check_units [dict merge $sizing_units {m3_units 20}] [sizing_inputs]
-} -returnCodes error -result {sizing: M3/M1 of 20/10 units and M4/M2 of 10/10 units differ, so a1 would not follow the mirror node}
+} -returnCodes error -result {sizing: M3/M1 of 20/5 units and M4/M2 of 10/10 units differ, so a1 would not follow the mirror node}
 
 test sizing-units-bias-inside {Iref0 off by 0.5 ppm still gives the plateau} -body {
     dict get [lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10.000005e-6]] mirror_ratio
@@ -150,12 +155,36 @@ test sizing-units-missing {a parameter file without M4 fails} -body {
     lofts::sizing::check_units [dict remove $sizing_units m4_units] [sizing_inputs]
 } -returnCodes error -result {sizing: no m4_units in the parameter file}
 
+test sizing-units-charge-missing {a parameter file without MC fails} -body {
+    lofts::sizing::check_units [dict remove $sizing_units charge_units] [sizing_inputs]
+} -returnCodes error -result {sizing: no charge_units in the parameter file}
+
+test sizing-units-charge-above {a charging current of 5.1 uA over Iref1 = 5 uA passes} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m7_units 1 p_units 10 charge_units 51}] [sizing_inputs]] charge_ratio
+} -result 0.51
+
+test sizing-units-charge-equal {a charging current equal to Iref1 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m7_units 1 p_units 10 charge_units 50}] [sizing_inputs]
+} -returnCodes error -result {sizing: the charging current of 5 uA (M7 1, MP 10 and MC 50 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
+
+test sizing-units-charge-below {a charging current below Iref1 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {charge_units 2}] [sizing_inputs]
+} -returnCodes error -result {sizing: the charging current of 4 uA (M7 2, MP 1 and MC 2 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
+
 # device data from the op run
-test sizing-op-good {a real op log gives all seven values} -body {
+test sizing-op-good {a real op log gives all eight values} -body {
     set device [lofts::sizing::parse_values [sizing_read sizing_op_good.txt] $lofts::sizing::device_names good]
     lofts::sizing::check_device $device
-    list [dict size $device] [dict get $device vds3_deep] [dict get $device c_unit]
-} -result {7 0.03197924 3.83e-14}
+    list [dict size $device] [dict get $device vchg] [dict get $device vds3_deep] [dict get $device c_unit]
+} -result {8 0.7850452 0.0319791 3.1095e-14}
+
+test sizing-op-vchg-missing {an op log without vchg fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_vchg_missing.txt] $lofts::sizing::device_names missing
+} -returnCodes error -result {sizing: no value of vchg in missing}
+
+test sizing-op-vchg-garbled {an op log with a garbled vchg fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_vchg_garbled.txt] $lofts::sizing::device_names garbled
+} -returnCodes error -result {sizing: vchg = '7.850452e-01 V' in garbled is not a number}
 
 test sizing-op-missing {an op log without cch3 fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_missing.txt] $lofts::sizing::device_names missing
@@ -163,7 +192,7 @@ test sizing-op-missing {an op log without cch3 fails} -body {
 
 test sizing-op-garbled {an op log with a garbled cch3 fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_garbled.txt] $lofts::sizing::device_names garbled
-} -returnCodes error -result {sizing: cch3 = '2.511799e-13x' in garbled is not a number}
+} -returnCodes error -result {sizing: cch3 = '1.324205e-13x' in garbled is not a number}
 
 test sizing-op-deep-missing {an op log without vds3_deep fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_deep_missing.txt] $lofts::sizing::device_names missing
@@ -171,7 +200,7 @@ test sizing-op-deep-missing {an op log without vds3_deep fails} -body {
 
 test sizing-op-deep-garbled {an op log with a garbled vds3_deep fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_deep_garbled.txt] $lofts::sizing::device_names garbled
-} -returnCodes error -result {sizing: vds3_deep = '3.197924e-02V' in garbled is not a number}
+} -returnCodes error -result {sizing: vds3_deep = '3.197910e-02V' in garbled is not a number}
 
 test sizing-op-nan {an op log with vth5 = nan fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_nan.txt] $lofts::sizing::device_names nan
@@ -183,63 +212,84 @@ test sizing-op-twice {an op log that prints va1 twice fails} -body {
 
 test sizing-op-empty {an empty op log fails} -body {
     lofts::sizing::parse_values {} $lofts::sizing::device_names empty
-} -returnCodes error -result {sizing: no value of va1 in empty}
+} -returnCodes error -result {sizing: no value of vchg in empty}
 
 test sizing-device-missing {device data without c_unit fails} -body {
-    lofts::sizing::times [dict remove $sizing_hand c_unit] [sizing_inputs] 1 46
+    lofts::sizing::times [dict remove $sizing_hand c_unit] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: no c_unit in the device data}
 
+test sizing-device-vchg-missing {device data without vchg fails} -body {
+    lofts::sizing::times [dict remove $sizing_hand vchg] [sizing_inputs] 0.5 43
+} -returnCodes error -result {sizing: no vchg in the device data}
+
+test sizing-device-vchg-garbled {device data with a garbled vchg fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vchg 0.8V] [sizing_inputs] 0.5 43
+} -returnCodes error -result {sizing: vchg = '0.8V' in the device data is not a number}
+
 test sizing-device-garbled {device data with a garbled vdsat3 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vdsat3 0.125V] [sizing_inputs] 1 46
+    lofts::sizing::times [dict replace $sizing_hand vdsat3 0.125V] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: vdsat3 = '0.125V' in the device data is not a number}
 
 test sizing-device-deep-missing {device data without vds3_deep fails} -body {
-    lofts::sizing::times [dict remove $sizing_hand vds3_deep] [sizing_inputs] 1 40
+    lofts::sizing::times [dict remove $sizing_hand vds3_deep] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: no vds3_deep in the device data}
 
 test sizing-device-deep-garbled {device data with a garbled vds3_deep fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vds3_deep 25mV] [sizing_inputs] 1 40
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 25mV] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: vds3_deep = '25mV' in the device data is not a number}
 
 test sizing-device-deep-zero {a deep triode drain voltage of 0 V fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0] [sizing_inputs] 1 40
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: vds3_deep = 0 must be above 0}
 
 test sizing-device-deep-least {a deep triode drain voltage of 1 uV gives the times} -body {
-    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 1e-6] [sizing_inputs] 1 40]
+    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 1e-6] [sizing_inputs] 0.5 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {124.7248 13.7900}
+} -result {137.0497 23.5620}
 
 test sizing-device-deep-most {a deep triode drain voltage 1 mV under vdsat3 gives the times} -body {
-    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.124] [sizing_inputs] 1 40]
+    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.124] [sizing_inputs] 0.5 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {102.7770 13.7900}
+} -result {100.2716 23.5620}
 
 test sizing-device-deep-saturation {a deep triode drain voltage equal to vdsat3 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.125] [sizing_inputs] 1 40
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.125] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: the deep triode drain voltage vds3_deep = 0.125 V of M3 is not below its saturation voltage vdsat3 = 0.125 V}
 
 test sizing-device-threshold {a plateau gate voltage at the threshold of M5 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand va1 0.23] [sizing_inputs] 1 46
+    lofts::sizing::times [dict replace $sizing_hand va1 0.23] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: the plateau gate voltage va1 = 0.23 V is not above the threshold vth5 = 0.23 V of M5}
 
 test sizing-device-negative {a negative gate capacitance of M5 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand cg5 -1e-15] [sizing_inputs] 1 46
+    lofts::sizing::times [dict replace $sizing_hand cg5 -1e-15] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: cg5 = -1e-15 must not be below 0}
 
 test sizing-device-unit {a MIM unit of 0 F fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand c_unit 0] [sizing_inputs] 1 46
+    lofts::sizing::times [dict replace $sizing_hand c_unit 0] [sizing_inputs] 0.5 43
 } -returnCodes error -result {sizing: c_unit = 0 must be above 0}
 
-test sizing-device-vref {a charging level at va1 + vdsat3 fails} -body {
-    lofts::sizing::times $sizing_hand [sizing_inputs vref 0.425] 1 46
-} -returnCodes error -result {sizing: vref = 0.425 V is not above va1 + vdsat3 = 0.425 V}
+test sizing-device-vchg-above {a charging level 1 mV above va1 + vdsat3 gives the times} -body {
+    set times [lofts::sizing::times [dict replace $sizing_hand vchg 0.426] [sizing_inputs] 0.5 43]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {29.9266 23.5620}
+
+test sizing-device-vchg-level {a charging level at va1 + vdsat3 fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vchg 0.425] [sizing_inputs] 0.5 43
+} -returnCodes error -result {sizing: the charging level vchg = 0.425 V is not above va1 + vdsat3 = 0.425 V}
+
+test sizing-device-vchg-below {a charging level below va1 + vdsat3 fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vchg 0.4] [sizing_inputs] 0.5 43
+} -returnCodes error -result {sizing: the charging level vchg = 0.4 V is not above va1 + vdsat3 = 0.425 V}
+
+test sizing-device-vchg-zero {a charging level of 0 V fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand vchg 0] [sizing_inputs] 0.5 43
+} -returnCodes error -result {sizing: vchg = 0 must be above 0}
 
 # parameter file
 test sizing-params-real {the parameter file of the schematic reads} -body {
     set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
-    lmap name {unit_w m5p_units trim3_units} {dict get $params $name}
-} -result {2u 10 8}
+    lmap name {unit_w m5p_units trim3_units charge_units replica_units} {dict get $params $name}
+} -result {2u 10 8 5 5}
 
 test sizing-params-absent {a parameter file that does not exist fails} -body {
     lofts::sizing::read_params [file join $sizing_cases sizing_nofile.txt]
@@ -298,13 +348,15 @@ test sizing-params-whole {rewriting with a fraction of a unit fails} -body {
 } -returnCodes error -result {sizing: c_units = 38.5 is not a whole number of units}
 
 # pulse deck and the ngspice runs
-test sizing-deck-bench {the pulse deck keeps the bench and adds the crossings} -body {
+test sizing-deck-bench {the pulse deck keeps the bench, sets the mid-code and adds the crossings} -body {
     set deck [lofts::sizing::pulse_deck [file join $sizing_root benches pulse.sp] [sizing_inputs] $sizing_hand]
     list [regexp -line {^\.include /\S+/benches/timing.spice$} $deck] \
+        [regexp -line {^\.include /\S+/benches/supplies.spice$} $deck] \
+        [regexp -line {^\.param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1$} $deck] \
         [regexp -line {^meas tran saturation_end when vds3=0.025 fall=1 td=\$&open$} $deck] \
         [regexp -line {^meas tran fall_end when v\(xdut.xp.a1\)=0.23 fall=1 td=\$&open$} $deck] \
-        [regexp -line {^alter vref dc=1.1$} $deck]
-} -result {1 1 1 1}
+        [regexp -line "^alter vref dc=[dict get [sizing_inputs] vref]\$" $deck]
+} -result {1 1 1 1 1 1}
 
 test sizing-deck-no-control {a bench without a control block fails} -body {
     lofts::sizing::pulse_deck [file join $sizing_cases sizing_bench_no_control.sp] [sizing_inputs] $sizing_hand
@@ -354,8 +406,24 @@ test sizing-run-error-line {needs ngspice, a run that ends normally after an err
 test sizing-run-op {needs ngspice, the op deck gives device data in the range of the kit} -body {
     set device [lofts::sizing::run_op [file join $sizing_scratch op] [sizing_inputs]]
     dict with device {}
-    list [expr {$va1 > 0.2 && $va1 < 0.4}] [expr {$vth5 > 0.1 && $vth5 < $va1}] \
+    list [expr {$vchg > 0.7 && $vchg < 0.9}] [expr {$va1 > 0.2 && $va1 < 0.4}] [expr {$vth5 > 0.1 && $vth5 < $va1}] \
         [expr {$vdsat3 > 0.05 && $vdsat3 < 0.2}] [expr {$vds3_deep > 0.02 && $vds3_deep < 0.05}] \
         [expr {$cg5 > 1e-14 && $cg5 < 1e-12}] [expr {$cch3 > 1e-14 && $cch3 < 1e-12}] \
-        [expr {abs($c_unit - 38.3e-15) < 1e-15}]
-} -result {1 1 1 1 1 1 1}
+        [expr {abs($c_unit - 31.1e-15) < 1e-15}]
+} -result {1 1 1 1 1 1 1 1}
+
+# the replica's source rises with VREF, and its gate a little more for the body effect
+# the clamp's body effect and the drop of its switch make the level rise faster than VREF
+test sizing-run-op-vref {needs ngspice, the charging level follows VREF} -body {
+    set low [lofts::sizing::run_op [file join $sizing_scratch op_low] [sizing_inputs vref 0.35]]
+    set high [lofts::sizing::run_op [file join $sizing_scratch op_high] [sizing_inputs vref 0.45]]
+    set rise [expr {[dict get $high vchg] - [dict get $low vchg]}]
+    expr {$rise > 0.1 && $rise < 0.2 ? "follows" : "rises by $rise V"}
+} -result follows
+
+test sizing-run-pulse {needs ngspice, the pulse run at the sizing's bias ends both times inside phase 2} -body {
+    set device [lofts::sizing::run_op [file join $sizing_scratch op] [sizing_inputs]]
+    set simulated [lofts::sizing::run_pulse [file join $sizing_scratch pulse] [sizing_inputs] $device]
+    set sum [expr {[dict get $simulated tsat_simulated_ns] + [dict get $simulated tlin_simulated_ns]}]
+    expr {$sum < 0.5e9 / [dict get [sizing_inputs] fs] ? "inside" : "ends $sum ns after phase 2 starts"}
+} -result inside
