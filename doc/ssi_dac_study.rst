@@ -130,7 +130,7 @@ Smaller switches remove most of the glitch. The pulse charge then still differs 
 Attempt 2, trim alone
 ---------------------
 
-The second attempt keeps every size of attempt 1 and applies the trim code that the trim search found for each corner (``make trim``, target ratio 0.28). The codes were 7 at tt, 6 at ss_wcs, 9 at ff_bcs, 14 at ss_bcs, 2 at ff_wcs, 8 at sf and 6 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 148ef7f.
+The second attempt keeps every size of attempt 1 and applies the trim code that the trim search found for each corner (``make trim``, target ratio 0.28, since raised). The codes were 7 at tt, 6 at ss_wcs, 9 at ff_bcs, 14 at ss_bcs, 2 at ff_wcs, 8 at sf and 6 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 148ef7f.
 
 .. list-table::
    :header-rows: 1
