@@ -4,9 +4,9 @@ namespace eval lofts::trim {
     package require lofts
 
     # the ratio is the mean OUTP current with DP every period over the static plateau, which a user
-    # can measure on the pins, so the target ends the pulse at 0.33 Ts of effective width
+    # can measure on the pins, so the target ends the pulse at 0.30 Ts of effective width
     variable inputs {
-        target 0.33
+        target 0.30
         temperature 27
         vdd 1.2
         limits signoff/ssi_dac.limits.toml

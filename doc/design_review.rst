@@ -16,7 +16,7 @@ The plan was reviewed before design work started, and the plan was fixed for eve
      - high
      - With a fixed charging level no C meets the peak row at ss_bcs and -40 C and the edge row at ff_wcs and 125 C. Trimmed at 27 C, the charge still grows 6 to 7 % from -40 to 125 C.
      - Trim units in the MIM array, a charging level that tracks the plateau gate voltage, a steep turn-off of M5 and a small load on a1.
-     - The pulse and jitter rows at all 21 conditions on the schematic, and the attempts recorded in the sizing study. Not built yet: the crossing run and the tracking measures.
+     - The trim search from pin measurements and its table, the tracking charging level, the pulse and jitter rows at all 21 conditions on the schematic, and four attempts recorded in the sizing study. The window is not closed, and the peak and edge rows stand in the pending list. Not built yet: the crossing run.
    * - R2
      - high
      - The matching budget left out M3 and the path by which M1 also lowers the plateau. 100 um2 devices give 2.9 to 3.2 % against the 3 % row.
@@ -36,7 +36,7 @@ The plan was reviewed before design work started, and the plan was fixed for eve
      - medium
      - Unit sizes frozen before the sizing study would force redrawn cells and reworked tilers.
      - Provisional units first, final units from the sizing study, tilers after it. A new unit is a new leaf cell.
-     - The unit sizes in the library manual are marked provisional, and the tiling procedures come after the sizing study in the order of work.
+     - The switch and MIM units were redrawn as new leaf cells from the sizing study and the first ones retired, before any tiling procedure was written.
    * - R6
      - medium
      - With M5 of one or two units a 10 % change is a fraction of a unit.
@@ -76,7 +76,7 @@ The plan was reviewed before design work started, and the plan was fixed for eve
      - high
      - Sign-off takes each corner's trim code from the corner name, which a chip cannot know. A chip with C 10 % low left at the middle code gives a peak ratio near 1.70.
      - The trim code is found at 27 C by a procedure from pin measurements alone, and the trim search uses that procedure.
-     - Not built yet: the trim search and its table, and the trim procedure of the datasheet.
+     - The trim search, which picks the code from the static plateau and the mean OUTP current alone. Not built yet: the trim procedure in the datasheet.
    * - S2
      - medium
      - No figure reports the plateau current. The ratio rows do not see a plateau of 7.4 uA, and the noise and supply rows become easier.

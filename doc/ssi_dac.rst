@@ -8,11 +8,11 @@ Circuit
 
 The schematic is ``dac/ssi_dac.spice``. Every size comes from ``dac/ssi_dac_params.spice``, which the sizing code writes and which the layout procedures will read.
 
-Both halves share the reference stack M2/M4. IREF sinks Iref0 into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 and a steering pair.
+Both halves share the reference stack M2/M4. IREF sinks Iref0 into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. M1 and M3 have half the units of M2 and M4, so Iref1 is half of Iref0, and M5 has as many units as M2, so the plateau equals Iref0. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5, its charging circuit and a steering pair.
 
-In phase 1 the pmos switch S1 connects TOP to the charging level, which is VREF in the present design. M1/M3 draw Iref1 through S1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 opens and C discharges through M3 and M1. M5 has its gate on a1 and mirrors M2 while M3 is saturated. Once M3 enters the triode region, a1 follows TOP down and M5 turns off.
+In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source is mirrored from Iref0 through XM7 and XMP and gives twice Iref1. The clamp XMR, a diode-connected replica of M5 whose source reaches VREF through an nmos switch, takes what M1/M3 leave over. TOP therefore charges to VREF plus the gate voltage of a replica of M5, and the swing of TOP follows VREF rather than the process and temperature of M5. M1/M3 draw Iref1 throughout phase 1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 and the clamp switch open and C discharges through M3 and M1. M5 has its gate on a1 and mirrors M2 while M3 is saturated. Once M3 enters the triode region, a1 follows TOP down and M5 turns off.
 
-The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement. S1 is a pmos switch because VREF lies too close to the supply for an nmos switch to pass it.
+The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement.
 
 The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats and adds almost nothing. The two bias lines are decoupled to VSS by MIM arrays against the channel charge that the triode M3 draws from the cascode gate line.
 
@@ -27,10 +27,10 @@ Pins
      - function
    * - VDD, VSS
      - supply
-     - 1.2 V and ground. VDD only biases the wells of the pmos switches.
+     - 1.2 V and ground
    * - VREF
      - reference input
-     - charging level of C
+     - sets the swing of TOP above the replica of M5, 0.35 V in the testbenches, and takes back the clamp current
    * - VCM
      - reference input
      - dump node at the output common-mode voltage, 0.6 V in the testbenches
@@ -39,7 +39,7 @@ Pins
      - Iref0 of 10 uA, sunk into the M2/M4 stack
    * - PHI1, PHI1B
      - clock inputs
-     - phase 1 and its complement, which drive S1 and its dummies
+     - phase 1 and its complement, which drive S1, the clamp switch and their dummies
    * - PHI2, PHI2B
      - clock inputs
      - phase 2 and its complement. They gate DP and DN in the quantizer latch and have no load in the DAC.
@@ -56,7 +56,7 @@ Pins
 Benches
 -------
 
-The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises before DP falls, so each steering pair makes before it breaks. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
+The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises before DP falls, so each steering pair makes before it breaks. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
 
 .. list-table::
    :header-rows: 1

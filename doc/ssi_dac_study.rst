@@ -1,43 +1,43 @@
 Sizing study of the SSI DAC
 ===========================
 
-The study sizes the DAC so that every timing row holds at all 21 conditions, the seven corners at -40, 27 and 125 C. Until the layout exists, sign-off judges each row on the schematic, as the item ROW/schematic. Every attempt below names its parameters and the worst figure of each row, first at ss_bcs and -40 C and at ff_wcs and 125 C, where the pulse sits nearest the two edges of the timing window.
+The study sizes the DAC so that every timing row holds at all 21 conditions, the seven corners at -40, 27 and 125 C. Attempt 4 is the kept design. Until the layout exists, sign-off judges each row on the schematic, as the item ROW/schematic. Every attempt below names its parameters and the worst figure of each row, first at ss_bcs and -40 C and at ff_wcs and 125 C, where the pulse sits nearest the two edges of the timing window.
 
 Sizing code
 -----------
 
-``dac/sizing.tcl`` (``make sizing``) takes the clock frequency, the 10 uA plateau, the charging level VREF, a margin before the end of phase 2 and device data from an operating-point run of bare kit devices at the plateau bias (``dac/sizing_op.sp``). From equation 5 of the SSI paper, extended with the channel of the triode M3 (design review R10), it predicts
+``dac/sizing.tcl`` (``make sizing``) takes the clock frequency, the 10 uA plateau, VREF, a margin before the end of phase 2 and device data from an operating-point run of bare kit devices at the plateau bias (``dac/sizing_op.sp``). From equation 5 of the SSI paper, extended with the channel of the triode M3 (design review R10), it predicts
 
 .. math::
 
-   T_{sat} = \frac{C (V_{REF} - V_{a1} - V_{dsat3}) + (C + C_{ch3})(V_{dsat3} - V_{ds3,deep})}{I_{ref1}}, \qquad
+   T_{sat} = \frac{C (V_{chg} - V_{a1} - V_{dsat3}) + (C + C_{ch3})(V_{dsat3} - V_{ds3,deep})}{I_{ref1}}, \qquad
    T_{lin} = \frac{(C + C_{g5} + C_{ch3})(V_{a1} - V_{th5})}{I_{ref1}}
 
-where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vds3,deep is the drain voltage of M3 in deep triode, carrying Iref1 with its source at the threshold of M5. C is the largest whole number of MIM units, with the trim at mid-code, for which Tsat + Tlin ends the margin before phase 2 ends. The code keeps the trim groups binary and checks that they reach at least -15 % and +15 % of C in steps of at most 3 %. It writes ``dac/ssi_dac_params.spice`` and then simulates the pulse at tt and 27 C. The simulated Tsat ends when V(TOP) - V(a1) falls to Vds3,deep, and Tlin when a1 falls to Vth5.
-
-At a margin of 60 ns the code chose 32 fixed units, 40 units (1.53 pF) at mid-code, with a trim range of -20.0 % to +17.5 % in steps of 2.5 %. The margin is large because a smaller one asks for more units than four binary groups of one unit can trim by 15 %. The table is from ``make sizing`` at commit 381034a.
+where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vchg is the charging level of TOP, which was VREF itself in attempts 1 and 2 and is the clamp level of the tracking design, measured on a replica clamp with its switch. Vds3,deep is the drain voltage of M3 in deep triode, carrying Iref1 with its source at the threshold of M5. C is the largest whole number of MIM units, with the trim at mid-code, for which Tsat + Tlin ends the margin before phase 2 ends. The code keeps the trim groups binary and checks that they reach at least -15 % and +15 % of C in steps of at most 3 %, which holds for 34 to 46 units at mid-code. It writes ``dac/ssi_dac_params.spice`` and then simulates the pulse at tt and 27 C. The simulated Tsat ends when V(TOP) - V(a1) falls to Vds3,deep, and Tlin when a1 falls to Vth5.
 
 .. list-table::
    :header-rows: 1
 
-   * - time
-     - predicted
-     - simulated
-     - error
-   * - Tsat
-     - 120.8 ns
-     - 131.7 ns
-     - -8.2 %
-   * - Tlin
-     - 13.1 ns
-     - 3.0 ns
-     - +333 %
-   * - Tsat + Tlin
-     - 133.9 ns
-     - 134.7 ns
-     - -0.6 %
+   * - design
+     - margin
+     - C at mid-code
+     - Tsat predicted / simulated
+     - Tlin predicted / simulated
+     - sum predicted / simulated
+   * - attempts 1 and 2, commit 381034a
+     - 60 ns
+     - 40 units of 38.3 fF, 1.53 pF
+     - 120.8 / 131.7 ns
+     - 13.1 / 3.0 ns
+     - 133.9 / 134.7 ns (-0.6 %)
+   * - attempt 3, commit a652323
+     - 60 ns
+     - 45 units of 31.1 fF, 1.40 pF
+     - 113.1 / 140.5 ns
+     - 19.7 / 6.0 ns
+     - 132.9 / 146.5 ns (-9.3 %)
 
-The sum is predicted well, but the split is not. In the simulation a1 does not wait at its plateau until M3 is in deep triode. It droops through R.1 and falls through most of R.2, so when V(TOP) - V(a1) reaches Vds3,deep only the last 9 mV of the fall remain. The timing window depends on the sum alone.
+The split between Tsat and Tlin is not predicted well. In the simulation a1 does not wait at its plateau until M3 is in deep triode. It droops through R.1 and falls through most of R.2, so when V(TOP) - V(a1) reaches Vds3,deep only the last few mV of the fall remain. The timing window depends on the sum. For the tracking design the sum is 9 % short, because the top plate also carries the clamp and the charging switch, which the model leaves out.
 
 Attempt 1, fixed charging level
 -------------------------------
@@ -130,7 +130,7 @@ Smaller switches remove most of the glitch. The pulse charge then still differs 
 Attempt 2, trim alone
 ---------------------
 
-The second attempt keeps every size of attempt 1 and applies the trim code that the trim search found for each corner (``make trim``, target ratio 0.28, since raised). The codes were 7 at tt, 6 at ss_wcs, 9 at ff_bcs, 14 at ss_bcs, 2 at ff_wcs, 8 at sf and 6 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 148ef7f.
+The second attempt keeps every size of attempt 1 and applies the trim code that the trim search found for each corner (``make trim``) at a target ratio of 0.28. The codes were 7 at tt, 6 at ss_wcs, 9 at ff_bcs, 14 at ss_bcs, 2 at ff_wcs, 8 at sf and 6 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 148ef7f.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +205,154 @@ Nine probes of ``signoff sim`` on attempt 2 with 0.3 um switches, alone and with
 
 At -40 C the pulse is short, 1.07 to 1.33 pC against 1.69 pC at ff_wcs and 125 C, because the swing of TOP from a fixed VREF shrinks as the gate voltage of M5 rises in the cold. Longer cascodes flatten the plateau a little but lengthen the fall (the residual at ff_wcs and 125 C rose from 3.3 % to 8.2 %). The charge must follow the gate voltage of M5, which the tracking charging level of attempt 3 provides.
 
+Attempt 3, tracking charging level
+----------------------------------
+
+The third attempt charges TOP to VREF plus the gate voltage of a replica of M5, so that the swing follows VREF. In phase 1 a pmos current source of twice Iref1 charges TOP through S1, and the diode-connected replica XMR, whose source reaches VREF through an nmos switch, clamps TOP and takes the rest of the current back into VREF. Iref1 drops to half of Iref0 to keep the charging current inside the supply row, so M1 and M3 have 5 units, and the smaller C needs a smaller MIM unit to keep the trim step under 3 %. The steering and charging switches are 0.3 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - mirror unit, M2, M5
+     - W/L = 2 um / 2 um, 10 units, M5 10 units in each half
+   * - M1, M3, M4
+     - 5, 5 and 10 units of 2 um / 2 um
+   * - charging source, bias branch, clamp
+     - 5 pmos units at 2 uA each, XM7 2 units with a 1-unit pmos diode, clamp 5 units
+   * - switches
+     - W/L = 0.3 um / 0.13 um, dummies 0.15 um
+   * - C
+     - 37 fixed units of 4.5 um by 4.5 um and trim groups of 1, 2, 4 and 8 units, 45 units (1.40 pF) at mid-code
+   * - VREF, VCM, Iref0
+     - 0.35 V, 0.6 V, 10 uA
+
+``make headroom`` gives the charging level at the end of phase 1 and the headroom of the pmos charging source, its source-drain voltage less its saturation voltage, with the trim at code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - charging level
+     - headroom of the charging source
+   * - ss_bcs, -40 C
+     - 0.831 V
+     - 36 mV
+   * - ff_wcs, 125 C
+     - 0.656 V
+     - 110 mV
+
+A first choice of VREF of 0.45 V left the source 87 mV short of saturation at ss_bcs and -40 C, so VREF went down to 0.35 V.
+
+The trim search at a target ratio of 0.33 chose 9 at tt, 5 at ss_wcs, 14 at ff_bcs, 14 at ss_bcs, 5 at ff_wcs, 8 at sf and 9 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 8f9c12e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0104
+     - 0.0847
+     - 0.0847 at ff_wcs, 125 C
+   * - peak_current
+     - 1.6
+     - 1.88
+     - 1.64
+     - 1.91 at fs, -40 C
+   * - supply_current
+     - 50 uA
+     - 37.3
+     - 45.6
+     - 45.6 at ff_bcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 9.57
+     - 12.17
+     - 12.17 at ff_wcs, 125 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 1.05
+     - 10.0
+     - 10.0 at ff_wcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 2.07
+     - not run
+     - 2.07 at ss_bcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 1.80
+     - not run
+     - 1.80 at ss_bcs, -40 C
+
+The tracking level removes the spread between the process and capacitor corners, so the trimmed pulses at one temperature now lie within a few percent of each other. The peak ratio falls from 3.8 to between 1.64 and 1.91. What remains is a spread with temperature. At every corner the charge and the plateau grow from -40 C to 125 C, the edge row misses at all seven corners at 125 C, and the peak ratio is worst at -40 C. Two causes are seen in the figures. The plateau rises by about 11 % from -40 C to 125 C because a1 sits further above the mirror node when the cascode's gain drops in the heat, and the fall lengthens because the turn-off swing of a1 grows with temperature. The edge row, met in attempt 2, misses here, so the next attempt lowers the trim target.
+
+Attempt 4, lower trim target
+----------------------------
+
+The fourth attempt keeps the circuit of attempt 3 and lowers the trim target to 0.30, which ends every trimmed pulse earlier. The target cannot go much lower, because at ss_wcs code 0 already gives 0.299. The trim search chose 4 at tt, 0 at ss_wcs, 9 at ff_bcs, 8 at ss_bcs, 1 at ff_wcs, 3 at sf and 5 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 8f9c12e with that target and table, which the next commit holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0040
+     - 0.0590
+     - 0.0590 at ff_wcs, 125 C
+   * - peak_current
+     - 1.6
+     - 2.10
+     - 1.77
+     - 2.10 at sf, -40 C
+   * - supply_current
+     - 50 uA
+     - 36.9
+     - 45.4
+     - 45.5 at ff_bcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 9.49
+     - 12.11
+     - 12.11 at ff_wcs, 125 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 0.37
+     - 6.47
+     - 6.47 at ff_wcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 2.30
+     - not run
+     - 2.30 at ss_bcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 2.00
+     - not run
+     - 2.00 at ss_bcs, -40 C
+
+The edge row now misses at the two ff corners at 125 C only, and the peak row misses everywhere by more than in attempt 3. Nine probes on attempt 4 at ff_wcs and 125 C and at sf and -40 C, with cascodes of 4 um and 8 um length or 4 um width, lengthened the fall in the heat (0.071 to 0.120 %/ns at ff_wcs and 125 C) and improved the peak ratio by at most 7 %, so none was taken further.
+
+Kept design
+-----------
+
+Attempt 4 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the supply row at every condition and the edge row at 19 of 21 conditions. Against attempt 2, which met the edge row everywhere, it brings the worst peak ratio from 3.84 to 2.10, and it takes the spread between the process and capacitor corners out of the pulse. What it leaves open is the growth of the pulse with temperature after the trim at 27 C. The plateau grows by about 12 % from -40 C to 125 C, and the turn-off swing of a1 grows with it. The peak ratio at -40 C and the edge row at 125 C pull against each other through that growth, and the raw peak also carries the steering glitch. Closing the window needs a pulse whose plateau and fall do not grow with temperature, which none of the four attempts gives.
+
 Threshold sensitivities
 -----------------------
 
-``make sensitivity`` (``sim/sensitivity.sp``) shifts the threshold of one device of half P by 1 mV through its delvto and takes the change of the OUTP pulse charge, at tt and -40 C on attempt 1, at reltol 1e-5.
+``make sensitivity`` (``sim/sensitivity.sp``) shifts the threshold of one device of half P by 1 mV through its delvto and takes the change of the OUTP pulse charge, at tt and -40 C, at reltol 1e-5. The table is from attempt 1 and has not been repeated on the kept design.
 
 .. list-table::
    :header-rows: 1
@@ -227,4 +371,4 @@ At 1 uA per 2 um by 2 um unit the devices run near weak inversion (gm/Id of 22.5
 Run times
 ---------
 
-On this machine with 8 cores, one pulse run took about 20 s, one jitter run of three transients at the tight tolerances about 28 s, and the whole ``signoff run signoff/ssi_dac.toml`` on the schematic 2 min 14 s of wall time and 16 min 21 s of processor time.
+On this machine with 8 cores, the run of attempt 1 took 2 min 14 s of wall time and 16 min 21 s of processor time for the whole ``signoff run signoff/ssi_dac.toml`` on the schematic, with ngspice free to use several threads. Since attempt 2 every ngspice run has one thread, because parallel runs with several threads each stalled one another. One jitter run of three transients at the tight tolerances then takes about 42 s, alone or eight at a time. The whole run of attempt 3 took 3 min 45 s of wall time and 27 min 8 s of processor time, and its trim search (``make trim``, 42 transients) 1 min 44 s and 11 min 17 s.
