@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the plan was fixed for every finding. The table keeps each finding with the case that showed it and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row.
+Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row.
 
 .. list-table::
    :header-rows: 1
