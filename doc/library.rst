@@ -139,3 +139,10 @@ The step times below are from one run of the steps on a fresh clone with an empt
      - 1.5 s
    * - whole ``.ci/run``
      - 16 s
+
+Guard-ring check
+----------------
+
+``checks/guard_ring.py`` reads a GDS with ``$PYTHON_EXE`` and KLayout's database and judges its one top cell. The devices are the gates, Activ under GatPoly. The tap diffusion is Activ in pSD outside the n-well for a substrate ring, and Activ outside pSD inside the n-well for a well ring. The cell passes when the merged tap diffusion, and the Metal1 that lies on it, each hold a hole that contains every gate. A cell with no device, a file that cannot be read and a run without files fail. The check prints one line for each cell and exits with 1 when any fails.
+
+``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, and two cells in both orders. ``make check`` will run the check on the tiled primitives once they are built with their rings.
