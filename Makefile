@@ -1,8 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim headroom clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim headroom guard-ring clean
 
 all: cells
 
@@ -25,6 +26,7 @@ signoff:
 
 check:
 	$(MAKE) cells
+	$(MAKE) guard-ring
 	$(MAKE) test
 	$(MAKE) trim
 	$(MAKE) signoff
@@ -60,3 +62,6 @@ trim:
 
 headroom:
 	tclsh sim/headroom.tcl
+
+guard-ring:
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds

@@ -56,7 +56,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - A bare device leaf breaks LU.b.
      - Each device leaf is signed off in a check cell with its tap row, each tiled primitive inside its guard ring.
-     - drc of the four check cells in ``signoff/lofts.toml``. Not built yet: the primitives in their rings.
+     - drc of the five check cells and the ringed switch in ``signoff/lofts.toml``. Not built yet: the tiled primitives in their rings.
    * - R10
      - medium
      - The gate-channel charge of the triode M3 loads the falling node and pulls the shared M3/M4 gate line by 57 mV with 32/4 um cascodes.

@@ -117,7 +117,7 @@ The strip row overhangs the leaf by 0.28 um on each side. ``make`` runs ``script
 Sign-off
 --------
 
-``signoff/lofts.toml`` lists the five check cells, and each passes drc, lvs and pex. The two match rows of the library wait for the tiled mirror and pair, and stand in ``signoff/pending``.
+``signoff/lofts.toml`` lists the five check cells and the ringed switch, and each passes drc, lvs and pex. The two match rows of the library wait for the tiled mirror and pair, and stand in ``signoff/pending``.
 
 Run times
 ---------
@@ -140,9 +140,35 @@ The step times below are from one run of the steps on a fresh clone with an empt
    * - whole ``.ci/run``
      - 16 s
 
+Guard rings
+-----------
+
+``lofts::guard_ring`` places a cell in a new top cell and draws a tap ring around its bounding box, closed on every side. The ring is diffusion, a row of contacts and a Metal1 strap of the same width. Its parameters come as a dict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - default
+   * - cell
+     - the cell to enclose
+     - required
+   * - kind
+     - p for a substrate ring on VSS, n for a well ring on VDD with its n-well
+     - p
+   * - space
+     - from the bounding box to the inner edge of the ring, in um
+     - 0.3
+   * - width
+     - of the diffusion and the strap, at least 0.3 um
+     - 0.3
+
+The contact rows of the left and right sides stop 0.18 um short of those of the bottom and top, which run through the corners. The cell's port labels are copied into the new top cell, and the ring's metal carries VSS or VDD. ``lofts_ring_nswitch`` holds the nmos switch in a substrate ring, and ``signoff/lofts.toml`` signs it off with the check cells. The fault ``guard_ring_gap`` (``tests/faults/guard_ring_gap.patch``) opens a 0.5 um gap in the right side of every ring, and the guard-ring check must then fail.
+
 Guard-ring check
 ----------------
 
 ``checks/guard_ring.py`` reads a GDS with ``$PYTHON_EXE`` and KLayout's database and judges its one top cell. The devices are the gates, Activ under GatPoly. The tap diffusion is Activ in pSD outside the n-well for a substrate ring, and Activ outside pSD inside the n-well for a well ring. The cell passes when the merged tap diffusion, and the Metal1 that lies on it, each hold a hole that contains every gate. A cell with no device, a file that cannot be read and a run without files fail. The check prints one line for each cell and exits with 1 when any fails.
 
-``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, and two cells in both orders. ``make check`` will run the check on the tiled primitives once they are built with their rings.
+``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, and two cells in both orders. ``make check`` runs the check on every ringed cell, ``build/gds/lofts_ring_*.gds``, before the tests.

@@ -9,6 +9,9 @@ set checks {
     {lofts_check_pswitch lofts_pswitch lofts_ntap_strip}
     {lofts_check_cmim_unit lofts_cmim_unit lofts_ptap_strip -gap 0.3}
 }
+set rings {
+    {lofts_ring_nswitch {cell lofts_nswitch kind p space 0.3}}
+}
 
 proc stream {name} {
     set path build/gds/$name.gds
@@ -18,7 +21,16 @@ proc stream {name} {
     }
 }
 
-proc build {leaves checks} {
+proc save_built {name} {
+    select top cell
+    set here [pwd]
+    cd build/mag
+    save $name
+    cd $here
+    stream $name
+}
+
+proc build {leaves checks rings} {
     lappend ::auto_path [file normalize tcl]
     package require lofts
     file mkdir build/mag build/gds
@@ -35,17 +47,18 @@ proc build {leaves checks} {
     foreach check $checks {
         set name [lindex $check 0]
         lofts::check_cell {*}$check
-        select top cell
-        set here [pwd]
-        cd build/mag
-        save $name
-        cd $here
-        stream $name
+        save_built $name
     }
-    puts "built [llength $leaves] leaf cells and [llength $checks] check cells"
+
+    foreach ring $rings {
+        lassign $ring name parameters
+        lofts::guard_ring $name $parameters
+        save_built $name
+    }
+    puts "built [llength $leaves] leaf cells, [llength $checks] check cells and [llength $rings] ringed cells"
 }
 
-if {[catch {build $leaves $checks} message]} {
+if {[catch {build $leaves $checks $rings} message]} {
     puts stderr "cells: $message"
     exit 1
 }

@@ -63,3 +63,39 @@ test check-built-row {the nfet tap row covers the leaf with its overhang} -body 
     lassign [lofts::mag_bbox [file join $::root build mag lofts_check_nfet_unit.mag]] x1 y1 x2 y2
     list [expr {$x1 <= $left - 0.28 + 1e-9}] [expr {$x2 >= $right + 0.28 - 1e-9}] [expr {$y1 < $bottom}]
 } -result {1 1 1}
+
+# guard ring parameters, checked before Magic is needed
+
+test ring-width-past {a ring just narrower than a contact with its enclosure fails} -body {
+    lofts::guard_ring ring {cell lofts_nswitch width 0.299}
+} -returnCodes error -result {lofts: guard ring width '0.299' must be at least 0.3 um, the contact and its enclosure}
+
+test ring-space-negative {a space just below zero fails} -body {
+    lofts::guard_ring ring {cell lofts_nswitch space -0.001}
+} -returnCodes error -result {lofts: guard ring space '-0.001' must be a number not below 0}
+
+test ring-kind {a kind other than p or n fails} -body {
+    lofts::guard_ring ring {cell lofts_nswitch kind nokit}
+} -returnCodes error -result {lofts: guard ring kind 'nokit' is not p or n}
+
+test ring-no-cell {a ring without its cell fails} -body {
+    lofts::guard_ring ring {kind p}
+} -returnCodes error -result {lofts: a guard ring needs the cell it encloses}
+
+test ring-unknown {an unknown parameter fails} -body {
+    lofts::guard_ring ring {cell lofts_nswitch gap 1}
+} -returnCodes error -result {lofts: unknown guard ring parameter gap}
+
+test ring-missing-cell {a cell with no layout fails} -body {
+    lofts::guard_ring ring {cell lofts_nokit_unit}
+} -returnCodes error -match glob -result {lofts: no layout for cell 'lofts_nokit_unit' in *}
+
+test ring-built-ports {the ringed switch keeps its ports and adds the ring's} -body {
+    built_ports lofts_ring_nswitch
+} -result {A B G GB VSS}
+
+test ring-built-size {the ring lies its space and width outside the switch} -body {
+    lassign [lofts::mag_bbox [file join $::root cells mag lofts_nswitch.mag]] left bottom right top
+    lassign [lofts::mag_bbox [file join $::root build mag lofts_ring_nswitch.mag]] x1 y1 x2 y2
+    lmap value [list [expr {$left - $x1}] [expr {$bottom - $y1}] [expr {$x2 - $right}] [expr {$y2 - $top}]] {format %.3f $value}
+} -result {0.600 0.600 0.600 0.600}

@@ -74,3 +74,79 @@ proc lofts::_port {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# a tap ring of diffusion, contacts and Metal1 around a cell, closed on every side
+proc lofts::guard_ring {name parameters} {
+    set defaults [dict create kind p space 0.3 width 0.3]
+    dict for {key value} $parameters {
+        if {$key ni {cell kind space width}} {
+            error "lofts: unknown guard ring parameter $key"
+        }
+    }
+    if {![dict exists $parameters cell]} {
+        error "lofts: a guard ring needs the cell it encloses"
+    }
+    set parameters [dict merge $defaults $parameters]
+    dict with parameters {}
+    if {$kind ni {p n}} {
+        error "lofts: guard ring kind '$kind' is not p or n"
+    }
+    if {![string is double -strict $space] || $space < 0} {
+        error "lofts: guard ring space '$space' must be a number not below 0"
+    }
+    if {![string is double -strict $width] || $width < 0.3} {
+        error "lofts: guard ring width '$width' must be at least 0.3 um, the contact and its enclosure"
+    }
+
+    set path [lofts::find_cell $cell]
+    lassign [lofts::mag_bbox $path] left bottom right top
+    set x1 [expr {$left - $space}]
+    set y1 [expr {$bottom - $space}]
+    set x2 [expr {$right + $space}]
+    set y2 [expr {$top + $space}]
+    set w $width
+    set sides [list \
+        [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1] \
+        [list [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]] \
+        [list [expr {$x1 - $w}] $y1 $x1 $y2] \
+        [list $x2 $y1 [expr {$x2 + $w}] $y2]]
+
+    # the side contacts stop short of the corners, whose contacts the bottom and top rows hold
+    set contacts [list \
+        [list [expr {$x1 - $w + 0.07}] [expr {$y1 - $w + 0.07}] [expr {$x2 + $w - 0.07}] [expr {$y1 - 0.07}]] \
+        [list [expr {$x1 - $w + 0.07}] [expr {$y2 + 0.07}] [expr {$x2 + $w - 0.07}] [expr {$y2 + $w - 0.07}]] \
+        [list [expr {$x1 - $w + 0.07}] [expr {$y1 + 0.11}] [expr {$x1 - 0.07}] [expr {$y2 - 0.11}]] \
+        [list [expr {$x2 + 0.07}] [expr {$y1 + 0.11}] [expr {$x2 + $w - 0.07}] [expr {$y2 - 0.11}]]]
+
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set net [expr {$kind eq "p" ? "VSS" : "VDD"}]
+
+    load $name -silent
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    if {$kind eq "n"} {
+        lofts::_paint nwell [expr {$x1 - $w - 0.24}] [expr {$y1 - $w - 0.24}] [expr {$x2 + $w + 0.24}] [expr {$y2 + $w + 0.24}]
+    }
+    foreach side $sides {
+        lofts::_paint $diffusion {*}$side
+        lofts::_paint metal1 {*}$side
+    }
+    foreach strip $contacts {
+        lofts::_paint $contact {*}$strip
+    }
+
+    foreach port [lofts::mag_ports $path] {
+        lassign $port port_name layer px1 py1 px2 py2
+        lofts::_port $port_name $layer $px1 $py1 $px2 $py2
+    }
+    box [lindex $sides 0 0]um [lindex $sides 0 1]um [lindex $sides 0 2]um [lindex $sides 0 3]um
+    label $net c metal1
+    port make
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc lofts::_paint {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
