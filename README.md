@@ -7,7 +7,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | tool | use |
 | --- | --- |
 | Magic | leaf cells, check cells, GDS |
-| KLayout | the kit's DRC deck, through `signoff` |
+| KLayout | the kit's DRC deck, through `signoff`, and the guard-ring check (the Python module `klayout` of `$PYTHON_EXE`) |
 | Netgen | LVS, through `signoff` |
 | ngspice | benches and unit runs |
 | Tcl 8.6 with tcllib | the library, the build scripts and the tests (tcltest) |
@@ -20,12 +20,13 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | command | does |
 | --- | --- |
 | `make` | builds every leaf and check cell from source into build/ (build/gds, build/mag) |
-| `make check` | builds, runs the tests, rebuilds the trim table, runs `signoff run` on signoff/lofts.toml and signoff/ssi_dac.toml, then prints signoff/pending |
+| `make check` | builds, runs the guard-ring check, runs the tests, rebuilds the trim table, runs `signoff run` on signoff/lofts.toml and signoff/ssi_dac.toml, then prints signoff/pending |
 | `make test` | the tcltest suite alone, on an existing build |
 | `make unit` | the operating-point run of the mirror units and the MIM unit (doc/library.rst) |
 | `make sizing` | the sizing code of the DAC, which rewrites dac/ssi_dac_params.spice and compares its times with ngspice (doc/ssi_dac_study.rst) |
 | `make sensitivity` | the charge change of the DAC per mV of threshold shift in M1, M3 and M5 |
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
+| `make guard-ring` | the guard-ring check on every ringed cell in build/gds |
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
 
 The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse and jitter benches through `signoff sim` and take about two minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
@@ -40,6 +41,7 @@ The test suite ends with a line `N passed, N failed`. Its cross-checks run the p
 | dac | the DAC schematic, its parameter file and the sizing code |
 | benches | the DAC testbenches that `signoff` runs, and their measurement scripts |
 | scripts | Magic batch scripts run by make |
+| checks | the guard-ring check, in Python with KLayout's database |
 | sim | hand-run ngspice decks |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | tcltest cases, with inputs in tests/cases |
