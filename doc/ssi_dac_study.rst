@@ -30,7 +30,7 @@ where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vchg is the charging 
      - 120.8 / 131.7 ns
      - 13.1 / 3.0 ns
      - 133.9 / 134.7 ns (-0.6 %)
-   * - attempt 3, commit a652323
+   * - attempts 3 and 4, commit a652323
      - 60 ns
      - 45 units of 31.1 fF, 1.40 pF
      - 113.1 / 140.5 ns
