@@ -296,7 +296,7 @@ The tracking level removes the spread between the process and capacitor corners,
 Attempt 4, lower trim target
 ----------------------------
 
-The fourth attempt keeps the circuit of attempt 3 and lowers the trim target to 0.30, which ends every trimmed pulse earlier. The target cannot go much lower, because at ss_wcs code 0 already gives 0.299. The trim search chose 4 at tt, 0 at ss_wcs, 9 at ff_bcs, 8 at ss_bcs, 1 at ff_wcs, 3 at sf and 5 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 8f9c12e with that target and table, which the next commit holds.
+The fourth attempt keeps the circuit of attempt 3 and lowers the trim target to 0.30, which ends every trimmed pulse earlier. The target cannot go much lower, because at ss_wcs code 0 already gives 0.299. The trim search chose 4 at tt, 0 at ss_wcs, 9 at ff_bcs, 8 at ss_bcs, 1 at ff_wcs, 3 at sf and 5 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic of commit a25f872, which holds that target and table.
 
 .. list-table::
    :header-rows: 1
