@@ -140,6 +140,8 @@ The step times below are from one run of the steps on a fresh clone with an empt
    * - whole ``.ci/run``
      - 16 s
 
+With the DAC benches, the trim search and the cross-check tests in it, the whole ``.ci/run`` on a fresh clone took 8 min 15 s at the commit that added the guard-ring procedure and the README line on the guard-ring check, on the same machine.
+
 Guard rings
 -----------
 
