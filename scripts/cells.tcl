@@ -34,7 +34,7 @@ proc build {leaves checks rings} {
     lappend ::auto_path [file normalize tcl]
     package require lofts
     file mkdir build/mag build/gds
-    set lofts::mag_path [list [file normalize cells/mag]]
+    set lofts::mag_path [list [file normalize cells/mag] [file normalize build/mag]]
     addpath cells/mag
     gds library false
 

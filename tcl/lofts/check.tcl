@@ -99,24 +99,10 @@ proc lofts::guard_ring {name parameters} {
     }
 
     set path [lofts::find_cell $cell]
-    lassign [lofts::mag_bbox $path] left bottom right top
-    set x1 [expr {$left - $space}]
-    set y1 [expr {$bottom - $space}]
-    set x2 [expr {$right + $space}]
-    set y2 [expr {$top + $space}]
-    set w $width
-    set sides [list \
-        [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1] \
-        [list [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]] \
-        [list [expr {$x1 - $w}] $y1 $x1 $y2] \
-        [list $x2 $y1 [expr {$x2 + $w}] $y2]]
-
-    # the side contacts stop short of the corners, whose contacts the bottom and top rows hold
-    set contacts [list \
-        [list [expr {$x1 - $w + 0.07}] [expr {$y1 - $w + 0.07}] [expr {$x2 + $w - 0.07}] [expr {$y1 - 0.07}]] \
-        [list [expr {$x1 - $w + 0.07}] [expr {$y2 + 0.07}] [expr {$x2 + $w - 0.07}] [expr {$y2 + $w - 0.07}]] \
-        [list [expr {$x1 - $w + 0.07}] [expr {$y1 + 0.11}] [expr {$x1 - 0.07}] [expr {$y2 - 0.11}]] \
-        [list [expr {$x2 + 0.07}] [expr {$y1 + 0.11}] [expr {$x2 + $w - 0.07}] [expr {$y2 - 0.11}]]]
+    load $cell -silent
+    select top cell
+    lassign [lofts::ring_box [box values] $space] x1 y1 x2 y2
+    lassign [lofts::ring_shapes $x1 $y1 $x2 $y2 $width] sides contacts
 
     set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
@@ -126,7 +112,7 @@ proc lofts::guard_ring {name parameters} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent 0 0
     if {$kind eq "n"} {
-        lofts::_paint nwell [expr {$x1 - $w - 0.24}] [expr {$y1 - $w - 0.24}] [expr {$x2 + $w + 0.24}] [expr {$y2 + $w + 0.24}]
+        lofts::_paint nwell [expr {$x1 - $width - 0.24}] [expr {$y1 - $width - 0.24}] [expr {$x2 + $width + 0.24}] [expr {$y2 + $width + 0.24}]
     }
     foreach side $sides {
         lofts::_paint $diffusion {*}$side
@@ -144,6 +130,40 @@ proc lofts::guard_ring {name parameters} {
     label $net c metal1
     port make
     return [list $x1 $y1 $x2 $y2]
+}
+
+# inner edge of a ring at a given space from a bounding box
+proc lofts::ring_box {bbox space} {
+    if {[llength $bbox] != 4} {
+        error "lofts: bounding box '$bbox' is not four numbers"
+    }
+    foreach value $bbox {
+        if {![string is double -strict $value]} {
+            error "lofts: bounding box '$bbox' is not four numbers"
+        }
+    }
+    lassign $bbox left bottom right top
+    if {$right <= $left || $top <= $bottom} {
+        error "lofts: bounding box '$bbox' is empty"
+    }
+    return [list [expr {$left - $space}] [expr {$bottom - $space}] [expr {$right + $space}] [expr {$top + $space}]]
+}
+
+# the four sides of a ring and their contact rows
+proc lofts::ring_shapes {x1 y1 x2 y2 w} {
+    set sides [list \
+        [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1] \
+        [list [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]] \
+        [list [expr {$x1 - $w}] $y1 $x1 $y2] \
+        [list $x2 $y1 [expr {$x2 + $w}] $y2]]
+
+    # the side contacts stop short of the corners, whose contacts the bottom and top rows hold
+    set contacts [list \
+        [list [expr {$x1 - $w + 0.07}] [expr {$y1 - $w + 0.07}] [expr {$x2 + $w - 0.07}] [expr {$y1 - 0.07}]] \
+        [list [expr {$x1 - $w + 0.07}] [expr {$y2 + 0.07}] [expr {$x2 + $w - 0.07}] [expr {$y2 + $w - 0.07}]] \
+        [list [expr {$x1 - $w + 0.07}] [expr {$y1 + 0.11}] [expr {$x1 - 0.07}] [expr {$y2 - 0.11}]] \
+        [list [expr {$x2 + 0.07}] [expr {$y1 + 0.11}] [expr {$x2 + $w - 0.07}] [expr {$y2 - 0.11}]]]
+    return [list $sides $contacts]
 }
 
 proc lofts::_paint {layer x1 y1 x2 y2} {
