@@ -77,9 +77,9 @@ proc lofts::_port {name layer x1 y1 x2 y2} {
 
 # a tap ring of diffusion, contacts and Metal1 around a cell, closed on every side
 proc lofts::guard_ring {name parameters} {
-    set defaults [dict create kind p space 0.3 width 0.3]
+    set defaults [dict create kind p space 0.3 width 0.3 join {}]
     dict for {key value} $parameters {
-        if {$key ni {cell kind space width}} {
+        if {$key ni {cell kind space width join}} {
             error "lofts: unknown guard ring parameter $key"
         }
     }
@@ -97,11 +97,17 @@ proc lofts::guard_ring {name parameters} {
     if {![string is double -strict $width] || $width < 0.3} {
         error "lofts: guard ring width '$width' must be at least 0.3 um, the contact and its enclosure"
     }
+    foreach side $join {
+        if {$side ni {bottom top left right}} {
+            error "lofts: guard ring side '$side' is not bottom, top, left or right"
+        }
+    }
 
     set path [lofts::find_cell $cell]
     load $cell -silent
     select top cell
-    lassign [lofts::ring_box [box values] $space] x1 y1 x2 y2
+    set bbox [box values]
+    lassign [lofts::ring_box $bbox $space] x1 y1 x2 y2
     lassign [lofts::ring_shapes $x1 $y1 $x2 $y2 $width] sides contacts
 
     set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
@@ -120,6 +126,17 @@ proc lofts::guard_ring {name parameters} {
     }
     foreach strip $contacts {
         lofts::_paint $contact {*}$strip
+    }
+
+    # a joined side is bridged in Metal1 over its whole length, so the cell's edge there must carry only the ring's net
+    lassign $bbox left bottom right top
+    foreach side $join {
+        switch -- $side {
+            bottom {lofts::_paint metal1 $left $y1 $right $bottom}
+            top {lofts::_paint metal1 $left $top $right $y2}
+            left {lofts::_paint metal1 $x1 $bottom $left $top}
+            right {lofts::_paint metal1 $right $bottom $x2 $top}
+        }
     }
 
     foreach port [lofts::mag_ports $path] {
