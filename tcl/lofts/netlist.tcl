@@ -2,8 +2,8 @@ namespace eval lofts {
     variable spice_path {}
 }
 
-# the instance file, with unit counts named after the DAC's parameters resolved
-proc lofts::read_instances {path} {
+# the instance file, with unit counts named after the DAC's parameters resolved, its parameter file relative to root
+proc lofts::read_instances {path root} {
     if {![file readable $path]} {
         error "lofts: cannot read instances $path"
     }
@@ -16,7 +16,7 @@ proc lofts::read_instances {path} {
     if {![dict exists $text params]} {
         error "lofts: $path names no parameter file"
     }
-    set params [lofts::read_params [file join [file dirname [file dirname $path]] [dict get $text params]]]
+    set params [lofts::read_params [file join $root [dict get $text params]]]
 
     set instances [dict create]
     dict for {name entry} $text {

@@ -1,0 +1,6 @@
+params instances_params.spice
+
+small_pair {
+    primitive interdigitated_pair
+    ring p
+    parameters {unit lofts_nfet_unit units 2

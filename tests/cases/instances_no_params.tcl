@@ -1,0 +1,5 @@
+small_pair {
+    primitive interdigitated_pair
+    ring p
+    parameters {unit lofts_nfet_unit units 2}
+}

@@ -1,0 +1,147 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require lofts
+namespace import tcltest::*
+
+set cases [file join $root tests cases]
+set lofts::spice_path [list [file join $root cells spice]]
+
+proc instances {name} {
+    lofts::read_instances [file join $::cases $name.tcl] $::cases
+}
+
+# the primitive's own subcircuit, after those of its leaves
+proc body {text} {
+    set lines [split [string trim $text] \n]
+    set start [lindex [lsearch -all -glob $lines {.subckt *}] end]
+    join [lrange $lines $start end] \n
+}
+
+proc tally {text} {
+    set counts [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^X([A-Za-z0-9]+)_\d+ (.*) (\S+)$} $line -> label nets leaf]} {
+            dict incr counts "$label {$nets} $leaf"
+        }
+    }
+    lsort -stride 2 -index 0 $counts
+}
+
+# instance file
+
+test netlist-resolve {a count named after a parameter takes its value} -body {
+    dict get [instances instances_good] named_pair parameters units
+} -result 5
+
+test netlist-fraction {a count that is not whole fails} -body {
+    instances instances_fraction
+} -returnCodes error -result {lofts: instance half_pair takes half_units = 2.5, which is not a whole number of units}
+
+test netlist-unknown-name {a count named after a missing parameter fails} -body {
+    instances instances_unknown_name
+} -returnCodes error -result {lofts: instance other_pair names m9_units, which the parameter file lacks}
+
+test netlist-no-params {an instance file without a parameter file fails} -body {
+    instances instances_no_params
+} -returnCodes error -match glob -result {lofts: *instances_no_params.tcl names no parameter file}
+
+test netlist-garbled {a garbled instance file fails} -body {
+    instances instances_garbled
+} -returnCodes error -match glob -result {lofts: *instances_garbled.tcl is not a list of names and values}
+
+test netlist-missing {a missing instance file fails} -body {
+    instances instances_none
+} -returnCodes error -match glob -result {lofts: cannot read instances *instances_none.tcl}
+
+test netlist-bad-ring {a ring that is neither p nor n fails} -body {
+    instances instances_bad_ring
+} -returnCodes error -result {lofts: instance small_pair has ring 'deep', not p or n}
+
+test netlist-unknown-key {an unknown key of an instance fails} -body {
+    instances instances_unknown_key
+} -returnCodes error -result {lofts: instance small_pair has an unknown key spacing}
+
+# subcircuits, hand-worked
+
+test netlist-pair {a pair of two units each with its end dummies} -body {
+    body [lofts::netlist small_pair [dict get [instances instances_good] small_pair]]
+} -result {.subckt small_pair DA DB G S VSS
+XA_1 DA G S VSS lofts_nfet_unit
+XA_2 DA G S VSS lofts_nfet_unit
+XB_1 DB G S VSS lofts_nfet_unit
+XB_2 DB G S VSS lofts_nfet_unit
+Xdummy_1 VSS VSS VSS VSS lofts_nfet_unit
+Xdummy_2 VSS VSS VSS VSS lofts_nfet_unit
+.ends}
+
+test netlist-pair-leaf {the leaf's own subcircuit comes first} -body {
+    set text [lofts::netlist named_pair [dict get [instances instances_good] named_pair]]
+    lrange [split $text \n] 1 2
+} -result {{.subckt lofts_pfet_unit D G S B} {XM D G S B sg13_lv_pmos w=2u l=2u ng=1}}
+
+test netlist-pfet-pair {a pfet pair takes VDD as its bulk and ring} -body {
+    tally [lofts::netlist named_pair [dict get [instances instances_good] named_pair]]
+} -result {{A {DA G S VDD} lofts_pfet_unit} 5 {B {DB G S VDD} lofts_pfet_unit} 5 {dummy {VDD VDD VDD VDD} lofts_pfet_unit} 2}
+
+test netlist-mirror {a mirror with one branch, its spare cells and dummy columns} -body {
+    set entry {primitive cascode_mirror ring p parameters {
+        unit lofts_nfet_unit rows 1 columns 5 cascode_rows 1 cascode_columns 4
+        reference {mirror 2 cascode 2} branches {P {mirror 1 cascode 2 output 2}}}}
+    set text [lofts::netlist small_mirror $entry]
+    list [lindex [split $text \n] [lsearch [split $text \n] {.subckt small_mirror*}]] [tally $text]
+} -result {{.subckt small_mirror IREF MIRROR VSS TOPP A1P DRAINP} {{M1P {A1P MIRROR VSS VSS} lofts_nfet_unit} 1 {M2 {MIRROR MIRROR VSS VSS} lofts_nfet_unit} 2 {M3P {TOPP IREF A1P VSS} lofts_nfet_unit} 2 {M4 {IREF IREF MIRROR VSS} lofts_nfet_unit} 2 {M5P {DRAINP A1P VSS VSS} lofts_nfet_unit} 2 {dummy {VSS VSS VSS VSS} lofts_nfet_unit} 4}}
+
+test netlist-mirror-no-output {a branch without output devices has no DRAIN port} -body {
+    set entry {primitive cascode_mirror ring p parameters {
+        unit lofts_nfet_unit rows 1 columns 4 cascode_rows 1 cascode_columns 4
+        reference {mirror 2 cascode 2} branches {P {mirror 2 cascode 2 output 0}}}}
+    lsearch -inline [split [lofts::netlist small_mirror $entry] \n] {.subckt small_mirror*}
+} -result {.subckt small_mirror IREF MIRROR VSS TOPP A1P}
+
+test netlist-mirror-overfull {a mirror whose units overflow its grid fails} -body {
+    set entry {primitive cascode_mirror ring p parameters {
+        unit lofts_nfet_unit rows 1 columns 3 cascode_rows 1 cascode_columns 4
+        reference {mirror 2 cascode 2} branches {P {mirror 2 cascode 2 output 0}}}}
+    lofts::netlist small_mirror $entry
+} -returnCodes error -result {lofts: the mirror's units do not fit its grids}
+
+test netlist-mirror-branch-name {a branch name that is not a word of letters fails} -body {
+    set entry {primitive cascode_mirror ring p parameters {
+        unit lofts_nfet_unit rows 1 columns 4 cascode_rows 1 cascode_columns 4
+        reference {mirror 2 cascode 2} branches {P_1 {mirror 2 cascode 2 output 0}}}}
+    lofts::netlist small_mirror $entry
+} -returnCodes error -result {lofts: branch name 'P_1' is not one word of letters}
+
+test netlist-mim {a 2 by 2 array has a ring of twelve dummies} -body {
+    set entry {primitive mim_array ring p parameters {unit lofts_cmim_unit rows 2 columns 2 groups {BOT 4}}}
+    set text [lofts::netlist small_array $entry]
+    list [lsearch -inline [split $text \n] {.subckt small_array*}] [tally $text]
+} -result {{.subckt small_array TOP BOT VSS} {{BOT {TOP BOT} lofts_cmim_unit} 4 {dummy {VSS VSS} lofts_cmim_unit} 12}}
+
+test netlist-mim-spare {spare inner cells of an array are dummies too} -body {
+    set entry {primitive mim_array ring p parameters {unit lofts_cmim_unit rows 3 columns 3 groups {VSS 5 TRIM 1}}}
+    tally [lofts::netlist small_array $entry]
+} -result {{TRIM {TOP TRIM} lofts_cmim_unit} 1 {VSS {TOP VSS} lofts_cmim_unit} 5 {dummy {VSS VSS} lofts_cmim_unit} 19}
+
+test netlist-mim-top-group {a group on TOP fails} -body {
+    set entry {primitive mim_array ring p parameters {unit lofts_cmim_unit rows 2 columns 2 groups {TOP 4}}}
+    lofts::netlist small_array $entry
+} -returnCodes error -result {lofts: group net 'TOP' is TOP, dummy or named twice}
+
+test netlist-zero {a zero unit count fails} -body {
+    set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units 0}}
+    lofts::netlist small_pair $entry
+} -returnCodes error -result {lofts: units '0' must be a whole number not below 1}
+
+test netlist-unknown-unit {an unknown unit fails} -body {
+    set entry {primitive interdigitated_pair ring p parameters {unit lofts_nokit_unit units 2}}
+    lofts::netlist small_pair $entry
+} -returnCodes error -result {lofts: unknown unit 'lofts_nokit_unit' for an interdigitated pair}
+
+test netlist-unknown-primitive {an unknown primitive fails} -body {
+    lofts::netlist small {primitive spiral ring p parameters {}}
+} -returnCodes error -result {lofts: instance small has an unknown primitive 'spiral'}
+
+test netlist-leaf-missing {a leaf without a schematic fails} -body {
+    lofts::leaf_subckt lofts_nokit_unit
+} -returnCodes error -match glob -result {lofts: no schematic for cell 'lofts_nokit_unit' in *}
