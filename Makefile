@@ -8,10 +8,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 all: cells
 
 cells:
-	rm -rf build/gds build/mag
+	rm -rf build/gds build/mag build/spice
 	mkdir -p build
 	$(MAGIC) scripts/cells.tcl < /dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	@tail -n 1 build/cells.log
+	tclsh scripts/netlist.tcl
 
 test:
 	tclsh tests/all.tcl
@@ -64,4 +65,4 @@ headroom:
 	tclsh sim/headroom.tcl
 
 guard-ring:
-	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds build/gds/lofts_pair_*.gds

@@ -55,7 +55,21 @@ proc build {leaves checks rings} {
         lofts::guard_ring $name $parameters
         save_built $name
     }
-    puts "built [llength $leaves] leaf cells, [llength $checks] check cells and [llength $rings] ringed cells"
+
+    # tiled primitives, each saved before its ring reads its ports
+    set instances [lofts::read_instances cells/instances.tcl .]
+    dict for {name entry} $instances {
+        set core ${name}_core
+        lofts::[dict get $entry primitive] $core [dict get $entry parameters]
+        select top cell
+        set here [pwd]
+        cd build/mag
+        save $core
+        cd $here
+        lofts::guard_ring $name [list cell $core kind [dict get $entry ring] join bottom]
+        save_built $name
+    }
+    puts "built [llength $leaves] leaf cells, [llength $checks] check cells, [llength $rings] ringed cells and [dict size $instances] tiled primitives"
 }
 
 if {[catch {build $leaves $checks $rings} message]} {
