@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 all: cells
 
 cells:
-	rm -rf build/gds build/mag build/spice
+	rm -rf build/gds build/mag build/spice build/placed
 	mkdir -p build
 	$(MAGIC) scripts/cells.tcl < /dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	@tail -n 1 build/cells.log

@@ -57,10 +57,15 @@ proc build {leaves checks rings} {
     }
 
     # tiled primitives, each saved before its ring reads its ports
+    # what each procedure placed is kept for the netlister's unit test
     set instances [lofts::read_instances cells/instances.tcl .]
+    file mkdir build/placed
     dict for {name entry} $instances {
         set core ${name}_core
-        lofts::[dict get $entry primitive] $core [dict get $entry parameters]
+        set placed [lofts::[dict get $entry primitive] $core [dict get $entry parameters]]
+        set handle [open build/placed/$name.tcl w]
+        puts $handle [dict get $placed units]
+        close $handle
         select top cell
         set here [pwd]
         cd build/mag

@@ -145,3 +145,42 @@ test netlist-unknown-primitive {an unknown primitive fails} -body {
 test netlist-leaf-missing {a leaf without a schematic fails} -body {
     lofts::leaf_subckt lofts_nokit_unit
 } -returnCodes error -match glob -result {lofts: no schematic for cell 'lofts_nokit_unit' in *}
+
+# what the layout procedures placed, against the netlister, on every instance that make built
+
+proc leaf_ports {leaf} {
+    lrange [lindex [split [lofts::leaf_subckt $leaf] \n] 0] 2 end
+}
+
+proc netlister_devices {name entry} {
+    set devices {}
+    foreach line [split [lofts::netlist $name $entry] \n] {
+        if {[regexp {^X([A-Za-z0-9]+)_\d+ (.*) (\S+)$} $line -> label nets leaf]} {
+            lappend devices [list $label $nets]
+        }
+    }
+    lsort $devices
+}
+
+proc placed_devices {name entry} {
+    set path [file join $::root build placed $name.tcl]
+    if {![file readable $path]} {
+        error "no placement of $name in build/placed, run make first"
+    }
+    set handle [open $path r]
+    set units [read $handle]
+    close $handle
+    set devices {}
+    foreach unit $units {
+        lassign $unit device x y terminals
+        lappend devices [list $device [lmap port [leaf_ports [dict get $entry parameters unit]] {dict get $terminals $port}]]
+    }
+    lsort $devices
+}
+
+set built [lofts::read_instances [file join $root cells instances.tcl] $root]
+dict for {name entry} $built {
+    test netlist-placed-$name "the units placed in $name equal the netlister's devices" -body {
+        expr {[placed_devices $name $entry] eq [netlister_devices $name $entry] ? "equal" : "differ"}
+    } -result equal
+}
