@@ -153,7 +153,7 @@ set mirror_dac {
 test mirror-plan-tracks-full {the DAC's cascode row takes all five tracks over the diffusion} -body {
     set plan [lofts::_mirror_plan $mirror_dac]
     dict keys [dict get [lindex [dict get $plan rows] end] tracks]
-} -result {TOPP A1P TOPN A1N MIRROR}
+} -result {A1P TOPP MIRROR TOPN A1N}
 
 test mirror-plan-narrow-mirror {with the cascode row wider the verticals cross the middle unit of the mirror rows} -body {
     set plan [lofts::_mirror_plan $mirror_dac]

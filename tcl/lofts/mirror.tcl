@@ -130,32 +130,38 @@ proc lofts::_mirror_plan {parameters} {
         }
         lappend cascode_counts M3$branch [dict get $counts cascode]
     }
-    # the bias nets take the bar tracks next to the gate track, away from the swinging branch nets
-    set bar_order [concat [lrange $nets 2 end] MIRROR IREF]
+    set orders [list [lofts::_mirror_orders [dict keys $branches]] [lofts::_mirror_orders [lreverse [dict keys $branches]]]]
     set blocks {}
     foreach block_unit [list $unit $cascode_unit] \
             grid [list [lofts::centroid_grid [dict get $parameters rows] [dict get $parameters columns] $mirror_counts] \
                 [lofts::centroid_grid [dict get $parameters cascode_rows] [dict get $parameters cascode_columns] $cascode_counts]] {
         set geometry [dict get $mirror_units $block_unit]
         set devices [concat {*}$grid]
-        set tracks [lofts::_mirror_spread [lofts::_mirror_needed $bar_order $devices bars] $geometry]
-        set gate_tracks [lofts::_mirror_stack [lofts::_mirror_needed $nets $devices gates] $geometry]
+
+        # the block's bar tracks must fit one row
+        lofts::_mirror_spread [lofts::_mirror_needed $nets $devices bars] $geometry
+
         # units stand the diffusion space apart, since abutted their end contacts would be 0.14 um apart
         set pitch [expr {[lindex [dict get $geometry bbox] 2] + 210}]
         set width [expr {([llength [lindex $grid 0]] + 2) * $pitch - 210}]
-        lappend blocks [dict create unit $block_unit grid $grid tracks $tracks gate_tracks $gate_tracks pitch $pitch width $width]
+        lappend blocks [dict create unit $block_unit grid $grid devices $devices pitch $pitch width $width]
     }
     set widths [lmap block $blocks {dict get $block width}]
     set right [tcl::mathfunc::max {*}$widths]
 
-    # rows from the bottom, each block centred on the wider
+    # rows from the bottom, each block centred on the wider, the branches' tracks in turn in alternate rows
     set rows {}
     set y 0
     set crossings [dict create]
     foreach block $blocks {
         set geometry [dict get $mirror_units [dict get $block unit]]
         set start [expr {($right - [dict get $block width]) / 2}]
+        set index 0
         foreach line [dict get $block grid] {
+            set order [lindex $orders [expr {$index % 2}]]
+            incr index
+            set tracks [lofts::_mirror_spread [lofts::_mirror_needed [dict get $order bars] [dict get $block devices] bars] $geometry]
+            set gate_tracks [lofts::_mirror_stack [lofts::_mirror_needed [dict get $order gates] [dict get $block devices] gates] $geometry]
             set devices [list dummy {*}$line dummy]
             set xs {}
             for {set i 0} {$i < [llength $devices]} {incr i} {
@@ -164,15 +170,15 @@ proc lofts::_mirror_plan {parameters} {
             set lines {}
             foreach {kind key} {bars tracks gates gate_tracks} {
                 foreach net [lofts::_mirror_needed $nets $devices $kind] {
-                    set centre [expr {$y + [dict get $block $key $net]}]
+                    set centre [expr {$y + [dict get [set $key] $net]}]
                     lappend lines $centre
                     dict lappend crossings $net $centre
                 }
             }
             lappend rows [dict create unit [dict get $block unit] y $y devices $devices xs $xs lines $lines \
-                tracks [dict get $block tracks] gate_tracks [dict get $block gate_tracks]]
+                tracks $tracks gate_tracks $gate_tracks]
             set last [expr {$y + [lindex [dict get $geometry rail] 1]}]
-            incr y [lofts::_mirror_row_pitch $geometry [dict get $block gate_tracks]]
+            incr y [lofts::_mirror_row_pitch $geometry $gate_tracks]
         }
     }
 
@@ -183,9 +189,6 @@ proc lofts::_mirror_plan {parameters} {
     set verticals [dict create]
     foreach net $nets {
         if {![dict exists $crossings $net]} continue
-        if {[dict size $verticals] == [llength $slots]} {
-            error "lofts: the nets need more verticals than the [llength $slots] over one unit"
-        }
         dict set verticals $net [expr {$middle + [lindex $slots [dict size $verticals]]}]
     }
     set bottom [lindex [dict get $mirror_units $unit rail] 0]
@@ -230,7 +233,26 @@ proc lofts::_mirror_terminals {device} {
     error "lofts: no terminals for device '$device'"
 }
 
-# nets in net order that some device reaches on its bars or on its gate
+# the order of the tracks over the bars and of the gate tracks, from the bottom
+# MIRROR parts the branches, whose nets lie in mirrored order on either side of it
+proc lofts::_mirror_orders {branches} {
+    set half [expr {([llength $branches] + 1) / 2}]
+    set bars {}
+    set gates {IREF}
+    foreach branch [lrange $branches 0 $half-1] {
+        lappend bars A1$branch TOP$branch DRAIN$branch
+        lappend gates A1$branch
+    }
+    lappend bars MIRROR
+    lappend gates MIRROR
+    foreach branch [lrange $branches $half end] {
+        lappend bars TOP$branch A1$branch DRAIN$branch
+        lappend gates A1$branch
+    }
+    return [dict create bars [concat $bars IREF] gates $gates]
+}
+
+# nets in the given order that some device reaches on its bars or on its gate
 proc lofts::_mirror_needed {nets devices kind} {
     set needed {}
     foreach device $devices {
@@ -248,20 +270,19 @@ proc lofts::_mirror_needed {nets devices kind} {
     return [lmap net $nets {expr {$net in $needed ? $net : [continue]}}]
 }
 
-# tracks over the diffusion, spread evenly from the lowest Via1 whose Metal1 stays on the bar to a pitch below the gate track
+# tracks over the diffusion at even steps from the lowest Via1 whose Metal1 stays on the bar up to the gate track
 proc lofts::_mirror_spread {tracks geometry} {
     lassign [dict get $geometry bar] bar_bottom
     lassign [dict get $geometry gate] - gate_bottom - gate_top
     set low [expr {$bar_bottom + 150}]
-    set high [expr {($gate_bottom + $gate_top) / 2 - 410}]
-    set room [expr {($high - $low) / 410 + 1}]
+    set room [expr {(($gate_bottom + $gate_top) / 2 - $low) / 410}]
     if {[llength $tracks] > $room} {
         error "lofts: [llength $tracks] nets need a track over the diffusion of one row, which has room for $room"
     }
-    if {[llength $tracks] == 1} {
-        return [list [lindex $tracks 0] [expr {($low + $high) / 10 * 5}]]
+    if {[llength $tracks] == 0} {
+        return {}
     }
-    set step [expr {($high - $low) / ([llength $tracks] - 1) / 5 * 5}]
+    set step [expr {(($gate_bottom + $gate_top) / 2 - $low) / [llength $tracks] / 5 * 5}]
     set result {}
     foreach net $tracks {
         lappend result $net $low
