@@ -6,4 +6,5 @@ package ifneeded lofts 0.1 [list apply {{dir} {
     source [file join $dir ngspice.tcl]
     source [file join $dir trim.tcl]
     source [file join $dir pattern.tcl]
+    source [file join $dir mim.tcl]
 }} $dir]
