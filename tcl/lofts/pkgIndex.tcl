@@ -9,4 +9,5 @@ package ifneeded lofts 0.1 [list apply {{dir} {
     source [file join $dir pattern.tcl]
     source [file join $dir netlist.tcl]
     source [file join $dir mirror.tcl]
+    source [file join $dir mim.tcl]
 }} $dir]
