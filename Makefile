@@ -65,4 +65,5 @@ headroom:
 	tclsh sim/headroom.tcl
 
 guard-ring:
-	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds build/gds/lofts_pair_*.gds
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds build/gds/lofts_pair_*.gds \
+		build/gds/lofts_mirror_*.gds build/gds/lofts_mim_*.gds

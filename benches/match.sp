@@ -5,6 +5,7 @@ Match bench, the DAC's common-centroid mirror and an interdigitated pair of its 
 VDD vdd 0 {vdd}
 
 * mirror with Iref0 sunk into IREF and its outputs held at their levels in the DAC
+* the row judges half P, and half N is printed beside it
 IREF vdd iref 10u
 VTOPP topp 0 0.75
 VTOPN topn 0 0.75
@@ -27,9 +28,8 @@ let mirror_n = -i(vtopn) / (drawn * iref)
 let pair_a = 5e-6
 let pair_b = i(vpair)
 let mirror_pct = (mirror_p - 1) * 100
-print mirror_pct
-let mirror_pct = (mirror_n - 1) * 100
-print mirror_pct
+let mirror_n_pct = (mirror_n - 1) * 100
+print mirror_pct mirror_n_pct
 let pair_pct = (pair_b - pair_a) / ((pair_a + pair_b) / 2) * 100
 print pair_pct
 .endc

@@ -7,6 +7,7 @@ GATPOLY = (5, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 
 
 class CheckError(Exception):
@@ -20,29 +21,30 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def encloses(ring, gates):
-    # a ring is a merged polygon with a hole that holds every gate
+def encloses(ring, devices):
+    # a ring is a merged polygon with a hole that holds every device
     for polygon in ring.each():
         for hole in range(polygon.holes()):
             inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (gates - inside).is_empty():
+            if (devices - inside).is_empty():
                 return True
     return False
 
 
 def check_cell(layout, cell):
+    # the devices are the gates and the MIM capacitors
     activ = region(layout, cell, ACTIV)
-    gates = activ & region(layout, cell, GATPOLY)
-    if gates.is_empty():
+    devices = (activ & region(layout, cell, GATPOLY)) + region(layout, cell, MIM)
+    if devices.is_empty():
         raise CheckError(f"{cell.name}: no device to enclose")
     psd = region(layout, cell, PSD)
     nwell = region(layout, cell, NWELL)
     taps = ((activ & psd) - nwell) + ((activ - psd) & nwell)
     taps = (taps - region(layout, cell, GATPOLY)).merged()
     problems = []
-    if not encloses(taps, gates):
+    if not encloses(taps, devices):
         problems.append("no closed tap diffusion around the devices")
-    if not encloses(region(layout, cell, METAL1) & taps, gates):
+    if not encloses(region(layout, cell, METAL1) & taps, devices):
         problems.append("no closed metal strap around the devices")
     return problems
 

@@ -61,3 +61,15 @@ test guardring-nothing {a run without files fails} -body {
     ring_check
 } -result {1 {guard ring: no GDS given
 child process exited abnormally}}
+
+test guardring-mim-closed {a closed ring around a MIM passes} -body {
+    ring_check [draw mim]
+} -result {0 {guard ring closed: ring_mim}}
+
+test guardring-mim-gap {a gap in the diffusion around a MIM fails} -body {
+    ring_check [draw mim_diffusion]
+} -match glob -result {1 {guard ring open: ring_mim_diffusion: no closed tap diffusion around the devices*}}
+
+test guardring-mim-none {a MIM with no ring fails} -body {
+    ring_check [draw mim_none]
+} -match glob -result {1 {guard ring open: ring_mim_none: no closed tap diffusion*}}

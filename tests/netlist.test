@@ -184,3 +184,27 @@ dict for {name entry} $built {
         expr {[placed_devices $name $entry] eq [netlister_devices $name $entry] ? "equal" : "differ"}
     } -result equal
 }
+
+test netlist-leading-zero {a count with a leading zero fails rather than reading as octal} -body {
+    set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units 010}}
+    lofts::netlist small_pair $entry
+} -returnCodes error -result {lofts: units '010' must be a whole number not below 1}
+
+test netlist-padded {a padded count fails} -body {
+    set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units { 2}}}
+    lofts::netlist small_pair $entry
+} -returnCodes error -result {lofts: units ' 2' must be a whole number not below 1}
+
+test netlist-reference-key {an unknown key of the mirror's reference fails} -body {
+    set entry {primitive cascode_mirror ring p parameters {
+        unit lofts_nfet_unit rows 1 columns 4 cascode_rows 1 cascode_columns 4
+        reference {mirror 2 cascode 2 output 2} branches {P {mirror 2 cascode 2 output 0}}}}
+    lofts::netlist small_mirror $entry
+} -returnCodes error -result {lofts: the reference of a cascode mirror has an unknown parameter output}
+
+test netlist-branch-missing {a branch without its output count fails} -body {
+    set entry {primitive cascode_mirror ring p parameters {
+        unit lofts_nfet_unit rows 1 columns 4 cascode_rows 1 cascode_columns 4
+        reference {mirror 2 cascode 2} branches {P {mirror 2 cascode 2}}}}
+    lofts::netlist small_mirror $entry
+} -returnCodes error -result {lofts: branch P of a cascode mirror needs the parameter output}

@@ -109,7 +109,7 @@ proc lofts::netlist {name entry} {
 }
 
 proc lofts::_count {what value minimum} {
-    if {![string is integer -strict $value] || $value < $minimum} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $minimum} {
         error "lofts: $what '$value' must be a whole number not below $minimum"
     }
     return $value
@@ -139,6 +139,7 @@ proc lofts::_mirror_devices {parameters} {
     set cascode_rows [lofts::_count cascode_rows [dict get $parameters cascode_rows] 1]
     set cascode_columns [lofts::_count cascode_columns [dict get $parameters cascode_columns] 1]
     set reference [dict get $parameters reference]
+    lofts::_keys "the reference of a cascode mirror" $reference {mirror cascode} {}
 
     set ports {IREF MIRROR VSS}
     set devices {}
@@ -150,6 +151,7 @@ proc lofts::_mirror_devices {parameters} {
         if {![regexp {^[A-Za-z]+$} $branch]} {
             error "lofts: branch name '$branch' is not one word of letters"
         }
+        lofts::_keys "branch $branch of a cascode mirror" $counts {mirror cascode output} {}
         set mirror [lofts::_count "mirror of $branch" [dict get $counts mirror] 1]
         set cascode [lofts::_count "cascode of $branch" [dict get $counts cascode] 1]
         set output [lofts::_count "output of $branch" [dict get $counts output] 0]
