@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim headroom guard-ring clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim headroom guard-ring scale clean
 
 all: cells
 
@@ -67,3 +67,8 @@ headroom:
 guard-ring:
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds build/gds/lofts_pair_*.gds \
 		build/gds/lofts_mirror_*.gds build/gds/lofts_mim_*.gds
+
+scale:
+	mkdir -p build
+	$(MAGIC) scripts/scale.tcl < /dev/null > build/scale.log 2>&1 || { cat build/scale.log; exit 1; }
+	@grep '^scale ' build/scale.log
