@@ -114,10 +114,206 @@ A device leaf alone breaks the latch-up rule LU.b, which wants a p-tap within 20
 
 The strip row overhangs the leaf by 0.28 um on each side. ``make`` runs ``scripts/cells.tcl`` in Magic, which streams every leaf and check cell to ``build/gds`` and saves the check cells in ``build/mag``. Nothing under ``build`` is committed.
 
+Tiled primitives
+----------------
+
+Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitives. Each signed-off instance is one entry of ``cells/instances.tcl``, which names its procedure, its guard ring and its parameters. A unit count may be written as a parameter name of ``dac/ssi_dac_params.spice``, such as ``m1_units``, so that the instances that the DAC uses follow its sizing. ``make`` runs each procedure in Magic into the core cell ``NAME_core``, saves the core in ``build/mag``, encloses it in its guard ring in the cell ``NAME`` and streams that cell to ``build/gds``. The netlister writes ``build/spice/NAME.spice`` from the same entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - primitive
+     - ring
+     - content
+   * - lofts_mirror_small
+     - cascode mirror
+     - p
+     - M2 and M4 of 2 units, one branch of 2 units with no output device
+   * - lofts_mirror_dac
+     - cascode mirror
+     - p
+     - the DAC's mirror, M2 and M4 of 10 units, M1 and M3 of 5 and M5 of 10 in each half
+   * - lofts_pair_n2
+     - interdigitated pair
+     - p
+     - two nfet devices of 2 units each
+   * - lofts_pair_n5
+     - interdigitated pair
+     - p
+     - two nfet devices of 5 units each, the size of M1, measured by the match bench
+   * - lofts_pair_p2
+     - interdigitated pair
+     - n
+     - two pfet devices of 2 units each
+   * - lofts_mim_4
+     - MIM array
+     - p
+     - 4 units on one bottom plate
+   * - lofts_mim_dac
+     - MIM array
+     - p
+     - C of one DAC half, 37 units on VSS and trim groups of 1, 2, 4 and 8 units
+   * - lofts_mim_decouple
+     - MIM array
+     - p
+     - 26 units on VSS, the decoupling of one bias line of the DAC
+
+Every procedure takes its parameters as a dict and rejects an unknown or missing key, a count that is zero, negative, fractional, padded or written with a leading zero, an unknown unit and a pattern that cannot be centred, before any Magic command runs. It returns the bounding box and the placed units, each with its device, position and terminal nets. Units of a row stand 7.65 um apart, the 7.44 um of the unit's diffusion and the 0.21 um Activ space, because abutted units would bring their end contacts within 0.14 um.
+
+Common-centroid grid
+~~~~~~~~~~~~~~~~~~~~
+
+``lofts::centroid_grid rows columns counts`` fills a grid with device names so that every device's centroid is the centre of the grid. Cells pair up about the centre. A device with an odd count takes the centre cell or a triple of cells whose offsets sum to zero, and a second odd device takes the opposite triple, so odd counts need an odd number of rows and of columns. Spare pairs go to the far ends of the rows as dummies, and the others are dealt to the devices in proportion to their counts, so that each device spreads over the grid. The procedure checks every centroid on the finished grid. The mirror and the MIM array both place their devices with it.
+
+Cascode mirror
+~~~~~~~~~~~~~~
+
+``lofts::cascode_mirror`` tiles the reference stack M2 under M4, and for each branch b the discharge device M1b under the cascode M3b and the output device M5b, whose gate is on a1b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - unit, cascode_unit
+     - leaf cells of the mirror and cascode devices, lofts_nfet_unit, the cascode unit by default the mirror unit
+   * - rows, columns
+     - grid of the mirror devices M2, M1b and M5b
+   * - cascode_rows, cascode_columns
+     - grid of the cascodes M4 and M3b, in rows of their own above the mirror rows
+   * - reference
+     - ``{mirror N cascode N}``, the units of M2 and M4
+   * - branches
+     - branch name, one word of letters, to ``{mirror N cascode N output N}``, the units of M1b, M3b and M5b, output 0 for none
+
+Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. The procedure takes at most two branches, because a third would need a sixth track over the diffusion. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
+
+Interdigitated pair
+~~~~~~~~~~~~~~~~~~~
+
+``lofts::interdigitated_pair`` places two devices A and B of ``units`` units each in one row, in the order that ``lofts::pair_order`` gives. An end dummy stands at each end, and between them A B B A repeats and is cut to 2 units, so that 2 units give dummy A B B A dummy and 3 units give dummy A B B A A B dummy. The unit is lofts_nfet_unit with VSS as its bulk, or lofts_pfet_unit with VDD. The ports are DA and DB, the drains, and G, S and the bulk, shared by both devices. Four Metal2 tracks, S, DB, DA and G, run the length of the row. The dummies are tied to the bulk in Metal1, and the bulk rail is the cell's bottom edge.
+
+MIM array
+~~~~~~~~~
+
+``lofts::mim_array`` tiles lofts_cmim_unit in an inner array of ``rows`` by ``columns`` with a ring of dummy units around it. ``groups`` lists the bottom-plate nets with their unit counts, placed on the common-centroid grid, so that the trim groups sit centred inside the ring. Every top plate is on TOP, and a dummy has both plates on VSS. Units stand 6.34 um apart across and 8.1 um up, which keeps the 1.64 um TopMetal1 space between a TOP plate and the TopVia1 that takes a dummy's TopMetal1 down to its own bottom plate. The TOP plates join edge to edge in TopMetal1, so the procedure rejects a shape whose inner dummies would split them. Each bottom plate reaches its net's Metal3 track in the row through Via4 and Metal4, and a Metal2 strap for each net runs down the left edge, where the group ports are labelled. VSS comes down to a Metal1 strip along the bottom edge. An array takes at most 11 bottom-plate nets, VSS included.
+
+Guard rings
+~~~~~~~~~~~
+
+``lofts::guard_ring`` places a cell in a new top cell and draws a tap ring around its bounding box, closed on every side. The ring is diffusion, a row of contacts and a Metal1 strap of the same width. Its parameters come as a dict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - default
+   * - cell
+     - the cell to enclose
+     - required
+   * - kind
+     - p for a substrate ring on VSS, n for a well ring on VDD with its n-well
+     - p
+   * - space
+     - from the bounding box to the inner edge of the ring, in um
+     - 0.3
+   * - width
+     - of the diffusion and the strap, at least 0.3 um
+     - 0.3
+   * - join
+     - sides, of bottom, top, left and right, where Metal1 bridges the space from the cell's edge to the ring
+     - none
+
+The bounding box comes from Magic, so the enclosed cell may be a tiled one, and ``lofts::ring_box`` and ``lofts::ring_shapes`` compute the ring from it. The contact rows of the left and right sides stop 0.18 um short of those of the bottom and top, which run through the corners. The cell's port labels are copied into the new top cell, and the ring's metal carries VSS or VDD. A joined side is bridged over its whole length, so the enclosed cell's edge there must carry only the ring's net on Metal1. Every tiled primitive joins its bottom side, where its bulk rail lies. ``lofts_ring_nswitch`` holds the nmos switch in a substrate ring, ``lofts_pair_p2`` has a well ring, and every tiled primitive has its ring. The fault ``guard_ring_gap`` (``tests/faults/guard_ring_gap.patch``) opens a 0.5 um gap in the right side of every ring, and the guard-ring check must then fail.
+
+Netlister
+---------
+
+``lofts::netlist`` writes the subcircuit of each ringed instance from its entry in ``cells/instances.tcl`` alone, and never reads what a layout procedure returns (design review R4). ``make`` runs it through ``scripts/netlist.tcl`` into ``build/spice``. Each unit is one X line of its leaf's subcircuit, which the netlister copies from ``cells/spice``, so that the device sizes come from the hand-written leaf schematics. Dummies are units with every pin on the bulk net, the grid's spare cells and the dummy columns of a mirror, the two end dummies of a pair, and the spare cells and the ring of a MIM array. The ring's net, VSS or VDD, is added to the ports where the primitive lacks it.
+
+``make`` also writes what each procedure placed to ``build/placed``. The cases ``netlist-placed-NAME`` of ``tests/netlist.test`` compare, for every instance, the placed units by device and terminal nets with the netlister's devices, so that a placement that drops, adds or miswires a unit fails before LVS. A layout fault that the procedure does not report, such as a missing via, is left to lvs.
+
+Guard-ring check
+----------------
+
+``checks/guard_ring.py`` reads a GDS with ``$PYTHON_EXE`` and KLayout's database and judges its one top cell. The devices are the gates, Activ under GatPoly, and the MIM capacitors. The tap diffusion is Activ in pSD outside the n-well for a substrate ring, and Activ outside pSD inside the n-well for a well ring. The cell passes when the merged tap diffusion, and the Metal1 that lies on it, each hold a hole that contains every device. A cell with no device, a file that cannot be read and a run without files fail. The check prints one line for each cell and exits with 1 when any fails.
+
+``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, each around a gate, a closed ring, a gap and no ring around a MIM, and two cells in both orders. ``make guard-ring`` runs the check on every ringed cell, ``lofts_ring_*``, ``lofts_pair_*``, ``lofts_mirror_*`` and ``lofts_mim_*`` in ``build/gds``, and ``make check`` runs it before the tests.
+
+Match bench
+-----------
+
+``benches/match.sp`` is the fixed-seed Monte Carlo of the library's two binding rows. Each run is one mismatch sample and one operating point. lofts_mirror_dac takes 10 uA into IREF, with TOPP and TOPN held at 0.75 V, the plateau level of the top plate, and DRAINP and DRAINN at 0.6 V, the dump level. ``mirror_pct`` is the current into TOPP over the drawn share of Iref0, m1_units over m2_units, less one, in percent, and ``mirror_n_pct`` the same for TOPN, printed beside it because the row takes one value a sample. In lofts_pair_n5 device A is diode-connected at 5 uA, 1 uA a unit, and a voltage source holds the drain of B at the drain voltage of A. ``pair_pct`` is the difference of the two drain currents over their mean, in percent. The rows hold abs(mean) + 3 sigma of 30 samples within 2 % at tt, ss_wcs and ff_bcs, each at -40, 27 and 125 C.
+
+The kit gives each unit a threshold spread of 3.9 mV um over the root of its gate area, 1.95 mV for the 2 um by 2 um unit, and a current factor spread that adds less than 0.2 %. Times the unit's gm/Id of 18.1 /V at 1 uA, tt and 27 C, the hand sigma is 1.93 % for the mirror (5 units against 10) and 2.23 % for the pair (5 units against 5). ``tests/match.test`` runs the bench with 30 samples on the schematic at tt and 27 C through ``signoff sim`` and wants the sigma of each figure within 30 % of the hand figure. One such run gave 1.58 % for half P, 1.92 % for half N and 2.37 % for the pair.
+
+Both rows miss with the 2 um by 2 um unit. ``signoff run signoff/lofts.toml`` at the commit that added the MIM instances gave these worst figures on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst abs(mean) + 3 sigma
+     - where
+     - at tt and 27 C
+   * - mirror_ratio_mismatch
+     - 8.0 %
+     - ss_wcs, -40 C
+     - 6.2 %
+   * - pair_current_mismatch
+     - 11.4 %
+     - ff_bcs, -40 C
+     - 9.1 %
+
+The spread falls with the root of the gate area, so at the same gm/Id a mirror that holds 2 % at -40 C needs about 16 times the gate area of M1 and M2, and the pair about 33 times. The unit sizes are the sizing study's to set, so both rows stand in ``signoff/pending`` with these figures.
+
 Sign-off
 --------
 
-``signoff/lofts.toml`` lists the five check cells and the ringed switch, and each passes drc, lvs and pex. The two match rows of the library wait for the tiled mirror and pair, and stand in ``signoff/pending``.
+``signoff/lofts.toml`` lists the five check cells, the ringed switch and the eight tiled instances, and each passes drc, lvs and pex. Their schematics are the netlister's. The match bench measures the two binding rows, which miss and stand in ``signoff/pending``. The three faults of the library are each caught by their check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - must fail
+   * - guard_ring_gap
+     - a 0.5 um gap in the right side of every guard ring
+     - the guard-ring check, ``make guard-ring``
+   * - spacing_cut
+     - the first A unit of every pair 0.05 um nearer its end dummy, 0.16 um of Activ space against 0.21 um
+     - drc
+   * - top_via_removed
+     - the first TOP unit of every MIM array placed as a unit without its Vmim, added by the patch
+     - lvs
+
+The areas of the ringed instances, from the same run, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - area
+   * - lofts_mirror_small
+     - 354 um2
+   * - lofts_mirror_dac
+     - 2920 um2
+   * - lofts_pair_n2
+     - 201 um2
+   * - lofts_pair_n5
+     - 398 um2
+   * - lofts_pair_p2
+     - 226 um2
+   * - lofts_mim_4
+     - 845 um2
+   * - lofts_mim_dac
+     - 4718 um2
+   * - lofts_mim_decouple
+     - 2810 um2
+
 
 Run times
 ---------
@@ -142,35 +338,54 @@ The step times below are from one run of the steps on a fresh clone with an empt
 
 With the DAC benches, the trim search and the cross-check tests in it, the whole ``.ci/run`` on a fresh clone took 8 min 15 s at the commit that added the guard-ring procedure and the README line on the guard-ring check, on the same machine.
 
-Guard rings
------------
+Generation time
+---------------
 
-``lofts::guard_ring`` places a cell in a new top cell and draws a tap ring around its bounding box, closed on every side. The ring is diffusion, a row of contacts and a Metal1 strap of the same width. Its parameters come as a dict.
+``make scale`` runs ``scripts/scale.tcl`` in Magic, which times each procedure alone, without saving or streaming, three times at each size in one Magic process, and prints the median. The MIM arrays have one group and a square inner array. The mirrors have one branch, with M2 and M4 of half the units and M1, M3 and M5 of a quarter each, and at 4 units M2 and M1 of 2 units with no output device. The figures are from one run of ``make scale`` on this machine with 8 cores, at the commit that added it.
 
 .. list-table::
    :header-rows: 1
 
-   * - parameter
-     - meaning
-     - default
-   * - cell
-     - the cell to enclose
-     - required
-   * - kind
-     - p for a substrate ring on VSS, n for a well ring on VDD with its n-well
-     - p
-   * - space
-     - from the bounding box to the inner edge of the ring, in um
-     - 0.3
-   * - width
-     - of the diffusion and the strap, at least 0.3 um
-     - 0.3
+   * - primitive
+     - units
+     - units placed with dummies
+     - time
+   * - MIM array
+     - 4
+     - 16
+     - 27 ms
+   * - MIM array
+     - 16
+     - 36
+     - 55 ms
+   * - MIM array
+     - 64
+     - 100
+     - 157 ms
+   * - MIM array
+     - 256
+     - 324
+     - 584 ms
+   * - cascode mirror
+     - 4
+     - 12
+     - 21 ms
+   * - cascode mirror
+     - 8
+     - 18
+     - 29 ms
+   * - cascode mirror
+     - 16
+     - 34
+     - 47 ms
+   * - cascode mirror
+     - 32
+     - 64
+     - 86 ms
+   * - cascode mirror
+     - 64
+     - 124
+     - 159 ms
 
-The contact rows of the left and right sides stop 0.18 um short of those of the bottom and top, which run through the corners. The cell's port labels are copied into the new top cell, and the ring's metal carries VSS or VDD. ``lofts_ring_nswitch`` holds the nmos switch in a substrate ring, and ``signoff/lofts.toml`` signs it off with the check cells. The fault ``guard_ring_gap`` (``tests/faults/guard_ring_gap.patch``) opens a 0.5 um gap in the right side of every ring, and the guard-ring check must then fail.
+The time grows about in proportion to the units placed, 1.3 ms a unit for the mirror and 1.6 to 1.8 ms a unit for the MIM array, whose largest size grows a little faster. Starting Magic takes about 0.6 s, more than any of these but the largest array.
 
-Guard-ring check
-----------------
-
-``checks/guard_ring.py`` reads a GDS with ``$PYTHON_EXE`` and KLayout's database and judges its one top cell. The devices are the gates, Activ under GatPoly. The tap diffusion is Activ in pSD outside the n-well for a substrate ring, and Activ outside pSD inside the n-well for a well ring. The cell passes when the merged tap diffusion, and the Metal1 that lies on it, each hold a hole that contains every gate. A cell with no device, a file that cannot be read and a run without files fail. The check prints one line for each cell and exits with 1 when any fails.
-
-``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, and two cells in both orders. ``make check`` runs the check on every ringed cell, ``build/gds/lofts_ring_*.gds``, before the tests.
