@@ -31,7 +31,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - high
      - A netlister that copies the layout lets a doubled MIM array pass LVS.
      - The netlister reads the parameter file alone.
-     - Not built yet: the layout-only faults that must fail lvs.
+     - ``lofts::netlist`` writes every tiled instance from ``cells/instances.tcl`` alone, and ``netlist-placed-NAME`` in ``tests/netlist.test`` compares what each procedure placed with it. The library's fault ``top_via_removed`` changes the layout alone and fails lvs. Not built yet: the DAC's layout-only faults.
    * - R5
      - medium
      - Unit sizes frozen before the sizing study would force redrawn cells and reworked tilers.
@@ -41,7 +41,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - With M5 of one or two units a 10 % change is a fraction of a unit.
      - M5 of each half is a multiple of ten units, and the mirror tiler takes unequal counts per half.
-     - Not built yet: the two M5 faults. The mirror unit carries 1 uA so that ten units give the plateau.
+     - The mirror procedure takes the output count of each branch apart, lofts_mirror_dac takes them from m5p_units and m5n_units, and ``pattern-unequal-halves`` in ``tests/pattern.test`` centres a mirror with 11 units in M5P and 10 in M5N. The mirror unit carries 1 uA so that ten units give the plateau. Not built yet: the two M5 faults of the DAC.
    * - R7
      - medium
      - A Monte Carlo row without corners runs at the typical corner only.
@@ -51,12 +51,12 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - A library configuration with no bench row can never pass.
      - The fixed-seed Monte Carlo on the tiled mirror and pair as binding rows of the library.
-     - The locked limits of the library. Not built yet: the match bench.
+     - The match bench (``benches/match.sp``) on the extracted lofts_mirror_dac and lofts_pair_n5, 30 fixed-seed samples at tt, ss_wcs and ff_bcs and three temperatures, and ``tests/match.test``, which compares the sigma of each figure with a hand figure from the kit's mismatch parameters. Both rows run and miss with the 2 um by 2 um unit, and stand in the pending list with their figures.
    * - R9
      - medium
      - A bare device leaf breaks LU.b.
      - Each device leaf is signed off in a check cell with its tap row, each tiled primitive inside its guard ring.
-     - drc of the five check cells and the ringed switch in ``signoff/lofts.toml``. Not built yet: the tiled primitives in their rings.
+     - drc of the five check cells, the ringed switch and the eight tiled instances, each inside its guard ring, in ``signoff/lofts.toml``, and the guard-ring check on every ringed cell.
    * - R10
      - medium
      - The gate-channel charge of the triode M3 loads the falling node and pulls the shared M3/M4 gate line by 57 mV with 32/4 um cascodes.

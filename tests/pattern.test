@@ -36,6 +36,12 @@ test pattern-mirror-centroids {every device of the DAC mirror has its centroid a
     lsort -unique [centroids [lofts::centroid_grid 3 15 $counts] $counts]
 } -result {{1.0 7.0}}
 
+test pattern-unequal-halves {one more unit in half P's M5 still centres every device} -body {
+    set counts {M2 10 M1P 5 M1N 5 M5P 11 M5N 10}
+    set grid [lofts::centroid_grid 3 15 $counts]
+    list [lsort -unique [centroids $grid $counts]] [lindex $grid 1 7]
+} -result {{{1.0 7.0}} M5P}
+
 test pattern-array-centroids {every group of the capacitor array has its centroid at the centre} -body {
     set counts {C 37 T0 1 T1 2 T2 4 T3 8}
     lsort -unique [centroids [lofts::centroid_grid 5 11 $counts] $counts]

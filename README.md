@@ -19,7 +19,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 
 | command | does |
 | --- | --- |
-| `make` | builds every leaf and check cell from source into build/ (build/gds, build/mag) |
+| `make` | builds every leaf cell, check cell and tiled primitive from source into build/ (build/gds, build/mag), and the netlister writes the primitives' subcircuits into build/spice |
 | `make check` | builds, runs the guard-ring check, runs the tests, rebuilds the trim table, runs `signoff run` on signoff/lofts.toml and signoff/ssi_dac.toml, then prints signoff/pending |
 | `make test` | the tcltest suite alone, on an existing build |
 | `make unit` | the operating-point run of the mirror units and the MIM unit (doc/library.rst) |
@@ -28,6 +28,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
 | `make guard-ring` | the guard-ring check on every ringed cell in build/gds |
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
+| `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
 
 The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse and jitter benches through `signoff sim` and take about two minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
@@ -35,11 +36,12 @@ The test suite ends with a line `N passed, N failed`. Its cross-checks run the p
 
 | folder | holds |
 | --- | --- |
+| cells | the instance file of the tiled primitives, instances.tcl |
 | cells/mag | leaf cells, one Magic cell per file |
 | cells/spice | leaf and check-cell schematics, written apart from the layouts |
-| tcl/lofts | the Tcl package `lofts`, with the measurement code of the benches |
+| tcl/lofts | the Tcl package `lofts`: the tiling procedures, the netlister and the measurement code of the benches |
 | dac | the DAC schematic, its parameter file and the sizing code |
-| benches | the DAC testbenches that `signoff` runs, and their measurement scripts |
+| benches | the DAC testbenches and the library's match bench, which `signoff` runs, and their measurement scripts |
 | scripts | Magic batch scripts run by make |
 | checks | the guard-ring check, in Python with KLayout's database |
 | sim | hand-run ngspice decks |
