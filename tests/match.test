@@ -78,6 +78,81 @@ test match-pair-hand {the pair's sigma matches two devices of 5 units} -body {
     expr {abs($ratio - 1) < 0.3 ? "within" : "off by ratio $ratio"}
 } -result within
 
+# one sample by hand, from the threshold and current factor that the kit drew for each unit
+proc one_sample {seed} {
+    set handle [open [file join $::root benches match.sp] r]
+    set bench [read $handle]
+    close $handle
+    set lines [split $bench \n]
+    set deck [list [lindex $lines 0] ".lib cornerMOSlv.lib mos_tt_mismatch"]
+    foreach cell {lofts_mirror_dac lofts_pair_n5} {
+        lappend deck ".include [file join $::root build spice $cell.spice]"
+    }
+    set probes {}
+    foreach {instance units} {xmirror.xm2 10 xmirror.xm1p 5 xpair.xa 5 xpair.xb 5} {
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            foreach parameter {delvto factuo gm ids} {
+                lappend probes "print @n.${instance}_$unit.xm.nsg13_lv_nmos\[$parameter\]"
+            }
+        }
+    }
+    foreach line [lrange $lines 1 end] {
+        switch -- [string trim $line] {
+            op {lappend deck "set rndseed=$seed" op}
+            .endc {lappend deck {*}$probes .endc}
+            default {
+                set line [string map [list \$ROOT $::root \{vdd\} 1.2] $line]
+                lappend deck $line
+            }
+        }
+    }
+    set folder [file join $::root build tests match_one]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder one.sp]
+    set handle [open $path w]
+    puts $handle [join $deck \n]
+    close $handle
+    set text [lofts::run_ngspice $path $folder one.log 120]
+
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $text] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# relative current of B against A is gm/Id times the threshold difference plus the current factor difference
+proc hand_pct {values a units_a b units_b} {
+    foreach device [list $a $b] units [list $units_a $units_b] {
+        set threshold($device) 0.0
+        set factor($device) 0.0
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set prefix "@n.${device}_$unit.xm.nsg13_lv_nmos"
+            set threshold($device) [expr {$threshold($device) + [dict get $values "$prefix\[delvto\]"] / $units}]
+            set factor($device) [expr {$factor($device) + [dict get $values "$prefix\[factuo\]"] / $units}]
+        }
+    }
+    set prefix "@n.${a}_1.xm.nsg13_lv_nmos"
+    set gm_id [expr {[dict get $values "$prefix\[gm\]"] / [dict get $values "$prefix\[ids\]"]}]
+    expr {100 * ($gm_id * ($threshold($a) - $threshold($b)) + $factor($b) - $factor($a))}
+}
+
+set one [one_sample 7]
+
+# the mirror's own error at nominal is about 0.3 %, so the bound is a fifth of the figure plus that
+test match-mirror-one {half P's figure of one sample matches the drawn thresholds of M2 and M1P} -body {
+    set hand [hand_pct $one xmirror.xm2 10 xmirror.xm1p 5]
+    set figure [dict get $one mirror_pct]
+    expr {abs($figure - $hand) < 0.2 * abs($hand) + 0.3 ? "within" : "figure $figure against $hand by hand"}
+} -result within
+
+test match-pair-one {the pair's figure of one sample matches the drawn thresholds of A and B} -body {
+    set hand [hand_pct $one xpair.xa 5 xpair.xb 5]
+    set figure [dict get $one pair_pct]
+    expr {abs($figure - $hand) < 0.2 * abs($hand) + 0.1 ? "within" : "figure $figure against $hand by hand"}
+} -result within
+
 test match-sigma-short {a sigma of one value fails} -body {
     sigma {1.0}
 } -returnCodes error -result {match: too few values for a sigma}
