@@ -166,6 +166,112 @@ test mirror-plan-narrow-cascode {with the mirror rows wider the verticals cross 
     list [dict get $plan right] [dict get $plan verticals MIRROR]
 } -result {76290 39060}
 
+# a row whose units share one gate net joins them on a Metal1 line centred 0.29 um above the bars' top at 1.98 um
+# the DAC's cascode row starts at three mirror rows of 4.065 um, and its units stand 7.65 um apart
+
+test mirror-plan-gate-line-dac {the DAC's cascode row joins IREF on Metal1 and bridges its middle dummy with a jumper that the vertical lands on} -body {
+    set plan [lofts::_mirror_plan $mirror_dac]
+    set row [lindex [dict get $plan rows] end]
+    list [dict get $row joined] [lsort -integer [dict get $row lines]] [dict get $plan gate_lines]
+} -result {IREF {12365 12775 13185 13595 14005} {{metal1 7650 14355 83940 14575} {metal1 91800 14355 168090 14575} {via1 80900 14365 81100 14565} {via1 94640 14365 94840 14565} {metal2 80850 14365 94890 14565}}}
+
+test mirror-plan-gate-line-pad {both rows of the small mirror have one gate net, and each vertical lands on the Metal1 through a pad} -body {
+    set plan [lofts::_mirror_plan $mirror_small]
+    list [lmap row [dict get $plan rows] {list [dict get $row y] [dict get $row joined]}] [dict get $plan gate_lines]
+} -result {{{0 MIRROR} {3260 IREF}} {{metal1 7650 2160 38040 2380} {via1 23760 2170 23960 2370} {metal2 23500 2170 24220 2370} {metal1 7650 5420 38040 5640} {via1 23350 5430 23550 5630} {metal2 23090 5430 23810 5630}}}
+
+test mirror-gate-line-fits {a vertical whose pad just fits on the first run of the DAC's cascode row lands} -body {
+    set row [lindex [dict get [lofts::_mirror_plan $mirror_dac] rows] end]
+    lrange [lofts::_mirror_gate_line $row [dict get $lofts::mirror_units lofts_nfet_unit] 7910] 1 3
+} -result {{via1 7910 14365 8110 14565} {metal2 7650 14365 8370 14565} {metal1 91800 14355 168090 14575}}
+
+test mirror-gate-line-missed {a vertical 5 nm further out misses the gate line and fails} -body {
+    set row [lindex [dict get [lofts::_mirror_plan $mirror_dac] rows] end]
+    lofts::_mirror_gate_line $row [dict get $lofts::mirror_units lofts_nfet_unit] 7905
+} -returnCodes error -result {lofts: the vertical of IREF misses its gate line in the row at 12.195 um}
+
+# the Metal2 tracks drawn in a planned row, from the bottom, each as its height in the row and its net
+proc mirror_row_tracks {row} {
+    set result {}
+    foreach {net height} [concat [dict get $row tracks] [dict get $row gate_tracks]] {
+        if {([dict get $row y] + $height) in [dict get $row lines]} {
+            lappend result [list $height $net]
+        }
+    }
+    return [lsort -integer -index 0 $result]
+}
+
+# IREF and MIRROR tracks whose nearest Metal2 tracks below and above are not one net of each branch at one distance
+proc mirror_unmatched {tracks} {
+    if {[llength $tracks] == 0} {
+        error "no tracks"
+    }
+    foreach track $tracks {
+        if {[llength $track] != 2 || ![string is integer -strict [lindex $track 0]]} {
+            error "garbled track '$track'"
+        }
+    }
+    set unmatched {}
+    for {set i 0} {$i < [llength $tracks]} {incr i} {
+        lassign [lindex $tracks $i] height net
+        if {$net ni {IREF MIRROR}} continue
+        set sides {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            lassign [lindex $tracks $j] other_height other
+            if {[regexp {^(A1|TOP|DRAIN)([PN])$} $other - kind branch]} {
+                lappend sides [list $kind [expr {abs($other_height - $height)}] $branch]
+            } else {
+                lappend sides {}
+            }
+        }
+        lassign $sides below above
+        if {[lrange $below 0 1] ne [lrange $above 0 1] || ([llength $below] && [lindex $below 2] eq [lindex $above 2])} {
+            lappend unmatched $net
+        }
+    }
+    return $unmatched
+}
+
+set mirror_two_cascodes {
+    unit lofts_nfet_unit rows 2 columns 10 cascode_rows 2 cascode_columns 7
+    reference {mirror 4 cascode 4}
+    branches {P {mirror 2 cascode 2 output 6} N {mirror 2 cascode 2 output 6}}
+}
+
+test mirror-plan-cascode-tracks {the DAC's cascode row keeps only the bars' tracks in Metal2, mirrored about MIRROR} -body {
+    mirror_row_tracks [lindex [dict get [lofts::_mirror_plan $mirror_dac] rows] end]
+} -result {{170 A1P} {580 TOPP} {990 MIRROR} {1400 TOPN} {1810 A1N}}
+
+test mirror-plan-symmetric {in every row of two mirrors with two branches, IREF and MIRROR have one net of each branch beside them at one distance} -body {
+    lmap parameters [list $mirror_dac $mirror_two_cascodes] {
+        lmap row [dict get [lofts::_mirror_plan $parameters] rows] {mirror_unmatched [mirror_row_tracks $row]}
+    }
+} -result {{{} {} {} {}} {{} {} {} {}}}
+
+test mirror-unmatched-iref-above {IREF on a Metal2 track above the branches' tracks, as the full cascode row had it, is unmatched} -body {
+    mirror_unmatched {{170 A1P} {580 TOPP} {990 MIRROR} {1400 TOPN} {1810 A1N} {2220 IREF}}
+} -result IREF
+
+test mirror-unmatched-orders {the branches match in either order about MIRROR} -body {
+    list [mirror_unmatched {{2220 A1P} {2630 MIRROR} {3040 A1N}}] [mirror_unmatched {{2220 A1N} {2630 MIRROR} {3040 A1P}}]
+} -result {{} {}}
+
+test mirror-unmatched-distance-past {MIRROR 5 nm nearer one branch than the other is unmatched, in either order} -body {
+    list [mirror_unmatched {{2220 A1P} {2630 MIRROR} {3035 A1N}}] [mirror_unmatched {{2225 A1N} {2630 MIRROR} {3040 A1P}}]
+} -result {MIRROR MIRROR}
+
+test mirror-unmatched-one-branch {MIRROR between two tracks of one branch is unmatched} -body {
+    mirror_unmatched {{580 TOPP} {990 MIRROR} {1400 TOPP}}
+} -result MIRROR
+
+test mirror-unmatched-empty {a row without tracks fails} -body {
+    mirror_unmatched {}
+} -returnCodes error -result {no tracks}
+
+test mirror-unmatched-garbled {a track without its net fails} -body {
+    mirror_unmatched {{170 A1P} {990}}
+} -returnCodes error -result {garbled track '990'}
+
 # the small mirror's core built in Magic
 
 set mirror_out [file join $mirror_root build tests mirror]

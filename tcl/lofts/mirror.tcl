@@ -31,7 +31,7 @@ proc lofts::cascode_mirror {name parameters} {
         foreach device [dict get $row devices] x [dict get $row xs] {
             getcell $unit child 0 0 parent [lofts::_mirror_um $x]um [lofts::_mirror_um $y]um
             set terminals [lofts::_mirror_terminals $device]
-            lofts::_mirror_unit $geometry $x $y $terminals [dict get $row tracks] [dict get $row gate_tracks]
+            lofts::_mirror_unit $geometry $x $y $terminals [dict get $row tracks] [dict get $row gate_tracks] [dict get $row joined]
             lappend units [list $device [lofts::_mirror_um $x] [lofts::_mirror_um $y] $terminals]
         }
 
@@ -59,6 +59,11 @@ proc lofts::cascode_mirror {name parameters} {
         foreach centre $centres {
             lofts::_mirror_box via2 $x [expr {$centre - 100}] [expr {$x + 200}] [expr {$centre + 100}]
         }
+    }
+
+    # gate lines of the rows whose units share one gate net
+    foreach box [dict get $plan gate_lines] {
+        lofts::_mirror_box {*}$box
     }
     lofts::_port VSS metal1 {*}[lmap value [list $left $bottom $right [expr {$bottom + 240}]] {lofts::_mirror_um $value}]
 
@@ -161,7 +166,13 @@ proc lofts::_mirror_plan {parameters} {
             set order [lindex $orders [expr {$index % 2}]]
             incr index
             set tracks [lofts::_mirror_spread [lofts::_mirror_needed [dict get $order bars] [dict get $block devices] bars] $geometry]
-            set gate_tracks [lofts::_mirror_stack [lofts::_mirror_needed [dict get $order gates] [dict get $block devices] gates] $geometry]
+            set gates [lofts::_mirror_needed [dict get $order gates] [dict get $block devices] gates]
+            set joined [expr {[llength $gates] == 1 ? [lindex $gates 0] : ""}]
+            if {$joined ne ""} {
+                set gate_tracks [list $joined [lofts::_mirror_line_centre $geometry]]
+            } else {
+                set gate_tracks [lofts::_mirror_stack $gates $geometry]
+            }
             set devices [list dummy {*}$line dummy]
             set xs {}
             for {set i 0} {$i < [llength $devices]} {incr i} {
@@ -171,12 +182,14 @@ proc lofts::_mirror_plan {parameters} {
             foreach {kind key} {bars tracks gates gate_tracks} {
                 foreach net [lofts::_mirror_needed $nets $devices $kind] {
                     set centre [expr {$y + [dict get [set $key] $net]}]
-                    lappend lines $centre
                     dict lappend crossings $net $centre
+                    if {$kind ne "gates" || $net ne $joined} {
+                        lappend lines $centre
+                    }
                 }
             }
             lappend rows [dict create unit [dict get $block unit] y $y devices $devices xs $xs lines $lines \
-                tracks $tracks gate_tracks $gate_tracks]
+                tracks $tracks gate_tracks $gate_tracks joined $joined]
             set last [expr {$y + [lindex [dict get $geometry rail] 1]}]
             incr y [lofts::_mirror_row_pitch $geometry $gate_tracks]
         }
@@ -191,8 +204,17 @@ proc lofts::_mirror_plan {parameters} {
         if {![dict exists $crossings $net]} continue
         dict set verticals $net [expr {$middle + [lindex $slots [dict size $verticals]]}]
     }
+
+    # gate lines, once the verticals they reach are known
+    set gate_lines {}
+    foreach row $rows {
+        if {[dict get $row joined] ne ""} {
+            lappend gate_lines {*}[lofts::_mirror_gate_line $row [dict get $mirror_units [dict get $row unit]] \
+                [dict get $verticals [dict get $row joined]]]
+        }
+    }
     set bottom [lindex [dict get $mirror_units $unit rail] 0]
-    return [dict create rows $rows verticals $verticals crossings $crossings left 0 right $right rails [list $bottom $last]]
+    return [dict create rows $rows verticals $verticals crossings $crossings gate_lines $gate_lines left 0 right $right rails [list $bottom $last]]
 }
 
 proc lofts::_mirror_whole {what value least} {
@@ -303,18 +325,81 @@ proc lofts::_mirror_stack {gates geometry} {
     return $result
 }
 
-# the next row's rail keeps 0.22 um, the wide-metal space, from the highest gate stub
+# a row whose units share one gate net joins the gate contacts with a Metal1 line instead of a Metal2 track
+# the top track over the bars, which a full cascode row gives to one branch, then runs beside no IREF track
+# the line keeps the Metal1 space from the bars and is just wide enough to hold a Via1
+proc lofts::_mirror_line_centre {geometry} {
+    lassign [dict get $geometry bar] - bar_top
+    return [expr {$bar_top + 180 + 110}]
+}
+
+# boxes of a gate line, its Metal1 over the units of its net and Metal2 jumpers over the dummies between
+# its vertical lands on a jumper, or on the Metal1 through a Via1 and a Metal2 pad of the minimum area
+# jumpers take their Via1 over the gate contacts, where a vertical never stands
+proc lofts::_mirror_gate_line {row geometry vertical} {
+    set net [dict get $row joined]
+    set centre [expr {[dict get $row y] + [lofts::_mirror_line_centre $geometry]}]
+    set width [lindex [dict get $geometry bbox] 2]
+    lassign [dict get $geometry gate] gate_left - gate_right
+
+    # runs of units on the line, each with its ends and the centres of its first and last gate contact's Via1
+    set runs {}
+    set first {}
+    foreach device [dict get $row devices] x [dict get $row xs] {
+        if {[dict get [lofts::_mirror_terminals $device] G] eq $net} {
+            if {$first eq ""} {
+                set first $x
+            }
+            set last $x
+        } elseif {$first ne ""} {
+            lappend runs [list $first [expr {$last + $width}] [expr {$first + $gate_left + 150}] [expr {$last + $gate_right - 150}]]
+            set first {}
+        }
+    }
+
+    set boxes {}
+    set landed 0
+    foreach run $runs {
+        lassign $run left right
+        lappend boxes [list metal1 $left [expr {$centre - 110}] $right [expr {$centre + 110}]]
+        if {$vertical - 260 >= $left && $vertical + 460 <= $right} {
+            lappend boxes [list via1 $vertical [expr {$centre - 100}] [expr {$vertical + 200}] [expr {$centre + 100}]] \
+                [list metal2 [expr {$vertical - 260}] [expr {$centre - 100}] [expr {$vertical + 460}] [expr {$centre + 100}]]
+            set landed 1
+        }
+    }
+    foreach before [lrange $runs 0 end-1] after [lrange $runs 1 end] {
+        set vias [list [lindex $before 3] [lindex $after 2]]
+        foreach middle $vias {
+            lappend boxes [list via1 [expr {$middle - 100}] [expr {$centre - 100}] [expr {$middle + 100}] [expr {$centre + 100}]]
+        }
+        set start [expr {[lindex $vias 0] - 150}]
+        set end [expr {[lindex $vias 1] + 150}]
+        lappend boxes [list metal2 $start [expr {$centre - 100}] $end [expr {$centre + 100}]]
+        if {$vertical - 50 >= $start && $vertical + 250 <= $end} {
+            set landed 1
+        }
+    }
+    if {!$landed} {
+        error "lofts: the vertical of $net misses its gate line in the row at [lofts::_mirror_um [dict get $row y]] um"
+    }
+    return $boxes
+}
+
+# the next row's rail keeps 0.22 um, the wide-metal space, from the highest gate stub or gate line
 proc lofts::_mirror_row_pitch {geometry gate_tracks} {
     lassign [dict get $geometry gate] - - - gate_top
     set highest $gate_top
     if {[dict size $gate_tracks] > 1} {
         set highest [expr {max($highest, [tcl::mathfunc::max {*}[dict values $gate_tracks]] + 145)}]
+    } else {
+        set highest [expr {max($highest, [lofts::_mirror_line_centre $geometry] + 110)}]
     }
     return [expr {$highest + 220 - [lindex [dict get $geometry rail] 0]}]
 }
 
 # the Metal1 and Via1 of one unit: ties to the rail, diode bridges and vias to the tracks of its nets
-proc lofts::_mirror_unit {geometry x y terminals tracks gate_tracks} {
+proc lofts::_mirror_unit {geometry x y terminals tracks gate_tracks joined} {
     dict with terminals {}
     lassign [dict get $geometry drain] drain_left drain_right
     lassign [dict get $geometry source] source_left source_right
@@ -343,7 +428,7 @@ proc lofts::_mirror_unit {geometry x y terminals tracks gate_tracks} {
         lofts::_mirror_box metal1 [expr {$middle - 105}] [expr {$centre - 145}] [expr {$middle + 105}] [expr {$centre + 145}]
         lofts::_mirror_box via1 [expr {$middle - 100}] [expr {$centre - 100}] [expr {$middle + 100}] [expr {$centre + 100}]
     }
-    if {$G ne "VSS"} {
+    if {$G ne "VSS" && $G ne $joined} {
         set centre [expr {$y + [dict get $gate_tracks $G]}]
         set middle [expr {$x + ($gate_left + $gate_right) / 2}]
         if {$centre > $y + $gate_top} {
