@@ -187,7 +187,7 @@ Cascode mirror
    * - branches
      - branch name, one word of letters, to ``{mirror N cascode N output N}``, the units of M1b, M3b and M5b, output 0 for none
 
-Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. The procedure takes at most two branches, because a third would need a sixth track over the diffusion. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
+Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. A row whose units share one gate net, such as the cascode row on IREF, joins its gates with a Metal1 line just above the bars, crossing a dummy in the row on a short Metal2 jumper, so that no IREF track runs beside a branch track. In the pex netlist of lofts_mirror_dac from ``signoff run signoff/lofts.toml`` at the commit that added this line, a1P and a1N carry 296.6 fF and 298.1 fF of wiring capacitance, and couple to IREF by 1.3 fF and 5.7 fF. The procedure takes at most two branches, because a third would need a sixth track over the diffusion. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
 
 Interdigitated pair
 ~~~~~~~~~~~~~~~~~~~
@@ -249,7 +249,7 @@ Match bench
 
 The kit gives each unit a threshold spread of 3.9 mV um over the root of its gate area, 1.95 mV for the 2 um by 2 um unit, and a current factor spread that adds less than 0.2 %. Times the unit's gm/Id of 18.1 /V at 1 uA, tt and 27 C, the hand sigma is 1.93 % for the mirror (5 units against 10) and 2.23 % for the pair (5 units against 5). ``tests/match.test`` runs the bench with 30 samples on the schematic at tt and 27 C through ``signoff sim`` and wants the sigma of each figure within 30 % of the hand figure. One such run gave 1.58 % for half P, 1.92 % for half N and 2.37 % for the pair. A sigma does not show a swapped sense, so the same test also runs the bench deck once in ngspice with the kit's mismatch models and a fixed seed, prints the threshold shift and current factor that the kit drew for every unit of M2, M1P, A and B, and computes each figure of that sample by hand as gm/Id times the difference of the mean threshold shifts plus the difference of the mean current factors. With seed 7 the bench gave -1.18 % for half P against -1.41 % by hand, whose gap is the mirror's own error of about 0.3 % at nominal, and -0.46 % for the pair against -0.43 %.
 
-Both rows miss with the 2 um by 2 um unit. ``signoff run signoff/lofts.toml`` at the commit that added the MIM instances gave these worst figures on the extracted cells.
+Both rows miss with the 2 um by 2 um unit. ``signoff run signoff/lofts.toml`` at the commit that added the mirror's gate line gave these worst figures on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ Sign-off
      - the first TOP unit of every MIM array placed as a unit without its Vmim, added by the patch
      - lvs
 
-The areas of the ringed instances, from the same run, are given below.
+The areas of the ringed instances, from the run that gave the match figures above, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +298,9 @@ The areas of the ringed instances, from the same run, are given below.
    * - instance
      - area
    * - lofts_mirror_small
-     - 354 um2
+     - 358 um2
    * - lofts_mirror_dac
-     - 2920 um2
+     - 2929 um2
    * - lofts_pair_n2
      - 201 um2
    * - lofts_pair_n5
