@@ -336,7 +336,7 @@ The step times below are from one run of the steps on a fresh clone with an empt
    * - whole ``.ci/run``
      - 16 s
 
-With the DAC benches, the trim search and the cross-check tests in it, the whole ``.ci/run`` on a fresh clone took 8 min 15 s at the commit that added the guard-ring procedure and the README line on the guard-ring check, on the same machine.
+With the DAC benches, the trim search and the cross-check tests in it, the whole ``.ci/run`` on a fresh clone took 8 min 15 s at the commit that added the guard-ring procedure and the README line on the guard-ring check, on the same machine. With the tiled primitives, the netlister, the match bench and its tests in it, the whole ``.ci/run`` on a fresh clone with an empty HOME took 11 min 19 s and 53.8 min of processor time at the commit that brought the library manual in line with the mirror's gate line, on the same machine. Of that, ``signoff run signoff/lofts.toml`` takes about 1 min 20 s and 7.5 min of processor time, most of it the 270 runs of the match bench, and the test suite about 3 min.
 
 Generation time
 ---------------
