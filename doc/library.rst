@@ -197,7 +197,7 @@ Interdigitated pair
 MIM array
 ~~~~~~~~~
 
-``lofts::mim_array`` tiles lofts_cmim_unit in an inner array of ``rows`` by ``columns`` with a ring of dummy units around it. ``groups`` lists the bottom-plate nets with their unit counts, placed on the common-centroid grid, so that the trim groups sit centred inside the ring. Every top plate is on TOP, and a dummy has both plates on VSS. Units stand 6.34 um apart across and 8.1 um up, which keeps the 1.64 um TopMetal1 space between a TOP plate and the TopVia1 that takes a dummy's TopMetal1 down to its own bottom plate. The TOP plates join edge to edge in TopMetal1, so the procedure rejects a shape whose inner dummies would split them. Each bottom plate reaches its net's Metal3 track in the row through Via4 and Metal4, and a Metal2 strap for each net runs down the left edge, where the group ports are labelled. VSS comes down to a Metal1 strip along the bottom edge. An array takes at most 11 bottom-plate nets, VSS included.
+``lofts::mim_array`` tiles lofts_cmim_unit in an inner array of ``rows`` by ``columns`` with a ring of dummy units around it. ``groups`` lists the bottom-plate nets with their unit counts, placed on the common-centroid grid, so that the trim groups sit centred inside the ring. Every top plate is on TOP, and a dummy has both plates on VSS. Units stand 6.34 um apart across and 8.1 um up, which keeps the 1.64 um TopMetal1 space between a TOP plate and the TopVia1 that takes a dummy's TopMetal1 down to its own bottom plate. The TOP plates join edge to edge in TopMetal1, so the procedure rejects a shape whose inner dummies would split them. Each bottom plate reaches its net's Metal3 track in the row through Via4 and Metal4, and a Metal2 strap for each net runs down the left edge, where the group ports are labelled. VSS comes down to a Metal1 strip along the bottom edge. An array takes at most 11 bottom-plate nets, VSS included. Each unit takes 51.4 um2 of the array, 2.5 times the 20.25 um2 of its MIM, because of the TopMetal1 space. The DAC's instances, lofts_mirror_dac, lofts_mim_dac for each half and lofts_mim_decouple for each bias line, add up to about 18,000 um2 in their rings, against the 20,000 um2 of the cell area row, before the switches, the clamp, the bias devices and the wiring between them.
 
 Guard rings
 ~~~~~~~~~~~
