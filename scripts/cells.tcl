@@ -21,12 +21,16 @@ proc stream {name} {
     }
 }
 
-proc save_built {name} {
+proc save_mag {name} {
     select top cell
     set here [pwd]
     cd build/mag
     save $name
     cd $here
+}
+
+proc save_built {name} {
+    save_mag $name
     stream $name
 }
 
@@ -66,11 +70,7 @@ proc build {leaves checks rings} {
         set handle [open build/placed/$name.tcl w]
         puts $handle [dict get $placed units]
         close $handle
-        select top cell
-        set here [pwd]
-        cd build/mag
-        save $core
-        cd $here
+        save_mag $core
         lofts::guard_ring $name [list cell $core kind [dict get $entry ring] join bottom]
         save_built $name
     }

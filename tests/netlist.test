@@ -131,7 +131,7 @@ test netlist-mim-top-group {a group on TOP fails} -body {
 test netlist-zero {a zero unit count fails} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units 0}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: units '0' must be a whole number not below 1}
+} -returnCodes error -result {lofts: units '0' must be a whole number above 0}
 
 test netlist-unknown-unit {an unknown unit fails} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nokit_unit units 2}}
@@ -188,12 +188,12 @@ dict for {name entry} $built {
 test netlist-leading-zero {a count with a leading zero fails rather than reading as octal} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units 010}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: units '010' must be a whole number not below 1}
+} -returnCodes error -result {lofts: units '010' must be a whole number above 0}
 
 test netlist-padded {a padded count fails} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units { 2}}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: units ' 2' must be a whole number not below 1}
+} -returnCodes error -result {lofts: units ' 2' must be a whole number above 0}
 
 test netlist-reference-key {an unknown key of the mirror's reference fails} -body {
     set entry {primitive cascode_mirror ring p parameters {

@@ -25,19 +25,19 @@ test pair-order-dummies {the dummies stand only at both ends} -body {
 
 test pair-order-zero {zero units, just below one, fail} -body {
     lofts::pair_order 0
-} -returnCodes error -result {lofts: pair units '0' must be a whole number of at least 1}
+} -returnCodes error -result {lofts: pair units '0' must be a whole number above 0}
 
 test pair-order-negative {a negative count fails} -body {
     lofts::pair_order -2
-} -returnCodes error -result {lofts: pair units '-2' must be a whole number of at least 1}
+} -returnCodes error -result {lofts: pair units '-2' must be a whole number above 0}
 
 test pair-order-fraction {a count of 1.5 fails} -body {
     lofts::pair_order 1.5
-} -returnCodes error -result {lofts: pair units '1.5' must be a whole number of at least 1}
+} -returnCodes error -result {lofts: pair units '1.5' must be a whole number above 0}
 
 test pair-order-garbled {a garbled count fails} -body {
     lofts::pair_order 2units
-} -returnCodes error -result {lofts: pair units '2units' must be a whole number of at least 1}
+} -returnCodes error -result {lofts: pair units '2units' must be a whole number above 0}
 
 # pair parameters, checked before Magic is needed
 
@@ -63,7 +63,7 @@ test pair-parameters-garbled {parameters that are no dict fail} -body {
 
 test pair-units-zero {zero units fail before Magic is needed} -body {
     lofts::interdigitated_pair pair {unit lofts_pfet_unit units 0}
-} -returnCodes error -result {lofts: pair units '0' must be a whole number of at least 1}
+} -returnCodes error -result {lofts: pair units '0' must be a whole number above 0}
 
 # unit geometry
 

@@ -86,6 +86,10 @@ test pattern-fraction {a fractional count fails} -body {
     lofts::centroid_grid 1 4 {A 1.5 B 2}
 } -returnCodes error -result {lofts: unit count of A '1.5' must be a whole number above 0}
 
+test pattern-leading-zero {a count with a leading zero fails rather than reading as octal} -body {
+    lofts::centroid_grid 1 4 {A 02 B 2}
+} -returnCodes error -result {lofts: unit count of A '02' must be a whole number above 0}
+
 test pattern-rows-negative {a negative row count fails} -body {
     lofts::centroid_grid -1 4 {A 2}
 } -returnCodes error -result {lofts: rows '-1' must be a whole number above 0}

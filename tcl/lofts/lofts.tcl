@@ -122,6 +122,14 @@ proc lofts::mag_ports {path} {
     return [dict get [lofts::mag_read $path] ports]
 }
 
+# a whole count, written without padding or a leading zero, which Tcl would read as octal
+proc lofts::_count {what value least} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $least} {
+        error "lofts: $what '$value' must be a whole number [expr {$least ? "above 0" : "not below 0"}]"
+    }
+    return $value
+}
+
 # strips of a given pitch that cover a width with some overhang on each side
 proc lofts::tap_count {width pitch overhang} {
     foreach {name value} [list width $width pitch $pitch overhang $overhang] {

@@ -85,8 +85,8 @@ proc lofts::_mim_layout {parameters} {
     if {$unit ne [dict get $lofts::mim unit]} {
         error "lofts: unknown MIM unit '$unit'"
     }
-    lofts::_mim_count rows $rows
-    lofts::_mim_count columns $columns
+    lofts::_count rows $rows 1
+    lofts::_count columns $columns 1
     if {[catch {llength $groups}] || [llength $groups] == 0 || [llength $groups] % 2} {
         error "lofts: groups '$groups' must be pairs of a net and a unit count"
     }
@@ -101,7 +101,7 @@ proc lofts::_mim_layout {parameters} {
         if {$net in $nets} {
             error "lofts: group $net is named twice"
         }
-        lofts::_mim_count "unit count of $net" $count
+        lofts::_count "unit count of $net" $count 1
         lappend nets $net
     }
     if {"VSS" ni $nets} {
@@ -123,12 +123,6 @@ proc lofts::_mim_layout {parameters} {
     }
     lappend grid $ring
     return [list $unit $grid $nets]
-}
-
-proc lofts::_mim_count {what value} {
-    if {![regexp {^[1-9][0-9]*$} $value]} {
-        error "lofts: $what '$value' must be a whole number above 0"
-    }
 }
 
 # top plates join only edge to edge, so every unit on TOP must reach the others through such neighbours

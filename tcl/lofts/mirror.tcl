@@ -96,7 +96,7 @@ proc lofts::_mirror_plan {parameters} {
         }
     }
     foreach key {rows columns cascode_rows cascode_columns} {
-        lofts::_mirror_whole $key [dict get $parameters $key] 1
+        lofts::_count $key [dict get $parameters $key] 1
     }
     set reference [lofts::_mirror_counts reference [dict get $parameters reference] {mirror 1 cascode 1}]
     set branches [dict get $parameters branches]
@@ -217,12 +217,6 @@ proc lofts::_mirror_plan {parameters} {
     return [dict create rows $rows verticals $verticals crossings $crossings gate_lines $gate_lines left 0 right $right rails [list $bottom $last]]
 }
 
-proc lofts::_mirror_whole {what value least} {
-    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $least} {
-        error "lofts: $what '$value' must be a whole number [expr {$least ? "above 0" : "not below 0"}]"
-    }
-}
-
 # a dict of counts with exactly the given keys, each at its least
 proc lofts::_mirror_counts {what counts limits} {
     if {[catch {dict size $counts}] || [dict size $counts] * 2 != [llength $counts]} {
@@ -237,7 +231,7 @@ proc lofts::_mirror_counts {what counts limits} {
         if {![dict exists $counts $key]} {
             error "lofts: $what needs the $key count"
         }
-        lofts::_mirror_whole "$key count of $what" [dict get $counts $key] $least
+        lofts::_count "$key count of $what" [dict get $counts $key] $least
     }
     return $counts
 }

@@ -108,13 +108,6 @@ proc lofts::netlist {name entry} {
     return "[join $lines \n]\n"
 }
 
-proc lofts::_count {what value minimum} {
-    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $minimum} {
-        error "lofts: $what '$value' must be a whole number not below $minimum"
-    }
-    return $value
-}
-
 proc lofts::_keys {what parameters required optional} {
     foreach key [dict keys $parameters] {
         if {$key ni [concat $required $optional]} {

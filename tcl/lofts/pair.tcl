@@ -4,9 +4,7 @@ namespace eval lofts {
 
 # end dummies around A B B A, repeated and cut to 2 * units
 proc lofts::pair_order {units} {
-    if {![regexp {^[1-9][0-9]*$} $units]} {
-        error "lofts: pair units '$units' must be a whole number of at least 1"
-    }
+    lofts::_count "pair units" $units 1
     set order [list dummy]
     for {set index 0} {$index < 2 * $units} {incr index} {
         lappend order [lindex {A B B A} [expr {$index % 4}]]

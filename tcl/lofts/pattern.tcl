@@ -1,15 +1,9 @@
 namespace eval lofts {}
 
-proc lofts::_whole {what value} {
-    if {![string is integer -strict $value] || $value < 1} {
-        error "lofts: $what '$value' must be a whole number above 0"
-    }
-}
-
 # a grid of device names, row 0 at the bottom, in which every device's centroid is the grid's centre
 proc lofts::centroid_grid {rows columns counts} {
-    lofts::_whole rows $rows
-    lofts::_whole columns $columns
+    lofts::_count rows $rows 1
+    lofts::_count columns $columns 1
     if {[llength $counts] == 0 || [llength $counts] % 2} {
         error "lofts: counts '$counts' must be pairs of a device name and a unit count"
     }
@@ -19,7 +13,7 @@ proc lofts::centroid_grid {rows columns counts} {
         if {$name eq "dummy"} {
             error "lofts: 'dummy' is not a device name"
         }
-        lofts::_whole "unit count of $name" $count
+        lofts::_count "unit count of $name" $count 1
         incr total $count
         if {$count % 2} {
             lappend odd $name
