@@ -1,6 +1,46 @@
 * fully differential SSI feedback DAC
 .include ssi_dac_params.spice
 
+* steering driver: cross-coupled nand gates, so that a gate falls only once the other gate has
+* risen past a sense inverter of high threshold, and output inverters whose current is limited by
+* long devices that are always on, which slow both edges to about 1 ns; a long device that switched
+* would dump its channel charge onto the switch gate
+.subckt ssi_dac_driver D DB ON OFF VDD VSS
+XPO ON_NAND DB VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XPOF ON_NAND OFF_SENSED VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNO ON_NAND DB ON_STACK VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XNOF ON_STACK OFF_SENSED VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XPOI ON_LOW ON_NAND VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNOI ON_LOW ON_NAND VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XPOS ON ON_LOW ON_PULL_UP VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XPOL ON_PULL_UP VSS VDD VDD sg13_lv_pmos w={switch_w} l={limit_pmos_l} ng=1
+XNOS ON ON_LOW ON_PULL_DOWN VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XNOL ON_PULL_DOWN VDD VSS VSS sg13_lv_nmos w={switch_w} l={limit_nmos_l} ng=1
+
+XPC OFF_NAND D VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XPCO OFF_NAND ON_SENSED VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNC OFF_NAND D OFF_STACK VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XNCO OFF_STACK ON_SENSED VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XPCI OFF_LOW OFF_NAND VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNCI OFF_LOW OFF_NAND VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XPCS OFF OFF_LOW OFF_PULL_UP VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XPCL OFF_PULL_UP VSS VDD VDD sg13_lv_pmos w={switch_w} l={limit_pmos_l} ng=1
+XNCS OFF OFF_LOW OFF_PULL_DOWN VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XNCL OFF_PULL_DOWN VDD VSS VSS sg13_lv_nmos w={switch_w} l={limit_nmos_l} ng=1
+
+* sense of each gate through a long device, which holds it back until the gate has settled near VDD
+XPSO ON_HIGH ON VDD VDD sg13_lv_pmos w={sense_pmos_w} l={switch_l} ng=1
+XNLO ON_HIGH VDD ON_SENSE_DOWN VSS sg13_lv_nmos w={sense_nmos_w} l={sense_limit_l} ng=1
+XNSO ON_SENSE_DOWN ON VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
+XPBO ON_SENSED ON_HIGH VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNBO ON_SENSED ON_HIGH VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
+XPSC OFF_HIGH OFF VDD VDD sg13_lv_pmos w={sense_pmos_w} l={switch_l} ng=1
+XNLC OFF_HIGH VDD OFF_SENSE_DOWN VSS sg13_lv_nmos w={sense_nmos_w} l={sense_limit_l} ng=1
+XNSC OFF_SENSE_DOWN OFF VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
+XPBC OFF_SENSED OFF_HIGH VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNBC OFF_SENSED OFF_HIGH VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
+.ends
+
 .subckt ssi_dac_half TOP OUT VDD VSS VREF VCM BIAS_CASCODE BIAS_MIRROR PBIAS PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
 
 * charging current, gated to phase 1
@@ -21,13 +61,14 @@ XM3 TOP BIAS_CASCODE A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_
 XM1 A1 BIAS_MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 XM5 DRAIN A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
 
-* steering pair, make-before-break from the data drive
-XSO DRAIN D OUT VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
-XSOA DRAIN DB DRAIN VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
-XSOB OUT DB OUT VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
-XSC DRAIN DB VCM VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
-XSCA DRAIN D DRAIN VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
-XSCB VCM D VCM VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+* steering pair, make-before-break from its driver
+XDRIVE D DB STEER_OUT STEER_VCM VDD VSS ssi_dac_driver
+XSO DRAIN STEER_OUT OUT VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XSOA DRAIN STEER_VCM DRAIN VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSOB OUT STEER_VCM OUT VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSC DRAIN STEER_VCM VCM VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XSCA DRAIN STEER_OUT DRAIN VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSCB VCM STEER_OUT VCM VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 
 * capacitor with its trim units, whose bottom plates the trim code grounds
 XC TOP VSS cap_cmim w={cap_w} l={cap_l} m={c_units}
