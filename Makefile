@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim headroom guard-ring scale clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim headroom driver guard-ring scale clean
 
 all: cells
 
@@ -63,6 +63,9 @@ trim:
 
 headroom:
 	tclsh sim/headroom.tcl
+
+driver:
+	tclsh sim/driver.tcl
 
 guard-ring:
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds build/gds/lofts_pair_*.gds \

@@ -14,6 +14,8 @@ In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source 
 
 The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement.
 
+Each half has its own steering driver (subcircuit ``ssi_dac_driver``), built from sg13_lv_nmos and sg13_lv_pmos, which takes DP and DPB (DN and DNB) as logic levels with the 100 ps edges of the latch and drives the two gates of its steering pair, STEER_OUT and STEER_VCM. The two gates come from cross-coupled NAND gates, so that a gate falls only after the other gate has risen, and the pair makes before it breaks. Each gate is driven by an inverter whose current is limited by long devices that stay on, which gives edges of about 1 ns. A long device that switched would dump its channel charge onto the gate. Each gate is sensed by an inverter whose pull-down runs through a 12 um device, so the other gate starts to fall only once this gate has settled near VDD. The gates therefore cross about 1.19 V, well above the switch source plus a threshold. The driver draws current from VDD only while it switches.
+
 The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats and adds almost nothing. The two bias lines are decoupled to VSS by MIM arrays against the channel charge that the triode M3 draws from the cascode gate line.
 
 Pins
@@ -45,7 +47,7 @@ Pins
      - phase 2 and its complement. They gate DP and DN in the quantizer latch and have no load in the DAC.
    * - DP, DPB, DN, DNB
      - data inputs
-     - return-to-zero steering data and complements, make-before-break
+     - return-to-zero steering data and complements as logic levels, which the DAC's own drivers turn into make-before-break gate drives
    * - TRIM0 to TRIM3
      - static inputs
      - capacitor trim code, common to both halves
@@ -56,7 +58,7 @@ Pins
 Benches
 -------
 
-The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises before DP falls, so each steering pair makes before it breaks. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
+The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +67,8 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - figures
      - method
    * - pulse
-     - peak_ratio, supply_ua, residual_pct, plateau_ua, charge_pc, edge_ua
-     - Q is the integral of the OUTP current over the measured period. The peak is the greatest raw OUTP current, switching glitches included. The residual and edge current are read one edge time before the phase-end edge starts. The supply is the sum of the average currents from VDD, VREF and VCM, and IREF is fed from VDD. The plateau is the mean output current from 20 ns to 60 ns into phase 2.
+     - peak_ratio, supply_ua, residual_pct, plateau_ua, charge_pc, edge_ua, start_ua, early_ua, glitch_ratio, clamp_pc
+     - Q is the integral of the OUTP current over the measured period. The peak is the greatest raw OUTP current, switching glitches included. The residual and edge current are read one edge time before the phase-end edge starts. The supply is the sum of the average currents from VDD, VREF and VCM, and IREF is fed from VDD. The plateau is the mean output current from 20 ns to 60 ns into phase 2. The start and early currents are read 0.2 ns and 1 ns into phase 2. The glitch ratio is the greatest current of the first 8 ns of phase 2 over the current 10 ns into phase 2, after the drivers have settled. The clamp charge is the charge that flows into VREF over the phase 1 before the measured phase 2, from the clamps of both halves.
    * - jitter
      - dq_per_ns_pct, edge_dq_fc, edge_current_fc
      - Three runs with PHI2, DP, DPB and the following PHI1 edge moved by -1, 0 and +1 ns, at reltol 1e-5 and chgtol 1e-18. The worse of the two charge changes over the nominal charge.
@@ -74,7 +76,38 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - peak_ratio_early, peak_ratio_late
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
 
-The project adds three rows of its own to the specification. The two steering rows hold the raw peak ratio at 1.6 at both ss corners and -40 C, where the steering switches turn on last. The plateau row holds the plateau within 5 % of 10 uA at every condition, because the ratio rows cannot see a wrong plateau and the noise and supply rows get easier below it.
+The project adds five rows of its own to the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - conditions
+     - reason
+   * - steering_peak_early, steering_peak_late
+     - steering.peak_ratio_early, steering.peak_ratio_late
+     - at most 1.6
+     - ss_wcs and ss_bcs at -40 C
+     - the steering switches turn on last there
+   * - plateau_current
+     - pulse.plateau_ua
+     - 9.5 to 10.5 uA
+     - every corner at -40, 27 and 125 C
+     - the ratio rows cannot see a wrong plateau, and the noise and supply rows get easier below it
+   * - steering_glitch
+     - pulse.glitch_ratio
+     - at most 1.03
+     - every corner at -40, 27 and 125 C
+     - the glitch stays visible as its own figure and takes at most half of the room that the peak row leaves above a flat plateau
+   * - clamp_charge
+     - pulse.clamp_pc
+     - at least 0.55 pC
+     - every corner at -40, 27 and 125 C
+     - the charging source must refill C with margin (design review W1)
+
+The sizing study gives the reasoning behind the limits of the last two rows.
 
 Trim
 ----

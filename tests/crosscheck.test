@@ -75,6 +75,37 @@ test crosscheck-supply {the supply current matches its budget} -body {
     expr {abs($ratio - 1) < 0.2 ? "within" : "off by ratio $ratio"}
 } -result within
 
+# clamp charge by hand: over one period in steady state the top plate of each half gains what the
+# charging source gives in phase 1 and loses what M1 takes, and the rest goes back to VREF
+proc top_plate_balance {} {
+    source [file join $::root dac trim.tcl]
+    set corners [lofts::trim::read_corners [file join $::root signoff ssi_dac.limits.toml]]
+    set header [lofts::trim::header [lofts::trim::find_corner $corners tt] $lofts::trim::inputs]
+    set folder [file join $::root build tests balance]
+    file delete -force $folder
+    file mkdir $folder
+    set code [lofts::trim_code [file join $::root dac trim_table.txt] tt]
+    set run [lofts::write_bench_deck [file join $::root tests cases clamp_balance.sp] [file join $folder balance.sp] $header $code]
+    lofts::run_ngspice $run $folder balance.log 900
+
+    set timing [lofts::bench_timing [file join $::root benches timing.spice]]
+    set table [lofts::read_table [file join $folder balance.txt] {charging discharge}]
+    set times [dict get $table time]
+    set start [dict get $timing phase_start]
+    set ts [dict get $timing ts]
+    set from [expr {$start - $ts / 2.0}]
+    set to [expr {$start + $ts / 2.0}]
+    set charged [lofts::integral $times [dict get $table charging] $from $to]
+    set taken [lofts::integral $times [dict get $table discharge] $from $to]
+    return [expr {($charged - $taken) * 1e12}]
+}
+
+test crosscheck-clamp {the clamp charge of both halves matches twice the balance of one top plate} -body {
+    set hand [expr {2 * [top_plate_balance]}]
+    set ratio [expr {[dict get $pulse clamp_pc] / $hand}]
+    expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}
+} -result within
+
 # the jitter bench again at default tolerances, in a copy of the project, where the edge current is largest
 proc default_tolerance_copy {} {
     set copy [file join $::root build tests tolerance]

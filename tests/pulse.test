@@ -37,7 +37,7 @@ test pulse-timing-no-ts {a timing file without ts fails} -body {
 
 test pulse-ideal {an ideal return-to-zero pulse has a peak ratio of 1 and its full current at the edge} -body {
     rounded [lofts::pulse_figures [ideal_table $timing] $timing]
-} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10}
+} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10 start_ua 10 early_ua 10 glitch_ratio 1 clamp_pc -0.9766}
 
 test pulse-negative {a pulse of negative charge fails} -body {
     lofts::pulse_figures [ideal_table $timing -10e-6] $timing
@@ -48,6 +48,72 @@ test pulse-short-data {data that ends before the window fails} -body {
     dict set table time [lreplace [dict get $table time] end end [expr {[dict get $timing window_end] - 1e-9}]]
     lofts::pulse_figures $table $timing
 } -returnCodes error -match glob -result {*lies outside the data*}
+
+# steering glitch and clamp charge
+
+# a spike of the given height 2 ns into phase 2, 0.1 ns wide
+proc spiked_table {timing height} {
+    set table [ideal_table $timing]
+    set start [dict get $timing phase_start]
+    set times [dict get $table time]
+    set output [dict get $table iout]
+    dict set table time [linsert $times 3 [expr {$start + 1.9e-9}] [expr {$start + 2e-9}] [expr {$start + 2.1e-9}]]
+    dict set table iout [linsert $output 3 10e-6 $height 10e-6]
+    foreach name {ivdd ivref ivcm} {
+        set values [dict get $table $name]
+        dict set table $name [linsert $values 3 {*}[lrepeat 3 [lindex $values 0]]]
+    }
+    return $table
+}
+
+# the VREF current over 193.3125 ns of the last phase 1 before the measured phase 2, zero elsewhere
+proc clamped_table {timing current} {
+    set table [ideal_table $timing]
+    set start [dict get $timing phase_start]
+    set from [expr {$start - [dict get $timing ts] / 2.0 + 1e-9}]
+    set to [expr {$start - 1e-9}]
+    dict set table time [linsert [dict get $table time] 1 $from $from $to $to]
+    dict set table iout [linsert [dict get $table iout] 1 0 0 0 0]
+    foreach name {ivdd ivcm} {
+        dict set table $name [linsert [dict get $table $name] 1 0 0 0 0]
+    }
+    dict set table ivref [list 0 0 $current $current 0 0 0 0 0 0]
+    return $table
+}
+
+test pulse-glitch-past {a spike 3.1 % over the current that follows is read as 1.031} -body {
+    format %.4g [dict get [lofts::pulse_figures [spiked_table $timing 10.31e-6] $timing] glitch_ratio]
+} -result 1.031
+
+test pulse-glitch-inside {a spike 2.9 % over the current that follows is read as 1.029} -body {
+    format %.4g [dict get [lofts::pulse_figures [spiked_table $timing 10.29e-6] $timing] glitch_ratio]
+} -result 1.029
+
+test pulse-glitch-start {the currents 0.2 ns and 1 ns into phase 2 of a pulse that starts 0.5 ns late} -body {
+    set table [ideal_table $timing]
+    set start [dict get $timing phase_start]
+    dict set table time [lreplace [dict get $table time] 1 2 [expr {$start + 0.5e-9}] [expr {$start + 0.5e-9}]]
+    rounded [dict filter [lofts::pulse_figures $table $timing] key start_ua early_ua]
+} -result {start_ua 0 early_ua 10}
+
+test pulse-glitch-no-current {a pulse that has ended 10 ns into phase 2 fails} -body {
+    set table [ideal_table $timing]
+    set start [dict get $timing phase_start]
+    dict set table time [lreplace [dict get $table time] 3 4 [expr {$start + 5e-9}] [expr {$start + 5e-9}]]
+    lofts::pulse_figures $table $timing
+} -returnCodes error -result {lofts: the current 0 A 10.0 ns into phase 2 is not positive}
+
+test pulse-clamp-below {2.84 uA into VREF returns 0.549 pC, just under 0.55 pC} -body {
+    format %.4g [dict get [lofts::pulse_figures [clamped_table $timing -2.84e-6] $timing] clamp_pc]
+} -result 0.549
+
+test pulse-clamp-above {2.851 uA into VREF returns 0.5511 pC, just over 0.55 pC} -body {
+    format %.4g [dict get [lofts::pulse_figures [clamped_table $timing -2.851e-6] $timing] clamp_pc]
+} -result 0.5511
+
+test pulse-clamp-from-vref {current drawn from VREF gives a negative clamp charge} -body {
+    format %.4g [dict get [lofts::pulse_figures [clamped_table $timing 2.84e-6] $timing] clamp_pc]
+} -result -0.549
 
 # the worse of the early and late edge
 
@@ -93,7 +159,16 @@ test pulse-report-ideal {the pulse report of an ideal pulse} -setup {
     rounded [lofts::bench_report pulse $folder $timing]
 } -cleanup {
     removeDirectory report_ideal
-} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10}
+} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10 start_ua 10 early_ua 10 glitch_ratio 1 clamp_pc -0.9766}
+
+test pulse-report-no-vref {the pulse report fails on a waveform without the VREF current} -setup {
+    set folder [makeDirectory report_no_vref]
+    write_table $folder pulse.txt [ideal_table $timing] {iout ivdd ivcm}
+} -body {
+    lofts::bench_report pulse $folder $timing
+} -cleanup {
+    removeDirectory report_no_vref
+} -returnCodes error -match glob -result {lofts: *pulse.txt has no column ivref}
 
 test pulse-report-missing {the pulse report fails without its waveform} -setup {
     set folder [makeDirectory report_missing]

@@ -1,6 +1,11 @@
 namespace eval lofts {
     variable plateau_from 20e-9
     variable plateau_to 60e-9
+
+    # the steering drivers switch within the first few ns of phase 2, and the glitch is taken
+    # against the current just after they have settled
+    variable glitch_to 8e-9
+    variable glitch_reference 10e-9
 }
 
 # clock timing of the DAC benches, and the measured period: the last one, a quarter period late
@@ -26,6 +31,8 @@ proc lofts::bench_timing {path} {
 proc lofts::pulse_figures {table timing} {
     variable plateau_from
     variable plateau_to
+    variable glitch_to
+    variable glitch_reference
     set times [dict get $table time]
     set output [dict get $table iout]
     set from [dict get $timing window_start]
@@ -42,6 +49,18 @@ proc lofts::pulse_figures {table timing} {
     set start [dict get $timing phase_start]
     set plateau [lofts::average $times $output [expr {$start + $plateau_from}] [expr {$start + $plateau_to}]]
 
+    # steering glitch
+    set start_current [lofts::value_at $times $output [expr {$start + 0.2e-9}]]
+    set early_current [lofts::value_at $times $output [expr {$start + 1e-9}]]
+    set reference [lofts::value_at $times $output [expr {$start + $glitch_reference}]]
+    if {$reference <= 0} {
+        error "lofts: the current [format %.3g $reference] A [expr {$glitch_reference * 1e9}] ns into phase 2 is not positive"
+    }
+    set glitch [lofts::maximum $times $output $start [expr {$start + $glitch_to}]]
+
+    # the clamp pushes its current into VREF, against the sense of ivref
+    set clamp [expr {-[lofts::integral $times [dict get $table ivref] [expr {$start - $ts / 2.0}] $start]}]
+
     set supply 0.0
     foreach name {ivdd ivref ivcm} {
         set supply [expr {$supply + abs([lofts::average $times [dict get $table $name] $from $to])}]
@@ -53,7 +72,11 @@ proc lofts::pulse_figures {table timing} {
         residual_pct [expr {100.0 * $edge_current / $peak}] \
         plateau_ua [expr {$plateau * 1e6}] \
         charge_pc [expr {$charge * 1e12}] \
-        edge_ua [expr {$edge_current * 1e6}]]
+        edge_ua [expr {$edge_current * 1e6}] \
+        start_ua [expr {$start_current * 1e6}] \
+        early_ua [expr {$early_current * 1e6}] \
+        glitch_ratio [expr {$glitch / $reference}] \
+        clamp_pc [expr {$clamp * 1e12}]]
 }
 
 # charge change for the phase-end edge moved early and late, the worse of the two
