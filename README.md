@@ -28,6 +28,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
 | `make guard-ring` | the guard-ring check on every ringed cell in build/gds |
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
+| `make driver` | the edges and crossings of the steering driver of half P at every corner and temperature (doc/ssi_dac_study.rst) |
 | `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
 
 The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter and match benches through `signoff sim`, and the whole suite takes about three minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
