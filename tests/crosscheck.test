@@ -102,3 +102,30 @@ test crosscheck-tolerance {the 1 ns charge step barely moves at default toleranc
     set change [expr {abs([dict get $loose edge_dq_fc] / [dict get $tight edge_dq_fc] - 1)}]
     expr {$change < 0.02 ? "within" : "moved by [format %.1f [expr {$change * 100}]] %"}
 } -result within
+
+# noise by hand for the larger of M1 and M3 of half P. Its drain noise current is the flicker density sfl
+# at 1 Hz over f to the power ef, plus the thermal density sid. With the top plate held, a1 sees the
+# source of M3 and the drain of M1, so the noise of either device moves a1 by i / (gm3 + gmb3 + gds3 + gds1).
+# M5 turns that into gm5 times the voltage, and the drain of M5 splits its current between gds5 and the
+# source of the switch, which takes gm + gmb + gds of the switch.
+test crosscheck-noise {the largest contributor matches its drain noise carried to OUTP by hand} -body {
+    set noise [crosscheck_figures noise]
+    set logs [glob [file join $root build signoff ssi_dac.sim.noise spec noise * noise.log]]
+    set handle [open [lindex $logs 0] r]
+    set text [read $handle]
+    close $handle
+    set names {m1_gds m3_gm m3_gmb m3_gds m5_gm m5_gds switch_gm switch_gmb switch_gds}
+    set device [expr {[dict get $noise m1_pa] >= [dict get $noise m3_pa] ? "m1" : "m3"}]
+    set op [lofts::log_values $text [lindex $logs 0] [list {*}$names ${device}_sfl ${device}_sid ${device}_ef]]
+
+    set frequency 10e3
+    set flicker [expr {[dict get $op ${device}_sfl] / pow($frequency, [dict get $op ${device}_ef])}]
+    set drain [expr {sqrt($flicker + [dict get $op ${device}_sid])}]
+    dict with op {
+        set a1 [expr {$drain / ($m3_gm + $m3_gmb + $m3_gds + $m1_gds)}]
+        set switch [expr {$switch_gm + $switch_gmb + $switch_gds}]
+        set output [expr {$m5_gm * $a1 * $switch / ($switch + $m5_gds)}]
+    }
+    set ratio [expr {[dict get $noise ${device}_pa] * 1e-12 / $output}]
+    expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}
+} -result within
