@@ -61,12 +61,12 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - The gate-channel charge of the triode M3 loads the falling node and pulls the shared M3/M4 gate line by 57 mV with 32/4 um cascodes.
      - The fall model includes the triode M3 and the kickback, and the bias lines are decoupled or split per half.
-     - The sizing code's R.2 term with the channel of M3 and its comparison with ngspice (``make sizing``), the decoupled bias lines of the schematic, and the jitter row. Not built yet: the noise row.
+     - The sizing code's R.2 term with the channel of M3 and its comparison with ngspice (``make sizing``), the decoupled bias lines of the schematic, and the jitter and noise rows on the schematic.
    * - R11
      - low
      - The jitter figure and the residual current differ by a factor of about 140, and the static noise bench misses the duration noise of M1.
      - The jitter figure times Q is compared with the edge current times 1 ns, and the charge noise with the spectrum plus the duration term.
-     - ``crosscheck-edge`` in ``tests/crosscheck.test`` for the jitter bench. Not built yet: the noise cross-check.
+     - ``crosscheck-edge`` in ``tests/crosscheck.test`` for the jitter bench. Not built yet: the transient-noise cross-check of the noise bench.
    * - R12
      - low
      - Default tolerances moved the 1 ns charge step by 8 %.
@@ -81,4 +81,4 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - No figure reports the plateau current. The ratio rows do not see a plateau of 7.4 uA, and the noise and supply rows become easier.
      - The pulse and noise benches print the plateau current at nominal Iref0, and it must lie within a stated tolerance of 10 uA at every condition.
-     - The plateau_current row of the project on the pulse bench. Not built yet: the same figure on the noise bench.
+     - The plateau_current row of the project on the pulse bench, and static_ua, which the noise bench prints. Not built yet: a row that holds static_ua.

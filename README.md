@@ -30,7 +30,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
 | `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
 
-The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter and match benches through `signoff sim`, and the whole suite takes about three minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
+The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter, noise and match benches through `signoff sim`, and the whole suite takes about three minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
 ## Layout of the repository
 
