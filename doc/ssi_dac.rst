@@ -81,7 +81,7 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
 
 The noise bench uses ``benches/supplies.spice`` alone. ``benches/run.tcl noise`` runs ``benches/static.sp`` first and takes its charge_level, the level at which S1 and the clamp hold the top plate in phase 1, as plateau_level_v. It then runs ``benches/noise.sp`` with that level. The top-plate sources sit on the nodes ``xdut.topp`` and ``xdut.topn`` of the deck, which ngspice joins to the nets TOPP and TOPN inside the DAC, so the schematic and the netlist that signoff gives stay as they are. A source on a net that the netlist lacks would hold a node of its own, so the bench fails when a top-plate source carries less than 1 % of the plateau current. The OUTP current reaches the noise analysis through a current-controlled voltage source of 1 V/A on VOUTP. ngspice 45 names each noise source of the kit's PSP devices after the device inside the subcircuit and the source, as in ``onoise_n.xdut.xp.xm1.nsg13_lv_nmos_flicker``, and gives the total of the device without the suffix. PSP 103 has two sources named flicker, so the bench reads the totals. The measurement code in ``tcl/lofts/noise.tcl`` fails the bench on a missing line in either log, a number it cannot read, a noise density of zero, below zero or nan, and a frequency other than 10 kHz.
 
-``signoff sim signoff/ssi_dac.toml noise --schematic`` at the commit that added the noise bench gave plateau_pa from 9.36 pA/rtHz at both ss corners and 125 C to 10.74 pA/rtHz at both ff corners and -40 C, against the row's 6 pA/rtHz. static_ua ran from 10.36 uA at both ss corners and -40 C to 12.79 uA at both ff corners and 125 C. The capacitor and resistor corners do not move the figures, because C is held. At tt and 27 C the plateau level was 0.743 V and the noise 10.15 pA/rtHz, with 5.65 from M1, 5.55 from M3, 4.67 from M5, 3.85 from M4, 1.89 from the switch and 0.46 from M2. M1 and M3 see the same gain to OUTP. M2 gives little, because it moves the gates of M1 and M3 together and a1 stays. A hand run of the same deck at tt and 27 C that printed every noise source put 90 % of the output noise power in flicker noise.
+``signoff sim signoff/ssi_dac.toml noise --schematic`` at commit 62548d1 gave plateau_pa from 9.36 pA/rtHz at both ss corners and 125 C to 10.74 pA/rtHz at both ff corners and -40 C, against the row's 6 pA/rtHz. static_ua ran from 10.36 uA at both ss corners and -40 C to 12.79 uA at both ff corners and 125 C. The capacitor and resistor corners do not move the figures, because C is held. At tt and 27 C the plateau level was 0.743 V and the noise 10.15 pA/rtHz, with 5.65 from M1, 5.55 from M3, 4.67 from M5, 3.85 from M4, 1.89 from the switch and 0.46 from M2. M1 and M3 see the same gain to OUTP. M2 gives little, because it moves the gates of M1 and M3 together and a1 stays. A hand run of the same deck at tt and 27 C that printed every noise source put 90 % of the output noise power in flicker noise.
 
 The project adds five rows of its own to the specification.
 
