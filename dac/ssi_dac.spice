@@ -1,10 +1,9 @@
 * fully differential SSI feedback DAC
 .include ssi_dac_params.spice
 
-* steering driver: cross-coupled nand gates, so that a gate falls only once the other gate has
-* risen past a sense inverter of high threshold, and output inverters whose current is limited by
-* long devices that are always on, which slow both edges to about 1 ns; a long device that switched
-* would dump its channel charge onto the switch gate
+* steering driver: cross-coupled nand gates, so that a gate falls only once the other gate has been
+* sensed high, and output inverters whose current is limited by long devices that stay on. A long
+* device that switched would pour its channel charge onto the switch gate.
 .subckt ssi_dac_driver D DB ON OFF VDD VSS
 XPO ON_NAND DB VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
 XPOF ON_NAND OFF_SENSED VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
@@ -28,15 +27,16 @@ XPCL OFF_PULL_UP VSS VDD VDD sg13_lv_pmos w={switch_w} l={limit_pmos_l} ng=1
 XNCS OFF OFF_LOW OFF_PULL_DOWN VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
 XNCL OFF_PULL_DOWN VDD VSS VSS sg13_lv_nmos w={switch_w} l={limit_nmos_l} ng=1
 
-* sense of each gate through a long device, which holds it back until the gate has settled near VDD
+* sense of each gate, a weak pull-down into a gate capacitor, which holds the other gate until this
+* one has settled near VDD
 XPSO ON_HIGH ON VDD VDD sg13_lv_pmos w={sense_pmos_w} l={switch_l} ng=1
-XNLO ON_HIGH VDD ON_SENSE_DOWN VSS sg13_lv_nmos w={sense_nmos_w} l={sense_limit_l} ng=1
-XNSO ON_SENSE_DOWN ON VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
+XNSO ON_HIGH ON VSS VSS sg13_lv_nmos w={sense_nmos_w} l={sense_nmos_l} ng=1
+XCON VSS ON_HIGH VSS VSS sg13_lv_nmos w={delay_w} l={delay_l} ng=1
 XPBO ON_SENSED ON_HIGH VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
 XNBO ON_SENSED ON_HIGH VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
 XPSC OFF_HIGH OFF VDD VDD sg13_lv_pmos w={sense_pmos_w} l={switch_l} ng=1
-XNLC OFF_HIGH VDD OFF_SENSE_DOWN VSS sg13_lv_nmos w={sense_nmos_w} l={sense_limit_l} ng=1
-XNSC OFF_SENSE_DOWN OFF VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
+XNSC OFF_HIGH OFF VSS VSS sg13_lv_nmos w={sense_nmos_w} l={sense_nmos_l} ng=1
+XCOFF VSS OFF_HIGH VSS VSS sg13_lv_nmos w={delay_w} l={delay_l} ng=1
 XPBC OFF_SENSED OFF_HIGH VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
 XNBC OFF_SENSED OFF_HIGH VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
 .ends

@@ -119,7 +119,7 @@ The sizing study gives the reasoning behind the limits of the last two rows.
 Trim
 ----
 
-The trim code of a chip is chosen at 27 C from two currents that can be measured on its pins. The first is the static plateau, the OUTP current with PHI1 and DP held high, so that S1 holds the top plate at the charging level and M5 runs at the start of its plateau (``benches/static.sp``). The second is the mean OUTP current with DP pulsing in every period. Their ratio is the effective width of the pulse over Ts. The code whose ratio lies nearest 0.28 is kept, the lower of two that tie. The ratio grows with the code, so the trim search ``dac/trim.tcl`` (``make trim``) measures the codes 0 and 15 and then bisects, six runs at each of the seven process and capacitor corners. It fails if the target lies outside the ratios of codes 0 and 15. It writes ``build/trim/trim_table.txt``, and sign-off compares that table with the committed ``dac/trim_table.txt``. A chip's user can apply the same procedure with an ammeter on OUTP.
+The trim code of a chip is chosen at 27 C from two currents that can be measured on its pins. The first is the static plateau, the OUTP current with PHI1 and DP held high, so that S1 holds the top plate at the charging level and M5 runs at the start of its plateau (``benches/static.sp``). The second is the mean OUTP current with DP pulsing in every period. Their ratio is the effective width of the pulse over Ts. The code whose ratio lies nearest the target of 0.305 is kept, the lower of two that tie. The target comes from the trim window of the sizing study. The ratio grows with the code, so the trim search ``dac/trim.tcl`` (``make trim``) measures the codes 0 and 15 and then bisects, six runs at each of the seven process and capacitor corners. It fails if the target lies outside the ratios of codes 0 and 15. It writes ``build/trim/trim_table.txt``, and sign-off compares that table with the committed ``dac/trim_table.txt``. A chip's user can apply the same procedure with an ammeter on OUTP.
 
 Cross-checks
 ------------
