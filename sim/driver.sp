@@ -4,7 +4,7 @@ SSI DAC steering driver of half P
 .include ../benches/stimulus.spice
 
 .options method=gear
-.save v(xdut.xp.steer_out) v(xdut.xp.steer_vcm) v(xdut.xp.drain) @n.xdut.xp.xso.nsg13_lv_nmos[vth] @n.xdut.xp.xsc.nsg13_lv_nmos[vth]
+.save v(xdut.xp.steer_out) v(xdut.xp.steer_vcm) v(xdut.xp.drain) v(xdut.xp.xdrive.on_high) v(xdut.xp.xdrive.off_high) @n.xdut.xp.xso.nsg13_lv_nmos[vth] @n.xdut.xp.xsc.nsg13_lv_nmos[vth]
 .csparam stop={(periods+0.3)*ts}
 .csparam start={(periods-0.5)*ts}
 .csparam end={periods*ts}
@@ -41,9 +41,14 @@ let on_rise_ns = (on_rise_to - on_rise_from) * 1e9
 let off_fall_ns = (off_fall_to - off_fall_from) * 1e9
 let off_rise_ns = (off_rise_to - off_rise_from) * 1e9
 let on_fall_ns = (on_fall_to - on_fall_from) * 1e9
+* sense nodes, which must stay inside the rails
+meas tran on_sense_peak max v(xdut.xp.xdrive.on_high) from=$&start
+meas tran off_sense_peak max v(xdut.xp.xdrive.off_high) from=$&start
+let sense_peak_v = max(on_sense_peak, off_sense_peak)
+
 let make_delay_ns = (make_time - start) * 1e9
 let break_delay_ns = (break_time - end) * 1e9
-print on_rise_ns off_fall_ns off_rise_ns on_fall_ns make_delay_ns break_delay_ns
+print on_rise_ns off_fall_ns off_rise_ns on_fall_ns make_delay_ns break_delay_ns sense_peak_v
 print make_crossing_v make_source_v make_threshold_v break_crossing_v break_source_v break_threshold_v
 .endc
 .end

@@ -2,7 +2,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] d
 
 namespace eval lofts::driver {
     variable names {
-        on_rise_ns off_fall_ns off_rise_ns on_fall_ns make_delay_ns break_delay_ns
+        on_rise_ns off_fall_ns off_rise_ns on_fall_ns make_delay_ns break_delay_ns sense_peak_v
         make_crossing_v make_source_v make_threshold_v break_crossing_v break_source_v break_threshold_v
     }
     variable temperatures {-40 27 125}
@@ -50,17 +50,18 @@ proc lofts::driver::main {} {
     variable temperatures
     set root $lofts::trim::root
     set corners [lofts::trim::read_corners [file join $root [dict get $lofts::trim::inputs limits]]]
-    puts [format "%-8s %5s %7s %7s %7s %7s %7s %7s %7s %7s" corner temp on_rise off_fall off_rise on_fall \
-        make_v make_mv break_v break_mv]
+    puts [format "%-8s %5s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner temp on_rise off_fall off_rise on_fall \
+        make_ns make_v make_mv break_v break_mv sense_v]
     foreach corner $corners {
         foreach temperature $temperatures {
             set name [dict get $corner name]
             set figures [run $name $temperature]
-            puts [format "%-8s %5d %7.2f %7.2f %7.2f %7.2f %7.3f %7.0f %7.3f %7.0f" $name $temperature \
+            puts [format "%-8s %5d %7.2f %7.2f %7.2f %7.2f %7.2f %7.3f %7.0f %7.3f %7.0f %7.3f" $name $temperature \
                 [dict get $figures on_rise_ns] [dict get $figures off_fall_ns] \
-                [dict get $figures off_rise_ns] [dict get $figures on_fall_ns] \
+                [dict get $figures off_rise_ns] [dict get $figures on_fall_ns] [dict get $figures make_delay_ns] \
                 [dict get $figures make_crossing_v] [expr {[dict get $figures make_margin_v] * 1000}] \
-                [dict get $figures break_crossing_v] [expr {[dict get $figures break_margin_v] * 1000}]]
+                [dict get $figures break_crossing_v] [expr {[dict get $figures break_margin_v] * 1000}] \
+                [dict get $figures sense_peak_v]]
             flush stdout
         }
     }

@@ -4,7 +4,7 @@ namespace import tcltest::*
 
 proc driver_log {args} {
     set values [dict create \
-        on_rise_ns 0.86 off_fall_ns 1.06 off_rise_ns 0.84 on_fall_ns 1.05 make_delay_ns 2.5 break_delay_ns 2.6 \
+        on_rise_ns 0.86 off_fall_ns 1.06 off_rise_ns 0.84 on_fall_ns 1.05 make_delay_ns 2.5 break_delay_ns 2.6 sense_peak_v 1.2 \
         make_crossing_v 1.19 make_source_v 0.47 make_threshold_v 0.51 \
         break_crossing_v 1.19 break_source_v 0.60 break_threshold_v 0.52]
     foreach {name value} $args {
