@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row.
+Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row. The findings R1 to R12 and S1 to S2 concern the plan, W1 to W5 the change that closes the pulse window, and D1 to D6 the steering drivers as first built, which a separate review worked on the schematic at the corners where each fault is worst.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,58 @@ Each finding of the design review of the plan is kept here with the case that sh
      - No figure reports the plateau current. The ratio rows do not see a plateau of 7.4 uA, and the noise and supply rows become easier.
      - The pulse and noise benches print the plateau current at nominal Iref0, and it must lie within a stated tolerance of 10 uA at every condition.
      - The plateau_current row of the project on the pulse bench, and static_ua, which the noise bench prints. Not built yet: a row that holds static_ua.
+   * - W1
+     - medium
+     - The charging source gives 2 Iref1 and M1 takes Iref1 in both phases, so the clamp conducts only through the slack of M1 leaving saturation late in phase 2. The margin is not designed.
+     - The pulse bench prints the charge that the clamps return to VREF in each phase 1, and a project row holds it above a stated minimum at every condition.
+     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, ‹W1RUN›, and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. Not built yet: the same figure in the Monte Carlo of the halves bench.
+   * - W2
+     - high
+     - A window narrower than one trim step plus the drift from 27 C cannot be hit. Near the hot end the edge figure moves about four times as fast as the pulse width.
+     - The study prints the window at every process and capacitor corner beside the trim step and the drift, and a design is kept only where the window is wider than both. Otherwise the trim gets a fifth bit of 1 % steps.
+     - The trim window of the sizing study (``make window``, ``dac/window_table.txt``) and ``tests/window.test``. ‹W2RUN› The fifth bit stands in ``signoff/pending`` as unbuilt:case:trim_fifth_bit until the window opens.
+   * - W3
+     - high
+     - A booster on a1 loads the fall and adds its offset to the mismatch. An input sized for the mismatch budget takes the hot edge figure to about 0.08 %/ns.
+     - The booster's input gate enters the a1 load of the sizing code and its offset the mismatch budget, and the study compares it with units at a lower gm/Id.
+     - Not built yet: the flat plateau, with its row in ``signoff/pending`` as unbuilt:case:flat_plateau.
+   * - W4
+     - high
+     - The drop of the 0.3/0.13 um clamp switch is part of the charging level and spreads it by about 6 mV per half, 4.3 % on the halves row.
+     - The clamp switch is sized for a drop of a few mV at ss_bcs, -40 C and 1.08 V, and the clamp switch and the replica enter the mismatch budget.
+     - Not built yet: the resized clamp switch and the sensitivity table of the kept design, with its row in ``signoff/pending`` as unbuilt:case:clamp_switch_drop.
+   * - W5
+     - medium
+     - Opening M5's path in phase 1 costs a spike near 25 uA, and lowering a1 in phase 1 a slow start that loses about 5 % of the charge.
+     - The warm start stays, and the booster and drivers are paid for by Iref0 of 5 uA, a small booster bias or both, with the supply total shown before an attempt is run.
+     - The warm start of the schematic, and the supply row at all 21 conditions with the drivers, ‹W5RUN›. The drivers draw current only while they switch. Not built yet: the booster's share, with unbuilt:case:flat_plateau.
+   * - D1
+     - medium
+     - The make waits for the sense, so part of the plateau goes to VCM at the start of every pulse, 1.68 % of the charge at ss_bcs and -40 C, which raises the peak ratio from 1.701 to 1.730.
+     - None yet. A sense that released the VCM switch near 1.0 V gave glitch ratios of 1.09 to 1.17 at tt and 27 C in the probes of the driver, and the sense that replaced the first one after D2 and D3 waits longer. The trim takes up the constant part of the loss.
+     - The peak and steering_glitch rows at all 21 conditions, ‹D1RUN›, and the make delay of ``make driver``. The open part stands in ``signoff/pending`` as unbuilt:case:driver_make_delay.
+   * - D2
+     - medium
+     - The channel of the long sense device filled from the sense node when the sensed gate rose, and kicked that node to 1.70 V at ss_bcs and -40 C on every data edge.
+     - Each sense is a skewed inverter whose weak pull-down, a 0.15/1 um device, discharges a gate capacitor of 2 um by 3 um, so the channel charge of the switching devices is small against the node.
+     - The peak of both sense nodes in ``make driver``, ‹D2RUN›.
+   * - D3
+     - medium
+     - The sense delay rested on a node of a few fF, so 2 fF of wiring moved the make and break from 2.67 ns to 3.74 ns at ss_bcs and -40 C, and 1 fF between the halves gave about 0.25 % of the charge.
+     - The delay is set by the gate capacitor of about 90 fF on each sense node.
+     - The make delays of ``make driver`` on the schematic. Not built yet: the driver timing on the extracted netlist, with its row in ``signoff/pending`` as unbuilt:case:driver_extracted.
+   * - D4
+     - low
+     - The output switch has its gate at the VDD of the DAC and acts as a source follower, so the drain of M5 and the plateau follow VDD, 4.65 uA/V at ss_bcs and -40 C.
+     - A bench from VDD to the static plateau, and a gate level that does not follow VDD where the bench shows the need.
+     - Not built yet: the supply-rejection bench, with its row in ``signoff/pending`` as unbuilt:case:supply_to_plateau.
+   * - D5
+     - low
+     - The gate that opens a switch first drops to about a third of VDD within 40 ps, by charge sharing with the node between the switching device and its limiter, and only the rest of the edge is slow.
+     - The manual of the DAC states the two parts of that edge. The glitch is held by the make-before-break order and the steering_glitch row.
+     - The steering_glitch row at all 21 conditions, ‹D5RUN›.
+   * - D6
+     - low
+     - The output switch turns on when DPB falls, so DPB times the start of the pulse at 0.87 %/ns of the charge, while the plan named DP.
+     - The pins table states that DPB and DNB time the start and must be gated by PHI2 like DP and DN.
+     - The pins table of the manual of the DAC, and the steering bench, which moves DPB 50 ps either way at the ss corners and -40 C.
