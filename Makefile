@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim headroom guard-ring scale clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim window headroom guard-ring scale clean
 
 all: cells
 
@@ -60,6 +60,13 @@ trim:
 	tclsh dac/trim.tcl corners | tr ' ' '\n' | xargs -P $$(nproc) -I{} sh -c 'tclsh dac/trim.tcl corner {} > build/trim/{}.log 2>&1 || { cat build/trim/{}.log; exit 1; }'
 	@cat build/trim/*.log
 	tclsh dac/trim.tcl table
+
+# five jobs at a time, because other workers share the machine
+window:
+	rm -rf build/window
+	mkdir -p build/window
+	tclsh dac/window.tcl jobs | xargs -P 5 -n 2 sh -c 'tclsh dac/window.tcl job $$1 $$2 > build/window/$$1_$$2.log 2>&1 || { cat build/window/$$1_$$2.log; exit 1; }' job
+	tclsh dac/window.tcl table
 
 headroom:
 	tclsh sim/headroom.tcl
