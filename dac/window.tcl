@@ -412,12 +412,15 @@ proc lofts::window::table_lines {measurements windows overlap limits} {
     }
 
     lappend lines "" "overlap of every corner" ""
+    foreach side {low high} {
+        if {[dict get $overlap $side] ne ""} {
+            lappend lines [format "%s %.4f at %s" $side [dict get $overlap $side] [dict get $overlap ${side}_corner]]
+        }
+    }
     if {[llength [dict get $overlap missing]] > 0} {
         lappend lines "no overlap, because these boundaries are missing: [join [dict get $overlap missing] {, }]"
         return $lines
     }
-    lappend lines [format "low %.4f at %s" [dict get $overlap low] [dict get $overlap low_corner]]
-    lappend lines [format "high %.4f at %s" [dict get $overlap high] [dict get $overlap high_corner]]
     lappend lines [format "overlap %.4f" [dict get $overlap overlap]]
     if {$target eq ""} {
         lappend lines "no target, because the overlap is empty"

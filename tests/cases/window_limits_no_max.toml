@@ -1,0 +1,4 @@
+[[spec]]
+name = "peak_current"
+figure = "pulse.peak_ratio"
+unit = "x"

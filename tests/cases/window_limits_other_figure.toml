@@ -1,0 +1,4 @@
+[[spec]]
+name = "peak_current"
+figure = "steering.peak_ratio_early"
+max = 1.6
