@@ -349,6 +349,79 @@ Kept design
 
 Attempt 4 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the supply row at every condition and the edge row at 19 of 21 conditions. Against attempt 2, which met the edge row everywhere, it brings the worst peak ratio from 3.84 to 2.10, and it takes the spread between the process and capacitor corners out of the pulse. What it leaves open is the growth of the pulse with temperature after the trim at 27 C. The plateau grows by about 12 % from -40 C to 125 C, and the turn-off swing of a1 grows with it. The peak ratio at -40 C and the edge row at 125 C pull against each other through that growth, and the raw peak also carries the steering glitch. Closing the window needs a pulse whose plateau and fall do not grow with temperature, which none of the four attempts gives.
 
+Trim window
+-----------
+
+The trim target is taken from a window of ratios at 27 C rather than chosen. ``make window`` (``dac/window.tcl``) measures every trim code at every corner. For each corner and code it runs the static bench at -40, 27 and 125 C, the pulse bench at 27 C and at -40 C, and the jitter bench at 125 C. Each ratio is the mean OUTP current over the static plateau at the same temperature, and at 125 C the mean current is the charge of the nominal jitter run over Ts. Every corner and code is one job in its own folder under ``build/window``, and five jobs run at a time. The table step fails on any missing or garbled result, and it writes ``build/window/window_table.txt``, which ``dac/window_table.txt`` copies with every measured figure.
+
+The peak row at -40 C sets the low boundary of a corner's window, the lowest ratio at 27 C from which every higher code holds it. The edge row at 125 C sets the high boundary, the highest ratio at 27 C up to which every lower code holds it. Each boundary is interpolated linearly between the two codes that straddle the limit. When every code holds a row, the boundary is the end code, and when the end code misses it, the corner has no boundary on that side. The window is the high boundary less the low one, and it is negative when they cross. The trim step is the largest ratio change between neighbouring codes from the lowest to the highest code that straddles a boundary, because the step shrinks as the code grows. A corner without a boundary takes the largest step over every code. The drift is the largest change of the ratio at -40 C or at 125 C from that at 27 C over the same codes. A trim at 27 C can hit a window only if the window is wider than one step plus the drift. Over all corners the overlap runs from the greatest low boundary to the least high one, its centre is the proposed target, and the table gives the margin of the target to each corner's boundaries.
+
+The table is from ``make window`` at commit f5323c1, on the schematic with the steering driver of commit 2fb5ba9, and its table step was run again at commit bbcafb6 on the same results. The run took 92 min of wall time and 428 min of processor time. The codes that straddle each boundary are given in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low boundary
+     - high boundary
+     - window
+     - trim step
+     - drift
+     - wider than step plus drift
+   * - tt
+     - 0.3218 (8, 9)
+     - 0.3126 (6, 7)
+     - -0.0092
+     - 0.0064
+     - 0.0210
+     - no
+   * - ss_wcs
+     - 0.3174 (3, 4)
+     - 0.3203 (3, 4)
+     - 0.0029
+     - 0.0066
+     - 0.0179
+     - no
+   * - ff_bcs
+     - 0.3249 (13, 14)
+     - 0.2857 (7, 8)
+     - -0.0391
+     - 0.0059
+     - 0.0259
+     - no
+   * - ss_bcs
+     - 0.3173 (12, 13)
+     - 0.3200 (12, 13)
+     - 0.0027
+     - 0.0054
+     - 0.0178
+     - no
+   * - ff_wcs
+     - 0.3249 (4, 5)
+     - none, 0.0527 %/ns at code 0
+     - none
+     - 0.0071 over every code
+     - 0.0253
+     - no
+   * - sf
+     - 0.3207 (7, 8)
+     - 0.3185 (6, 7)
+     - -0.0022
+     - 0.0064
+     - 0.0197
+     - no
+   * - fs
+     - 0.3217 (8, 9)
+     - 0.3031 (5, 6)
+     - -0.0186
+     - 0.0063
+     - 0.0227
+     - no
+
+No corner has a window wider than one step plus the drift, and the corners have no overlap, so no target can be proposed. The peak row at -40 C holds from ratios of 0.317 to 0.325 at 27 C. The edge row at 125 C holds up to 0.320 at the ss corners and up to 0.286 at ff_bcs, and at ff_wcs it misses at every code. The greatest low boundary, 0.3249 at ff_wcs, lies 0.039 above the least high boundary, 0.2857 at ff_bcs. Only ss_wcs and ss_bcs have a window at all, about half a trim step wide. The drift comes from the heat at every corner. From 27 C to 125 C the ratio grows by 0.013 to 0.026, and from 27 C to -40 C it falls by 0.007 to 0.012. This is the growth of the pulse with temperature that the kept design leaves open, and no trim code removes it.
+
+The ratio at 125 C comes from the jitter bench at tight tolerance and the ratio at 27 C from the pulse bench at default tolerance. Two probe runs of the pulse bench at 125 C, at tt with code 6 and at ff_wcs with code 0, gave ratios 0.0002 above those of the nominal jitter run, which is small against the drift.
+
 Threshold sensitivities
 -----------------------
 

@@ -27,6 +27,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make sensitivity` | the charge change of the DAC per mV of threshold shift in M1, M3 and M5 |
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
 | `make guard-ring` | the guard-ring check on every ringed cell in build/gds |
+| `make window` | every trim code at every corner at -40, 27 and 125 C, and the window of trim targets that the peak and edge rows leave, into build/window/window_table.txt (Sizing study of the SSI DAC, section Trim window). It runs five jobs at a time for about an hour and a half and is not part of `make check`. |
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
 | `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
 
