@@ -61,7 +61,7 @@ trim:
 	@cat build/trim/*.log
 	tclsh dac/trim.tcl table
 
-# five jobs at a time, because other workers share the machine
+# at most five ngspice runs at a time on the shared machine
 window:
 	rm -rf build/window
 	mkdir -p build/window
