@@ -6,8 +6,8 @@ namespace eval lofts::trim {
     # the ratio is the mean OUTP current with DP every period over the static plateau, which a user
     # can measure on the pins. The target comes from the trim window of the sizing study (make window),
     # whose overlap over the corners is empty with attempt 5, so it sits midway between the lowest
-    # ratio that holds the peak row at -40 C at ff_wcs (0.3249) and the highest that holds the edge
-    # row at 125 C at ff_bcs (0.2857).
+    # ratio that holds the peak row at -40 C at ff_wcs (0.3240) and the highest that holds the edge
+    # row at 125 C at ff_bcs (0.2851).
     variable inputs {
         target 0.305
         temperature 27
