@@ -86,12 +86,12 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - The charging source gives 2 Iref1 and M1 takes Iref1 in both phases, so the clamp conducts only through the slack of M1 leaving saturation late in phase 2. The margin is not designed.
      - The pulse bench prints the charge that the clamps return to VREF in each phase 1, and a project row holds it above a stated minimum at every condition.
-     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, ‹W1RUN›, and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. Not built yet: the same figure in the Monte Carlo of the halves bench.
+     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, where attempt 5 gave at least 0.734 pC (ss_bcs, -40 C), and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. Not built yet: the same figure in the Monte Carlo of the halves bench.
    * - W2
      - high
      - A window narrower than one trim step plus the drift from 27 C cannot be hit. Near the hot end the edge figure moves about four times as fast as the pulse width.
      - The study prints the window at every process and capacitor corner beside the trim step and the drift, and a design is kept only where the window is wider than both. Otherwise the trim gets a fifth bit of 1 % steps.
-     - The trim window of the sizing study (``make window``, ``dac/window_table.txt``) and ``tests/window.test``. ‹W2RUN› The fifth bit stands in ``signoff/pending`` as unbuilt:case:trim_fifth_bit until the window opens.
+     - The trim window of the sizing study (``make window``, ``dac/window_table.txt``) and ``tests/window.test``. With attempt 5 no corner has a window wider than the step plus the drift, and the corners do not overlap. The fifth bit stands in ``signoff/pending`` as unbuilt:case:trim_fifth_bit until the window opens.
    * - W3
      - high
      - A booster on a1 loads the fall and adds its offset to the mismatch. An input sized for the mismatch budget takes the hot edge figure to about 0.08 %/ns.
@@ -106,17 +106,17 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - Opening M5's path in phase 1 costs a spike near 25 uA, and lowering a1 in phase 1 a slow start that loses about 5 % of the charge.
      - The warm start stays, and the booster and drivers are paid for by Iref0 of 5 uA, a small booster bias or both, with the supply total shown before an attempt is run.
-     - The warm start of the schematic, and the supply row at all 21 conditions with the drivers, ‹W5RUN›. The drivers draw current only while they switch. Not built yet: the booster's share, with unbuilt:case:flat_plateau.
+     - The warm start of the schematic, and the supply row at all 21 conditions with the drivers, where attempt 5 gave at most 46.4 uA (ff_bcs, 125 C). The drivers draw current only while they switch. Not built yet: the booster's share, with unbuilt:case:flat_plateau.
    * - D1
      - medium
      - The make waits for the sense, so part of the plateau goes to VCM at the start of every pulse, 1.68 % of the charge at ss_bcs and -40 C, which raises the peak ratio from 1.701 to 1.730.
      - None yet. A sense that released the VCM switch near 1.0 V gave glitch ratios of 1.09 to 1.17 at tt and 27 C in the probes of the driver, and the sense that replaced the first one after D2 and D3 waits longer. The trim takes up the constant part of the loss.
-     - The peak and steering_glitch rows at all 21 conditions, ‹D1RUN›, and the make delay of ``make driver``. The open part stands in ``signoff/pending`` as unbuilt:case:driver_make_delay.
+     - The peak and steering_glitch rows at all 21 conditions, where attempt 5 gave a peak ratio of at most 1.71 and a glitch ratio of at most 1.020, and the make delay of ``make driver``. The open part stands in ``signoff/pending`` as unbuilt:case:driver_make_delay.
    * - D2
      - medium
      - The channel of the long sense device filled from the sense node when the sensed gate rose, and kicked that node to 1.70 V at ss_bcs and -40 C on every data edge.
      - Each sense is a skewed inverter whose weak pull-down, a 0.15/1 um device, discharges a gate capacitor of 2 um by 3 um, so the channel charge of the switching devices is small against the node.
-     - The peak of both sense nodes in ``make driver``, ‹D2RUN›.
+     - The peak of both sense nodes in ``make driver``, where the sense nodes stay below 1.204 V at every condition.
    * - D3
      - medium
      - The sense delay rested on a node of a few fF, so 2 fF of wiring moved the make and break from 2.67 ns to 3.74 ns at ss_bcs and -40 C, and 1 fF between the halves gave about 0.25 % of the charge.
@@ -131,7 +131,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - low
      - The gate that opens a switch first drops to about a third of VDD within 40 ps, by charge sharing with the node between the switching device and its limiter, and only the rest of the edge is slow.
      - The manual of the DAC states the two parts of that edge. The glitch is held by the make-before-break order and the steering_glitch row.
-     - The steering_glitch row at all 21 conditions, ‹D5RUN›.
+     - The steering_glitch row at all 21 conditions, at most 1.020 in attempt 5.
    * - D6
      - low
      - The output switch turns on when DPB falls, so DPB times the start of the pulse at 0.87 %/ns of the charge, while the plan named DP.
