@@ -129,8 +129,8 @@ Each finding of the design review of the plan is kept here with the case that sh
      - Not built yet: the supply-rejection bench, with its row in ``signoff/pending`` as unbuilt:case:supply_to_plateau.
    * - D5
      - low
-     - The gate that opens a switch first drops to about a third of VDD within 40 ps, by charge sharing with the node between the switching device and its limiter, and only the rest of the edge is slow.
-     - The manual of the DAC states the two parts of that edge. The glitch is held by the make-before-break order and the steering_glitch row.
+     - The gate that opens a switch first dropped from 90 % to 50 % of VDD within 31 to 40 ps, by charge sharing with the node between the switching device and its limiter, and only the rest of the edge was slow.
+     - The kept driver has a shorter pull-down limiter, and the first half of the edge takes about 100 ps at ss_bcs and -40 C. The manual of the DAC states the two parts of that edge. The glitch is held by the make-before-break order and the steering_glitch row.
      - The steering_glitch row at all 21 conditions, at most 1.020 in attempt 5.
    * - D6
      - low

@@ -553,7 +553,7 @@ From attempt 5 on, each half drives its steering pair through its own driver, de
      - 157
      - 1.202
 
-Every edge lies between 0.66 ns and 1.50 ns when measured from 10 % to 90 %, though a falling gate drops its first third within about 40 ps. The gates cross between 1.185 V and 1.191 V, and the sense nodes stay below 1.204 V. Where the pair makes, at the start of phase 2, the crossing lies at least 199 mV above the switch source plus a threshold. Where it breaks, at the end of phase 2, the pulse has ended, the drain of M5 has risen to VCM, and the threshold of the VCM switch is highest at ss and -40 C. There the margin is -17 mV, and no gate drive from a 1.2 V supply can reach 0.6 V plus that threshold. The switch then carries only the last 0.05 uA of the fall, which it passes in weak inversion. The VCM switch opens 2.80 ns to 5.45 ns into phase 2, and the plateau that flows to VCM until then is lost to the pulse (design review D1).
+Every edge lies between 0.66 ns and 1.50 ns when measured from 10 % to 90 %, though a falling gate drops to half of VDD within about 100 ps at ss_bcs and -40 C. The gates cross between 1.185 V and 1.191 V, and the sense nodes stay below 1.204 V. Where the pair makes, at the start of phase 2, the crossing lies at least 199 mV above the switch source plus a threshold. Where it breaks, at the end of phase 2, the pulse has ended, the drain of M5 has risen to VCM, and the threshold of the VCM switch is highest at ss and -40 C. There the margin is -17 mV, and no gate drive from a 1.2 V supply can reach 0.6 V plus that threshold. The switch then carries only the last 0.05 uA of the fall, which it passes in weak inversion. The VCM switch opens 2.80 ns to 5.45 ns into phase 2, and the plateau that flows to VCM until then is lost to the pulse (design review D1).
 
 Glitch and clamp limits
 -----------------------
