@@ -84,7 +84,8 @@ proc one_sample {seed} {
     set bench [read $handle]
     close $handle
     set lines [split $bench \n]
-    set deck [list [lindex $lines 0] ".lib cornerMOSlv.lib mos_tt_mismatch"]
+    # ngspice draws agauss while it reads the netlist, so the seed goes in as an option
+    set deck [list [lindex $lines 0] ".option seed=$seed" ".lib cornerMOSlv.lib mos_tt_mismatch"]
     foreach cell {lofts_mirror_dac lofts_pair_n5} {
         lappend deck ".include [file join $::root build spice $cell.spice]"
     }
@@ -98,7 +99,6 @@ proc one_sample {seed} {
     }
     foreach line [lrange $lines 1 end] {
         switch -- [string trim $line] {
-            op {lappend deck "set rndseed=$seed" op}
             .endc {lappend deck {*}$probes .endc}
             default {
                 set line [string map [list \$ROOT $::root \{vdd\} 1.2] $line]
