@@ -3,7 +3,8 @@ SSI DAC jitter bench
 .include supplies.spice
 .include stimulus.spice
 
-* default tolerances move the 1 ns charge step by several percent
+* default tolerances move the 1 ns charge step by several percent. Steps of at most 1 ns gave the
+* same step within 0.05 % of steps of 100 ps at ff_wcs and 125 C, in half the time.
 .options method=gear reltol=1e-5 chgtol=1e-18
 .csparam stop={(periods+0.3)*ts}
 .control
@@ -12,19 +13,19 @@ set wr_vecnames
 
 alterparam shift={-jitter_shift}
 reset
-tran 10p $&stop 0 100p
+tran 10p $&stop 0 1n
 let iout = -i(voutp)
 wrdata jitter_early.txt iout
 
 alterparam shift=0
 reset
-tran 10p $&stop 0 100p
+tran 10p $&stop 0 1n
 let iout = -i(voutp)
 wrdata jitter_nominal.txt iout
 
 alterparam shift={jitter_shift}
 reset
-tran 10p $&stop 0 100p
+tran 10p $&stop 0 1n
 let iout = -i(voutp)
 wrdata jitter_late.txt iout
 .endc

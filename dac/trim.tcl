@@ -105,10 +105,10 @@ proc lofts::trim::mean_current {corner inputs code folder} {
     variable root
     set run_folder [file join $folder code_$code]
     file mkdir $run_folder
-    set run [lofts::write_bench_deck [file join $root benches pulse.sp] [file join $run_folder pulse.sp] [header $corner $inputs] $code]
-    lofts::run_ngspice $run $run_folder pulse.log 900
+    set run [lofts::write_bench_deck [file join $root benches charge.sp] [file join $run_folder charge.sp] [header $corner $inputs] $code]
+    lofts::run_ngspice $run $run_folder charge.log 900
     set timing [lofts::bench_timing [file join $root benches timing.spice]]
-    set figures [lofts::bench_report pulse $run_folder $timing]
+    set figures [lofts::bench_report charge $run_folder $timing]
     return [expr {[dict get $figures charge_pc] * 1e-12 / [dict get $timing ts]}]
 }
 

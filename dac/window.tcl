@@ -124,10 +124,9 @@ proc lofts::window::run_job {name code} {
         set static($label) [lofts::trim::static_current $corner [corner_inputs $label] $static_folder]
     }
 
-    # pulse at room temperature and in the cold
-    foreach label {room cold} {
-        lassign [run_bench pulse $corner $label $code $folder 900] run_folder timing pulse($label)
-    }
+    # charge at room temperature, as the trim search measures it, and the pulse in the cold
+    lassign [run_bench charge $corner room $code $folder 900] run_folder timing room
+    lassign [run_bench pulse $corner cold $code $folder 900] run_folder timing cold
     set ts [dict get $timing ts]
 
     # edge and charge of the nominal jitter run in the heat
@@ -137,9 +136,9 @@ proc lofts::window::run_job {name code} {
         [dict get $timing window_start] [dict get $timing window_end]]
 
     set values [dict create \
-        room_ratio [expr {[dict get $pulse(room) charge_pc] * 1e-12 / $ts / $static(room)}] \
-        cold_peak_ratio [dict get $pulse(cold) peak_ratio] \
-        cold_ratio [expr {[dict get $pulse(cold) charge_pc] * 1e-12 / $ts / $static(cold)}] \
+        room_ratio [expr {[dict get $room charge_pc] * 1e-12 / $ts / $static(room)}] \
+        cold_peak_ratio [dict get $cold peak_ratio] \
+        cold_ratio [expr {[dict get $cold charge_pc] * 1e-12 / $ts / $static(cold)}] \
         hot_dq_per_ns_pct [dict get $jitter dq_per_ns_pct] \
         hot_ratio [expr {$charge / $ts / $static(hot)}]]
     set lines [list "corner $name" "code $code"]

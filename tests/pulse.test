@@ -178,6 +178,32 @@ test pulse-report-missing {the pulse report fails without its waveform} -setup {
     removeDirectory report_missing
 } -returnCodes error -match glob -result {lofts: cannot read waveform *pulse.txt}
 
+test pulse-report-charge {the charge report of an ideal pulse} -setup {
+    set folder [makeDirectory report_charge]
+    write_table $folder charge.txt [ideal_table $timing] iout
+} -body {
+    rounded [lofts::bench_report charge $folder $timing]
+} -cleanup {
+    removeDirectory report_charge
+} -result {charge_pc 1.953}
+
+test pulse-report-charge-negative {the charge report fails on a pulse of negative charge} -setup {
+    set folder [makeDirectory report_charge_negative]
+    write_table $folder charge.txt [ideal_table $timing -10e-6] iout
+} -body {
+    lofts::bench_report charge $folder $timing
+} -cleanup {
+    removeDirectory report_charge_negative
+} -returnCodes error -match glob -result {lofts: the pulse charge -1.95e-12 C is not positive}
+
+test pulse-report-charge-missing {the charge report fails without its waveform} -setup {
+    set folder [makeDirectory report_charge_missing]
+} -body {
+    lofts::bench_report charge $folder $timing
+} -cleanup {
+    removeDirectory report_charge_missing
+} -returnCodes error -match glob -result {lofts: cannot read waveform *charge.txt}
+
 test pulse-report-jitter {the jitter report of three ideal pulses, the late one longer} -setup {
     set folder [makeDirectory report_jitter]
     set table [ideal_table $timing]

@@ -112,6 +112,15 @@ proc lofts::bench_report {bench folder timing} {
             set table [lofts::read_table [file join $folder pulse.txt] {iout ivdd ivref ivcm}]
             return [lofts::pulse_figures $table $timing]
         }
+        charge {
+            set table [lofts::read_table [file join $folder charge.txt] iout]
+            set charge [lofts::integral [dict get $table time] [dict get $table iout] \
+                [dict get $timing window_start] [dict get $timing window_end]]
+            if {$charge <= 0} {
+                error "lofts: the pulse charge [format %.3g $charge] C is not positive"
+            }
+            return [dict create charge_pc [expr {$charge * 1e12}]]
+        }
         jitter {
             set from [dict get $timing window_start]
             set to [dict get $timing window_end]
