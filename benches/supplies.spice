@@ -4,7 +4,7 @@ VREF vref 0 0.35
 VCM vcm 0 0.6
 VOUTP outp 0 0.6
 VOUTN outn 0 0.6
-IREF vdd iref 10u
+IREF vdd iref 5u
 
 * trim code bits, which the deck gives as trim_bit0 to trim_bit3
 VT0 trim0 0 {vdd*trim_bit0}

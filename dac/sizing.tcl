@@ -8,7 +8,7 @@ namespace eval lofts::sizing {
     variable inputs {
         fs 2.56e6
         plateau 10e-6
-        iref0 10e-6
+        iref0 5e-6
         vref 0.35
         vcm 0.6
         vdd 1.2

@@ -41,7 +41,7 @@ XPBC OFF_SENSED OFF_HIGH VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
 XNBC OFF_SENSED OFF_HIGH VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
 .ends
 
-.subckt ssi_dac_half TOP OUT VDD VSS VREF VCM BIAS_CASCODE BIAS_MIRROR PBIAS PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
+.subckt ssi_dac_half TOP OUT VDD VSS VREF VCM BIAS_CASCODE MIRROR BOOST_BIAS PBIAS PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
 
 * charging current, gated to phase 1
 XMC SOURCE PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={charge_units}
@@ -56,10 +56,20 @@ XSR CLAMP PHI1 VREF VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
 XSRA CLAMP PHI1B CLAMP VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 
-* discharge branch and output device
-XM3 TOP BIAS_CASCODE A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
-XM1 A1 BIAS_MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
-XM5 DRAIN A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
+* discharge branch and output device. The booster MB holds a1 through the gate of M3 while the
+* top plate falls, and lets go once M3 leaves saturation. M5 and MB stand on cascodes from IREF, so
+* that both see the drain voltage of M2 and the plateau follows Iref0 at every corner.
+XM3 TOP BOOST A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
+XM1 A1 MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
+XM5 OUTPUT_STACK A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
+XM6 DRAIN BIAS_CASCODE OUTPUT_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m5_units}
+
+* booster, whose load current sets a1 at the gate voltage of M2. Its output node carries a
+* compensation capacitor, without which the loop through a1 rings for some 100 ns.
+XMB BOOST_STACK A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={booster_units}
+XMBC BOOST BIAS_CASCODE BOOST_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={booster_units}
+XML BOOST BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
+XCB BOOST VSS cap_cmim w={cap_w} l={cap_l} m={compensation_units}
 
 * steering pair, make-before-break from its driver
 XDRIVE D DB STEER_OUT STEER_VCM VDD VSS ssi_dac_driver
@@ -89,7 +99,7 @@ XTS3 BOTTOM3 TRIM3 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=8
 XM4 IREF IREF MIRROR VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m4_units}
 XM2 MIRROR MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
 
-* bias line decoupling against the kick of the triode M3
+* bias line decoupling
 XDC IREF VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 XDM MIRROR VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 
@@ -97,6 +107,12 @@ XDM MIRROR VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 XM7 PBIAS MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m7_units}
 XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={p_units}
 
-XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR PBIAS PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
-XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR PBIAS PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
+* bias of the booster loads. It is kept apart from PBIAS, which the charging switches kick by
+* 50 mV, and cascoded so that its current follows M2 at every corner.
+XM8 BOOST_STACK MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m8_units}
+XM9 BOOST_BIAS IREF BOOST_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m9_units}
+XMQ BOOST_BIAS BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
+
+XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
+XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
 .ends
