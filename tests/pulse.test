@@ -37,7 +37,7 @@ test pulse-timing-no-ts {a timing file without ts fails} -body {
 
 test pulse-ideal {an ideal return-to-zero pulse has a peak ratio of 1 and its full current at the edge} -body {
     rounded [lofts::pulse_figures [ideal_table $timing] $timing]
-} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10 start_ua 10 early_ua 10 glitch_ratio 1 clamp_pc -0.9766}
+} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10 start_ua 10 early_ua 10 glitch_ratio 1 clamp_pc -0.9766 droop_pct 0 plateau_end_ns 175.3}
 
 test pulse-negative {a pulse of negative charge fails} -body {
     lofts::pulse_figures [ideal_table $timing -10e-6] $timing
@@ -115,6 +115,56 @@ test pulse-clamp-from-vref {current drawn from VREF gives a negative clamp charg
     format %.4g [dict get [lofts::pulse_figures [clamped_table $timing 2.84e-6] $timing] clamp_pc]
 } -result -0.549
 
+# plateau droop
+
+# a pulse through the given points of ns into phase 2 and uA, ending in a 1 ns fall after the last
+proc shaped_table {timing points} {
+    set start [dict get $timing phase_start]
+    set times [list 0 $start]
+    set output [list 0 0]
+    foreach {ns ua} $points {
+        lappend times [expr {$start + $ns * 1e-9}]
+        lappend output [expr {$ua * 1e-6}]
+    }
+    lappend times [expr {[lindex $times end] + 1e-9}] [expr {[dict get $timing window_end] + 1e-9}]
+    lappend output 0 0
+    set zeros [lrepeat [llength $times] 0]
+    return [dict create time $times iout $output ivdd $zeros ivref $zeros ivcm $zeros]
+}
+
+proc droop {timing points} {
+    format %.4g [dict get [lofts::pulse_figures [shaped_table $timing $points] $timing] droop_pct]
+}
+
+test pulse-droop-past {a plateau that sinks 2.01 % is read as 2.01} -body {
+    droop $timing {0 10 20 10 40 9.799 140 9.799}
+} -result 2.01
+
+test pulse-droop-inside {a plateau that sinks 1.99 % is read as 1.99} -body {
+    droop $timing {0 10 20 10 40 9.801 140 9.801}
+} -result 1.99
+
+test pulse-droop-dip-first {a dip of 2.5 % before a rise of 1.5 % is read as 2.5} -body {
+    droop $timing {0 10 20 10 40 9.75 70 10.15 140 10.15}
+} -result 2.5
+
+test pulse-droop-rise-first {a rise of 2.5 % before a dip of 1.5 % is read as 2.5} -body {
+    droop $timing {0 10 20 10 40 10.25 70 9.85 140 9.85}
+} -result 2.5
+
+test pulse-droop-knee {the last 20 ns before the fall reaches 90 % are left out} -body {
+    set table [shaped_table $timing {0 10 100 10 140 0}]
+    rounded [dict filter [lofts::pulse_figures $table $timing] key droop_pct plateau_end_ns]
+} -result {droop_pct 0 plateau_end_ns 84}
+
+test pulse-droop-no-fall {a pulse that never falls to 90 % fails} -body {
+    lofts::pulse_figures [shaped_table $timing {0 10 20 10 300 9.5}] $timing
+} -returnCodes error -match glob -result {lofts: the values stay at or above 9e-06 from *}
+
+test pulse-droop-short {a pulse that falls to 90 % within 20 ns of the plateau start fails} -body {
+    lofts::pulse_figures [shaped_table $timing {0 10 20 10 35 10}] $timing
+} -returnCodes error -result {lofts: the current falls below 90 % of its value 20.0 ns into phase 2 within 20.0 ns}
+
 # the worse of the early and late edge
 
 test pulse-edge-late-worse {a larger late change is picked} -body {
@@ -159,7 +209,7 @@ test pulse-report-ideal {the pulse report of an ideal pulse} -setup {
     rounded [lofts::bench_report pulse $folder $timing]
 } -cleanup {
     removeDirectory report_ideal
-} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10 start_ua 10 early_ua 10 glitch_ratio 1 clamp_pc -0.9766}
+} -result {peak_ratio 1 supply_ua 5 residual_pct 100 plateau_ua 10 charge_pc 1.953 edge_ua 10 start_ua 10 early_ua 10 glitch_ratio 1 clamp_pc -0.9766 droop_pct 0 plateau_end_ns 175.3}
 
 test pulse-report-no-vref {the pulse report fails on a waveform without the VREF current} -setup {
     set folder [makeDirectory report_no_vref]

@@ -105,3 +105,29 @@ test waveform-maximum-orders {the greatest value is found in either order} -body
 test waveform-maximum-window {points outside the window do not count} -body {
     lofts::maximum {0 1 2 3} {9 2 3 1} 1 3
 } -result 3
+
+test waveform-minimum-orders {the least value is found in either order} -body {
+    list [lofts::minimum {0 1 2 3} {4 1 3 4} 0 3] [lofts::minimum {0 1 2 3} {4 3 1 4} 0 3]
+} -result {1 1}
+
+test waveform-minimum-window {points outside the window do not count} -body {
+    lofts::minimum {0 1 2 3} {0 2 3 4} 1 3
+} -result 2
+
+# first time below a level
+
+test waveform-below-interpolated {the crossing between two points is interpolated} -body {
+    format %.6g [lofts::first_below $times $values 2e-9 4e-9 0.5e-6]
+} -result 3.5e-09
+
+test waveform-below-first {the first of two crossings is taken} -body {
+    lofts::first_below {0 1 2 3 4} {4 2 4 2 4} 0 4 3
+} -result 0.5
+
+test waveform-below-at-start {a window that starts below the level gives its start} -body {
+    lofts::first_below $times $values 3e-9 4e-9 1.5e-6
+} -result 3e-9
+
+test waveform-below-never {values that stay at the level fail} -body {
+    lofts::first_below $times $values 1e-9 2e-9 2e-6
+} -returnCodes error -result {lofts: the values stay at or above 2e-06 from 1e-9 to 2e-9}

@@ -6,6 +6,11 @@ namespace eval lofts {
     # against the current just after they have settled
     variable glitch_to 8e-9
     variable glitch_reference 10e-9
+
+    # the plateau is judged from 20 ns until 20 ns before the current falls below 90 % of its
+    # value at 20 ns, which leaves out the knee of the fall
+    variable fall_level 0.9
+    variable fall_margin 20e-9
 }
 
 # clock timing of the DAC benches, and the measured period: the last one, a quarter period late
@@ -33,6 +38,8 @@ proc lofts::pulse_figures {table timing} {
     variable plateau_to
     variable glitch_to
     variable glitch_reference
+    variable fall_level
+    variable fall_margin
     set times [dict get $table time]
     set output [dict get $table iout]
     set from [dict get $timing window_start]
@@ -58,6 +65,20 @@ proc lofts::pulse_figures {table timing} {
     }
     set glitch [lofts::maximum $times $output $start [expr {$start + $glitch_to}]]
 
+    # plateau droop, the greatest move either way from the current 20 ns into phase 2
+    set plateau_start [expr {$start + $plateau_from}]
+    set level [lofts::value_at $times $output $plateau_start]
+    if {$level <= 0} {
+        error "lofts: the current [format %.3g $level] A [expr {$plateau_from * 1e9}] ns into phase 2 is not positive"
+    }
+    set fall [lofts::first_below $times $output $plateau_start $to [expr {$fall_level * $level}]]
+    set plateau_end [expr {$fall - $fall_margin}]
+    if {$plateau_end <= $plateau_start} {
+        error "lofts: the current falls below [expr {round($fall_level * 100)}] % of its value [expr {$plateau_from * 1e9}] ns into phase 2 within [expr {$fall_margin * 1e9}] ns"
+    }
+    set move [expr {max([lofts::maximum $times $output $plateau_start $plateau_end] - $level, \
+        $level - [lofts::minimum $times $output $plateau_start $plateau_end])}]
+
     # the clamp pushes its current into VREF, against the sense of ivref
     set clamp [expr {-[lofts::integral $times [dict get $table ivref] [expr {$start - $ts / 2.0}] $start]}]
 
@@ -76,7 +97,9 @@ proc lofts::pulse_figures {table timing} {
         start_ua [expr {$start_current * 1e6}] \
         early_ua [expr {$early_current * 1e6}] \
         glitch_ratio [expr {$glitch / $reference}] \
-        clamp_pc [expr {$clamp * 1e12}]]
+        clamp_pc [expr {$clamp * 1e12}] \
+        droop_pct [expr {100.0 * $move / $level}] \
+        plateau_end_ns [expr {($plateau_end - $start) * 1e9}]]
 }
 
 # charge change for the phase-end edge moved early and late, the worse of the two

@@ -182,3 +182,32 @@ proc lofts::maximum {times values from to} {
     }
     return $best
 }
+
+proc lofts::minimum {times values from to} {
+    lassign [lofts::_window $times $values $from $to] window_times window_values
+    set least [lindex $window_values 0]
+    foreach value $window_values {
+        if {$value < $least} {
+            set least $value
+        }
+    }
+    return $least
+}
+
+# first time inside a window at which the values are below a level, interpolated
+proc lofts::first_below {times values from to level} {
+    lassign [lofts::_window $times $values $from $to] window_times window_values
+    set t0 [lindex $window_times 0]
+    set v0 [lindex $window_values 0]
+    if {$v0 < $level} {
+        return $t0
+    }
+    foreach t1 [lrange $window_times 1 end] v1 [lrange $window_values 1 end] {
+        if {$v1 < $level} {
+            return [expr {$t0 + double($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    error "lofts: the values stay at or above [format %.4g $level] from $from to $to"
+}
