@@ -18,7 +18,7 @@ namespace eval lofts::sizing {
         trim_range 0.15
         trim_step 0.03
     }
-    variable device_names {vchg va1 vth5 vdsat3 vds3_deep cg5 cch3 c_unit}
+    variable device_names {vchg va1 vth5 vdsat3 vds3_deep cg5 cgb cch3 c_unit}
     variable header "* written by the sizing code (dac/sizing.tcl), do not edit by hand"
 }
 
@@ -115,13 +115,27 @@ proc lofts::sizing::write_params {path values} {
     return $new
 }
 
-# mirror ratios from the unit counts of the parameter file
-proc lofts::sizing::check_units {params inputs} {
-    foreach name {m1_units m2_units m3_units m4_units m5p_units m5n_units m7_units p_units charge_units} {
+proc lofts::sizing::unit_counts {params names} {
+    set counts [dict create]
+    foreach name $names {
         if {![dict exists $params $name]} {
             error "sizing: no $name in the parameter file"
         }
-        set $name [dict get $params $name]
+        set value [dict get $params $name]
+        if {!([string is entier -strict $value] && $value >= 1)} {
+            error "sizing: $name = $value in the parameter file is not a whole number of units"
+        }
+        dict set counts $name $value
+    }
+    return $counts
+}
+
+# mirror ratios from the unit counts of the parameter file
+proc lofts::sizing::check_units {params inputs} {
+    set names {m1_units m2_units m3_units m4_units m5p_units m5n_units m7_units p_units charge_units
+        m8_units m9_units q_units booster_units load_units}
+    dict for {name value} [unit_counts $params $names] {
+        set $name $value
     }
     if {$m5p_units != $m5n_units} {
         error "sizing: M5 has $m5p_units units in half P and $m5n_units in half N, they must be equal"
@@ -129,8 +143,17 @@ proc lofts::sizing::check_units {params inputs} {
     if {$m5p_units % 10 != 0} {
         error "sizing: M5 has $m5p_units units, not a multiple of ten"
     }
+
+    # every cascode at the current density of M4. The netlist gives M6 and MBC as many units as
+    # M5 and MB, so M4 must match M2.
+    if {$m4_units != $m2_units} {
+        error "sizing: M4/M2 of $m4_units/$m2_units units differs from M6/M5 and MBC/MB, which the netlist makes equal, so M5 and MB would not see the drain voltage of M2"
+    }
     if {$m3_units * $m2_units != $m1_units * $m4_units} {
         error "sizing: M3/M1 of $m3_units/$m1_units units and M4/M2 of $m4_units/$m2_units units differ, so a1 would not follow the mirror node"
+    }
+    if {$m9_units * $m2_units != $m8_units * $m4_units} {
+        error "sizing: M9/M8 of $m9_units/$m8_units units and M4/M2 of $m4_units/$m2_units units differ, so the BOOST_BIAS branch would not follow M2"
     }
 
     set ratio [expr {double($m5p_units) / $m2_units}]
@@ -141,6 +164,14 @@ proc lofts::sizing::check_units {params inputs} {
             $m5p_units $m2_units [expr {$ratio * $iref0 * 1e6}] [expr {$iref0 * 1e6}] [expr {$plateau * 1e6}]]
     }
 
+    # booster at the current density of M2, so that it holds a1 at the gate voltage of M2
+    if {$m8_units * $load_units != $q_units * $booster_units} {
+        set load [expr {double($m8_units) / $m2_units * $iref0 * $load_units / $q_units}]
+        error [format "sizing: a booster load of %.7g uA (M8 %d, MQ %d and ML %d units) runs MB of %d units at %.7g uA per unit and M2 at %.7g uA per unit, so the booster would not hold a1 at the gate voltage of M2" \
+            [expr {$load * 1e6}] $m8_units $q_units $load_units $booster_units [expr {$load / $booster_units * 1e6}] \
+            [expr {$iref0 / $m2_units * 1e6}]]
+    }
+
     # charging current and Iref1, both in currents of one M2 unit
     set charge [expr {double($m7_units) * $charge_units / $p_units}]
     if {$charge <= $m1_units} {
@@ -149,6 +180,33 @@ proc lofts::sizing::check_units {params inputs} {
     }
     return [dict create k [expr {double($m1_units) / $m2_units}] mirror_ratio $ratio m5_units $m5p_units \
         charge_ratio [expr {$charge / $m2_units}]]
+}
+
+# average currents from the supplies over one period, each M5 on all period as the warm start keeps
+# it. The pulse of half P goes to its output in phase 2 and is not supply current. The clamp current
+# into VREF is left out, as it depends on the discharge time.
+proc lofts::sizing::supply_split {params inputs} {
+    set names {m2_units m5p_units m5n_units m7_units p_units charge_units m8_units q_units load_units}
+    dict for {name value} [unit_counts $params $names] {
+        set $name $value
+    }
+    if {![dict exists $inputs iref0]} {
+        error "sizing: no iref0 in the inputs"
+    }
+    set iref0 [dict get $inputs iref0]
+    if {![number $iref0] || $iref0 <= 0} {
+        error "sizing: Iref0 = $iref0 is not a positive current"
+    }
+
+    set unit [expr {double($iref0) / $m2_units}]
+    set pbias [expr {$unit * $m7_units}]
+    set boost_bias [expr {$unit * $m8_units}]
+    set load [expr {$boost_bias * $load_units / $q_units}]
+    set charging [expr {$pbias * $charge_units / $p_units}]
+    return [dict create iref0 [expr {double($iref0)}] pbias_branch $pbias boost_bias_branch $boost_bias \
+        booster_load_p $load booster_load_n $load \
+        charging_source_p [expr {$charging / 2}] charging_source_n [expr {$charging / 2}] \
+        m5_plateau_p [expr {$unit * $m5p_units / 2}] m5_plateau_n [expr {$unit * $m5n_units}]]
 }
 
 # lines of the form name = number, each name exactly once
@@ -189,7 +247,7 @@ proc lofts::sizing::check_device {device} {
             error "sizing: $name = [set $name] must be above 0"
         }
     }
-    foreach name {cg5 cch3} {
+    foreach name {cg5 cgb cch3} {
         if {[set $name] < 0} {
             error "sizing: $name = [set $name] must not be below 0"
         }
@@ -205,6 +263,9 @@ proc lofts::sizing::check_device {device} {
 # equation 5 of the SSI paper, with the channel of the triode M3 in the fall.
 # tsat spans regions R.1 and R.2, so it ends with M3 in deep triode rather than at its saturation edge.
 # the fall starts from the charging level that the clamp replica sets in phase 1.
+# the booster holds a1 flat through R.1, so the plateau lasts until M3 leaves saturation as before.
+# In R.2 it lifts the gate of M3 only as fast as its load charges the compensation capacitor, so a1
+# starts to fall there and tsat keeps its form.
 proc lofts::sizing::times {device inputs k units} {
     variable device_names
     check_device $device
@@ -217,7 +278,7 @@ proc lofts::sizing::times {device inputs k units} {
     }
     set capacitance [expr {$units * $c_unit}]
     set tsat [expr {($capacitance * ($vchg - $va1 - $vdsat3) + ($capacitance + $cch3) * ($vdsat3 - $vds3_deep)) / $current}]
-    set tlin [expr {($capacitance + $cg5 + $cch3) * ($va1 - $vth5) / $current}]
+    set tlin [expr {($capacitance + $cg5 + $cgb + $cch3) * ($va1 - $vth5) / $current}]
     return [dict create tsat $tsat tlin $tlin]
 }
 
@@ -403,6 +464,7 @@ proc lofts::sizing::main {} {
 
     set params [read_params $path]
     set mirror [check_units $params $inputs]
+    set supply [supply_split $params $inputs]
     set k [dict get $mirror k]
     set device [run_op [file join $build op] $inputs]
     set units [choose_units $device $inputs $k]
@@ -448,6 +510,14 @@ proc lofts::sizing::main {} {
         puts [format "%s_simulated_ns = %.1f" $name $run]
         puts [format "%s_error_pct = %.1f" $name [expr {($model - $run) / $run * 100}]]
     }
+
+    # static supply split
+    puts ""
+    puts [format "%-20s %10s" supply current_ua]
+    dict for {name current} $supply {
+        puts [format "%-20s %10.2f" $name [expr {$current * 1e6}]]
+    }
+    puts [format "%-20s %10.2f" total [expr {[tcl::mathop::+ {*}[dict values $supply]] * 1e6}]]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

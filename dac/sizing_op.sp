@@ -20,20 +20,32 @@ XSR clamp vgate vclamp 0 sg13_lv_nmos w={switch_w} l={switch_l} ng=1
 Vgate vgate 0 {vdd}
 Vclamp vclamp 0 {vref}
 
+* bias of the booster load
+Vdd vdd 0 {vdd}
+XM8 bias_stack mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m8_units}
+XM9 boost_bias iref bias_stack 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m9_units}
+XMQ boost_bias boost_bias vdd vdd sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
+
 * discharge branch on the plateau, top plate at the charging level
 Etop top 0 chg 0 1
-XM3 top iref a1 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
+XM3 top boost a1 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 XM1 a1 mirror 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 Vdrain drain 0 {vcm}
-XM5 drain a1 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5p_units}
+XM6 drain iref output_stack 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m5p_units}
+XM5 output_stack a1 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5p_units}
 
-* M3 in deep triode, drain and source on a copy of a1
+* booster, which holds a1 at the gate voltage of M2 and sets the gate of M3
+XMB booster_stack a1 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={booster_units}
+XMBC boost iref booster_stack 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={booster_units}
+XML boost boost_bias vdd vdd sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
+
+* M3 in deep triode, drain and source on a copy of a1, gate at its plateau voltage
 Ecopy copy 0 a1 0 1
-XM3T copy iref copy 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
+XM3T copy boost copy 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 
 * M3 in deep triode carrying Iref1, source at the threshold of M5
 Ideep 0 deep_drain {iref0*m1_units/m2_units}
-XM3D deep_drain iref deep_source 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
+XM3D deep_drain boost deep_source 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 Vdeep deep_source 0 0
 
 * one MIM unit charged at 1 V/us, so that 1 nA of current is 1 fF
@@ -45,11 +57,13 @@ set num_threads=1
 op
 let vchg = v(chg)
 let va1 = v(a1)
+let vmirror = v(mirror)
 let vth5 = @n.xm5.nsg13_lv_nmos[vth]
 let vdsat3 = @n.xm3.nsg13_lv_nmos[vdss]
 let cg5 = @n.xm5.nsg13_lv_nmos[cgg]
+let cgb = @n.xmb.nsg13_lv_nmos[cgg]
 let cch3 = @n.xm3t.nsg13_lv_nmos[cgs] + @n.xm3t.nsg13_lv_nmos[cgd]
-print vchg va1 vth5 vdsat3 cg5 cch3
+print vchg va1 vmirror vth5 vdsat3 cg5 cgb cch3
 
 * triode copy at vth5
 alter vdeep dc = $&vth5

@@ -11,9 +11,9 @@ Sizing code
 .. math::
 
    T_{sat} = \frac{C (V_{chg} - V_{a1} - V_{dsat3}) + (C + C_{ch3})(V_{dsat3} - V_{ds3,deep})}{I_{ref1}}, \qquad
-   T_{lin} = \frac{(C + C_{g5} + C_{ch3})(V_{a1} - V_{th5})}{I_{ref1}}
+   T_{lin} = \frac{(C + C_{g5} + C_{gb} + C_{ch3})(V_{a1} - V_{th5})}{I_{ref1}}
 
-where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vchg is the charging level of TOP, which was VREF itself in attempts 1 and 2 and is the clamp level of the tracking design, measured on a replica clamp with its switch. Vds3,deep is the drain voltage of M3 in deep triode, carrying Iref1 with its source at the threshold of M5. C is the largest whole number of MIM units, with the trim at mid-code, for which Tsat + Tlin ends the margin before phase 2 ends. The code keeps the trim groups binary and checks that they reach at least -15 % and +15 % of C in steps of at most 3 %, which holds for 34 to 46 units at mid-code. It writes ``dac/ssi_dac_params.spice`` and then simulates the pulse at tt and 27 C. The simulated Tsat ends when V(TOP) - V(a1) falls to Vds3,deep, and Tlin when a1 falls to Vth5.
+where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vchg is the charging level of TOP, which was VREF itself in attempts 1 and 2 and is the clamp level of the tracking design, measured on a replica clamp with its switch. Vds3,deep is the drain voltage of M3 in deep triode, carrying Iref1 with its source at the threshold of M5. In the booster design the operating-point run closes the booster loop as the schematic does, so Va1 is the gate voltage of MB at its load current and the gate of M3 is the booster output. Cgb is the gate capacitance of MB, which loads a1 beside M5. C is the largest whole number of MIM units, with the trim at mid-code, for which Tsat + Tlin ends the margin before phase 2 ends. The code keeps the trim groups binary and checks that they reach at least -15 % and +15 % of C in steps of at most 3 %, which holds for 34 to 46 units at mid-code. It writes ``dac/ssi_dac_params.spice`` and then simulates the pulse at tt and 27 C. The simulated Tsat ends when V(TOP) - V(a1) falls to Vds3,deep, and Tlin when a1 falls to Vth5. Before it runs, the code checks that every cascode runs at the current density of M4 and the booster at that of M2. It also prints the static supply split, the average current from the supplies over one period with each M5 on all period. The pulse of half P counts as output current, and the clamp current into VREF is left out.
 
 .. list-table::
    :header-rows: 1

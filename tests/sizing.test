@@ -11,66 +11,70 @@ proc sizing_inputs {args} {
     dict merge $lofts::sizing::inputs $args
 }
 
-proc sizing_read {name} {
-    set handle [open [file join $::sizing_cases $name] r]
+proc sizing_log {folder name} {
+    set handle [open [file join $folder $name] r]
     set text [read $handle]
     close $handle
     return $text
+}
+
+proc sizing_read {name} {
+    sizing_log $::sizing_cases $name
 }
 
 proc sizing_ns {value} {
     format %.4f [expr {$value * 1e9}]
 }
 
-# hand calculation at Iref1 = 5 uA (k = 0.5), a charging level of 0.8 V and a 40 ns margin
+# hand calculation at Iref1 = 5 uA (k = 1 at Iref0 = 5 uA), a charging level of 0.8 V and a 40 ns margin
 #   tsat per unit = 31 fF * ((0.8 - 0.3 - 0.125) + (0.125 - 0.025)) V / 5 uA = 2.945 ns
 #   tsat of cch3 = 0.15 pF * (0.125 - 0.025) V / 5 uA = 3 ns
 #   tlin per unit = 31 fF * (0.3 - 0.23) V / 5 uA = 0.434 ns
-#   tlin of cg5 and cch3 = 0.35 pF * 0.07 V / 5 uA = 4.9 ns
+#   tlin of cg5, cgb and cch3 = (0.2 + 0.05 + 0.15) pF * 0.07 V / 5 uA = 5.6 ns
 #   window = 390.625 ns / 2 - 40 ns = 155.3125 ns
-#   units = floor((155.3125 - 3 - 4.9) / (2.945 + 0.434)) = floor(43.63) = 43, of which 8 are trim
-#   tsat = 43 * 2.945 + 3 = 129.635 ns, tlin = 43 * 0.434 + 4.9 = 23.562 ns, together 153.197 ns
-# so 43 units fit up to a margin of 195.3125 - 153.197 = 42.1155 ns,
-# and 9 units (one fixed and 8 of trim) need 9 * 3.379 + 7.9 = 38.311 ns, a margin of at most 157.0015 ns
-set sizing_hand {vchg 0.8 va1 0.3 vth5 0.23 vdsat3 0.125 vds3_deep 0.025 cg5 0.2e-12 cch3 0.15e-12 c_unit 31e-15}
+#   units = floor((155.3125 - 3 - 5.6) / (2.945 + 0.434)) = floor(43.42) = 43, of which 8 are trim
+#   tsat = 43 * 2.945 + 3 = 129.635 ns, tlin = 43 * 0.434 + 5.6 = 24.262 ns, together 153.897 ns
+# so 43 units fit up to a margin of 195.3125 - 153.897 = 41.4155 ns,
+# and 9 units (one fixed and 8 of trim) need 9 * 3.379 + 8.6 = 39.011 ns, a margin of at most 156.3015 ns
+set sizing_hand {vchg 0.8 va1 0.3 vth5 0.23 vdsat3 0.125 vds3_deep 0.025 cg5 0.2e-12 cgb 0.05e-12 cch3 0.15e-12 c_unit 31e-15}
 
 test sizing-hand-times {tsat and tlin of 43 units match the hand calculation} -body {
-    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 0.5 43]
-    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {129.6350 23.5620}
-
-test sizing-hand-units {the hand operating point chooses 43 units at mid-code} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 40] 0.5
-} -result 43
-
-test sizing-hand-k {k = 1 doubles Iref1 and halves both times} -body {
     set times [lofts::sizing::times $sizing_hand [sizing_inputs] 1 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {64.8175 11.7810}
+} -result {129.6350 24.2620}
+
+test sizing-hand-units {the hand operating point chooses 43 units at mid-code} -body {
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 40] 1
+} -result 43
+
+test sizing-hand-k {k = 2 doubles Iref1 and halves both times} -body {
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs] 2 43]
+    list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
+} -result {64.8175 12.1310}
 
 test sizing-hand-vref {the fall starts from vchg, so VREF itself leaves the times alone} -body {
-    set times [lofts::sizing::times $sizing_hand [sizing_inputs vref 1.1] 0.5 43]
+    set times [lofts::sizing::times $sizing_hand [sizing_inputs vref 1.1] 1 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {129.6350 23.5620}
+} -result {129.6350 24.2620}
 
 test sizing-margin-inside {a margin just inside the limit keeps 43 units} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 42.11] 0.5
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 41.41] 1
 } -result 43
 
 test sizing-margin-past {a margin just past the limit leaves the window one unit too small for 43} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 42.12] 0.5
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 41.42] 1
 } -result 42
 
 test sizing-margin-least {a margin just inside the least window keeps one fixed unit} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 157.00] 0.5
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 156.30] 1
 } -result 9
 
 test sizing-margin-none {a margin that no whole number of units fits fails} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 157.01] 0.5
-} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 38.31 ns and 38.30 ns are left before the margin}
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 156.31] 1
+} -returnCodes error -result {sizing: no whole number of MIM units fits the timing window, 9 units (one fixed and 8 of trim) need 39.01 ns and 39.00 ns are left before the margin}
 
 test sizing-margin-phase {a margin longer than phase 2 fails} -body {
-    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 200] 0.5
+    lofts::sizing::choose_units $sizing_hand [sizing_inputs margin_ns 200] 1
 } -returnCodes error -match glob -result {sizing: no whole number of MIM units fits the timing window, *}
 
 # trim range and step against C at mid-code, 8 of 15 units switched in
@@ -108,16 +112,23 @@ test sizing-trim-code {a trim code beyond four bits fails} -body {
     lofts::sizing::check_trim 40 [sizing_inputs trim_code 16]
 } -returnCodes error -result {sizing: trim code 16 is outside 0 to 15}
 
-# mirror units, as the schematic has them: Iref1 of 5 uA and a charging current of 10 uA
-set sizing_units {m1_units 5 m2_units 10 m3_units 5 m4_units 10 m5p_units 10 m5n_units 10 m7_units 2 p_units 1 charge_units 5}
+# mirror units, as the schematic has them: Iref1 of 5 uA, a charging current of 10 uA and a booster load
+# of 2 uA on two units of MB
+set sizing_units {m1_units 5 m2_units 5 m3_units 5 m4_units 5 m5p_units 10 m5n_units 10 m7_units 2 p_units 1
+    charge_units 5 m8_units 2 m9_units 2 q_units 1 booster_units 2 load_units 1}
 
-test sizing-units-plain {the units of the schematic give k = 0.5, a 1:1 mirror and a charging current of Iref0} -body {
+test sizing-units-plain {the units of the schematic give k = 1, a 2:1 mirror and a charging current of twice Iref0} -body {
     lofts::sizing::check_units $sizing_units [sizing_inputs]
-} -result {k 0.5 mirror_ratio 1.0 m5_units 10 charge_ratio 1.0}
+} -result {k 1.0 mirror_ratio 2.0 m5_units 10 charge_ratio 2.0}
 
-test sizing-units-k {ten units of M1 and M3 with twice the charging current give k = 1} -body {
-    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m3_units 10 charge_units 10}] [sizing_inputs]] k
+test sizing-units-real {the parameter file of the schematic passes} -body {
+    set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
+    dict get [lofts::sizing::check_units $params [sizing_inputs]] k
 } -result 1.0
+
+test sizing-units-k {ten units of M1 and M3 with twice the charging current give k = 2} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m3_units 10 charge_units 10}] [sizing_inputs]] k
+} -result 2.0
 
 test sizing-units-halves-pn {more units of M5 in half P than in half N fail} -body {
     lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20}] [sizing_inputs]
@@ -131,25 +142,68 @@ test sizing-units-tens {M5 of eleven units fails} -body {
     lofts::sizing::check_units [dict merge $sizing_units {m5p_units 11 m5n_units 11 m2_units 11}] [sizing_inputs]
 } -returnCodes error -result {sizing: M5 has 11 units, not a multiple of ten}
 
-test sizing-units-plateau {a 2:1 mirror at Iref0 = 10 uA fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20 m5n_units 20}] [sizing_inputs]
-} -returnCodes error -result {sizing: M5 of 20 units over M2 of 10 units gives a plateau of 20 uA at Iref0 = 10 uA, not 10 uA}
+test sizing-units-plateau-high {a 2:1 mirror at Iref0 = 10 uA fails} -body {
+    lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10e-6]
+} -returnCodes error -result {sizing: M5 of 10 units over M2 of 5 units gives a plateau of 20 uA at Iref0 = 10 uA, not 10 uA}
 
-test sizing-units-half-bias {a 2:1 mirror at Iref0 = 5 uA gives the plateau} -body {
-    dict get [lofts::sizing::check_units [dict merge $sizing_units {m5p_units 20 m5n_units 20}] [sizing_inputs iref0 5e-6]] mirror_ratio
-} -result 2.0
+test sizing-units-plateau-low {a 1:1 mirror at Iref0 = 5 uA fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m2_units 10 m3_units 10 m4_units 10 m7_units 4}] [sizing_inputs]
+} -returnCodes error -result {sizing: M5 of 10 units over M2 of 10 units gives a plateau of 5 uA at Iref0 = 5 uA, not 10 uA}
+
+test sizing-units-plateau-bias {a 1:1 mirror at Iref0 = 10 uA gives the plateau} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m2_units 10 m3_units 10 m4_units 10 m7_units 4}] [sizing_inputs iref0 10e-6]] mirror_ratio
+} -result 1.0
 
 test sizing-units-cascode {a cascode ratio unlike the mirror ratio fails} -body {
     lofts::sizing::check_units [dict merge $sizing_units {m3_units 20}] [sizing_inputs]
-} -returnCodes error -result {sizing: M3/M1 of 20/5 units and M4/M2 of 10/10 units differ, so a1 would not follow the mirror node}
+} -returnCodes error -result {sizing: M3/M1 of 20/5 units and M4/M2 of 5/5 units differ, so a1 would not follow the mirror node}
 
-test sizing-units-bias-inside {Iref0 off by 0.5 ppm still gives the plateau} -body {
-    dict get [lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10.000005e-6]] mirror_ratio
+test sizing-units-m4-more {one unit of M4 more than of M2 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m4_units 6}] [sizing_inputs]
+} -returnCodes error -result {sizing: M4/M2 of 6/5 units differs from M6/M5 and MBC/MB, which the netlist makes equal, so M5 and MB would not see the drain voltage of M2}
+
+test sizing-units-m4-fewer {one unit of M4 fewer than of M2 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {m4_units 4}] [sizing_inputs]
+} -returnCodes error -result {sizing: M4/M2 of 4/5 units differs from M6/M5 and MBC/MB, which the netlist makes equal, so M5 and MB would not see the drain voltage of M2}
+
+# a booster bias of 20 M8 units into 10 MQ units, so that one unit is 5 % of the load
+set sizing_fine [dict merge $sizing_units {m8_units 20 m9_units 20 q_units 10}]
+
+test sizing-units-bias-cascode-more {one unit of M9 more than of M8 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_fine {m9_units 21}] [sizing_inputs]
+} -returnCodes error -result {sizing: M9/M8 of 21/20 units and M4/M2 of 5/5 units differ, so the BOOST_BIAS branch would not follow M2}
+
+test sizing-units-bias-cascode-fewer {one unit of M9 fewer than of M8 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_fine {m9_units 19}] [sizing_inputs]
+} -returnCodes error -result {sizing: M9/M8 of 19/20 units and M4/M2 of 5/5 units differ, so the BOOST_BIAS branch would not follow M2}
+
+test sizing-units-booster-equal {a booster load of 2 uA from 20 units of M8 into 10 of MQ passes} -body {
+    dict get [lofts::sizing::check_units $sizing_fine [sizing_inputs]] k
 } -result 1.0
 
+test sizing-units-booster-above {a booster load 5 % above the density of M2 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_fine {m8_units 21 m9_units 21}] [sizing_inputs]
+} -returnCodes error -result {sizing: a booster load of 2.1 uA (M8 21, MQ 10 and ML 1 units) runs MB of 2 units at 1.05 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+
+test sizing-units-booster-below {a booster load 5 % below the density of M2 fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_fine {m8_units 19 m9_units 19}] [sizing_inputs]
+} -returnCodes error -result {sizing: a booster load of 1.9 uA (M8 19, MQ 10 and ML 1 units) runs MB of 2 units at 0.95 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+
+test sizing-units-booster-units {three units of MB on a 2 uA load fail} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {booster_units 3}] [sizing_inputs]
+} -returnCodes error -result {sizing: a booster load of 2 uA (M8 2, MQ 1 and ML 1 units) runs MB of 3 units at 0.6666667 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+
+test sizing-units-bias-inside {Iref0 off by 0.5 ppm still gives the plateau} -body {
+    dict get [lofts::sizing::check_units $sizing_units [sizing_inputs iref0 5.0000025e-6]] mirror_ratio
+} -result 2.0
+
 test sizing-units-bias-past {Iref0 off by 2 ppm fails} -body {
-    lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10.00002e-6]
-} -returnCodes error -result {sizing: M5 of 10 units over M2 of 10 units gives a plateau of 10.00002 uA at Iref0 = 10.00002 uA, not 10 uA}
+    lofts::sizing::check_units $sizing_units [sizing_inputs iref0 5.00001e-6]
+} -returnCodes error -result {sizing: M5 of 10 units over M2 of 5 units gives a plateau of 10.00002 uA at Iref0 = 5.00001 uA, not 10 uA}
+
+test sizing-units-bias-past-low {Iref0 low by 2 ppm fails} -body {
+    lofts::sizing::check_units $sizing_units [sizing_inputs iref0 4.99999e-6]
+} -returnCodes error -result {sizing: M5 of 10 units over M2 of 5 units gives a plateau of 9.99998 uA at Iref0 = 4.99999 uA, not 10 uA}
 
 test sizing-units-missing {a parameter file without M4 fails} -body {
     lofts::sizing::check_units [dict remove $sizing_units m4_units] [sizing_inputs]
@@ -159,9 +213,21 @@ test sizing-units-charge-missing {a parameter file without MC fails} -body {
     lofts::sizing::check_units [dict remove $sizing_units charge_units] [sizing_inputs]
 } -returnCodes error -result {sizing: no charge_units in the parameter file}
 
+test sizing-units-booster-missing {a parameter file without MB fails} -body {
+    lofts::sizing::check_units [dict remove $sizing_units booster_units] [sizing_inputs]
+} -returnCodes error -result {sizing: no booster_units in the parameter file}
+
+test sizing-units-load-missing {a parameter file without ML fails} -body {
+    lofts::sizing::check_units [dict remove $sizing_units load_units] [sizing_inputs]
+} -returnCodes error -result {sizing: no load_units in the parameter file}
+
+test sizing-units-garbled {a unit count that is not a whole number fails} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {q_units 1.5}] [sizing_inputs]
+} -returnCodes error -result {sizing: q_units = 1.5 in the parameter file is not a whole number of units}
+
 test sizing-units-charge-above {a charging current of 5.1 uA over Iref1 = 5 uA passes} -body {
     dict get [lofts::sizing::check_units [dict merge $sizing_units {m7_units 1 p_units 10 charge_units 51}] [sizing_inputs]] charge_ratio
-} -result 0.51
+} -result 1.02
 
 test sizing-units-charge-equal {a charging current equal to Iref1 fails} -body {
     lofts::sizing::check_units [dict merge $sizing_units {m7_units 1 p_units 10 charge_units 50}] [sizing_inputs]
@@ -171,12 +237,70 @@ test sizing-units-charge-below {a charging current below Iref1 fails} -body {
     lofts::sizing::check_units [dict merge $sizing_units {charge_units 2}] [sizing_inputs]
 } -returnCodes error -result {sizing: the charging current of 4 uA (M7 2, MP 1 and MC 2 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
 
+# static supply split of the schematic, in uA
+#   Iref0 5, PBIAS branch 2, BOOST_BIAS branch 2, booster loads 2 and 2
+#   charging sources 10 uA each for half a period, 5 and 5
+#   M5 of half P 10 uA in phase 1, 5, and M5 of half N 10 uA all period, 10
+#   total 38
+proc sizing_supply {params inputs} {
+    set split [lofts::sizing::supply_split $params $inputs]
+    set currents [lmap current [dict values $split] {format %.2f [expr {$current * 1e6}]}]
+    list [dict keys $split] $currents [format %.2f [expr {[tcl::mathop::+ {*}[dict values $split]] * 1e6}]]
+}
+
+test sizing-supply-schematic {the schematic draws 38 uA} -body {
+    sizing_supply $sizing_units [sizing_inputs]
+} -result {{iref0 pbias_branch boost_bias_branch booster_load_p booster_load_n charging_source_p charging_source_n m5_plateau_p m5_plateau_n} {5.00 2.00 2.00 2.00 2.00 5.00 5.00 5.00 10.00} 38.00}
+
+# hand case with every part distinct, 1 uA per M2 unit from Iref0 = 4 uA on 4 units
+#   PBIAS branch 3, BOOST_BIAS branch 1, booster loads 1 * 5 / 2 = 2.5 each
+#   charging sources 3 * 6 / 2 = 9 uA each for half a period, 4.5 each
+#   M5 of 8 units, 4 in phase 1 of half P and 8 all period in half N
+#   total 4 + 3 + 1 + 2.5 + 2.5 + 4.5 + 4.5 + 4 + 8 = 34
+test sizing-supply-hand {a hand case with every part distinct draws 34 uA} -body {
+    set params {m2_units 4 m7_units 3 p_units 2 charge_units 6 m8_units 1 q_units 2 load_units 5 m5p_units 8 m5n_units 8}
+    lindex [sizing_supply $params [sizing_inputs iref0 4e-6]] 1
+} -result {4.00 3.00 1.00 2.50 2.50 4.50 4.50 4.00 8.00}
+
+test sizing-supply-hand-total {the hand case totals 34 uA} -body {
+    set params {m2_units 4 m7_units 3 p_units 2 charge_units 6 m8_units 1 q_units 2 load_units 5 m5p_units 8 m5n_units 8}
+    lindex [sizing_supply $params [sizing_inputs iref0 4e-6]] 2
+} -result 34.00
+
+test sizing-supply-halves {unequal M5 counts give each half its own part, in both orders} -body {
+    set one [lofts::sizing::supply_split [dict merge $sizing_units {m5p_units 20}] [sizing_inputs]]
+    set other [lofts::sizing::supply_split [dict merge $sizing_units {m5n_units 20}] [sizing_inputs]]
+    lmap split [list $one $other] {
+        lmap name {m5_plateau_p m5_plateau_n} {format %.2f [expr {[dict get $split $name] * 1e6}]}
+    }
+} -result {{10.00 10.00} {5.00 20.00}}
+
+test sizing-supply-missing {a parameter file without the booster load fails} -body {
+    lofts::sizing::supply_split [dict remove $sizing_units load_units] [sizing_inputs]
+} -returnCodes error -result {sizing: no load_units in the parameter file}
+
+test sizing-supply-garbled {a garbled count of MQ fails} -body {
+    lofts::sizing::supply_split [dict merge $sizing_units {q_units one}] [sizing_inputs]
+} -returnCodes error -result {sizing: q_units = one in the parameter file is not a whole number of units}
+
+test sizing-supply-no-bias {inputs without Iref0 fail} -body {
+    lofts::sizing::supply_split $sizing_units [dict remove [sizing_inputs] iref0]
+} -returnCodes error -result {sizing: no iref0 in the inputs}
+
+test sizing-supply-bias-garbled {a garbled Iref0 fails} -body {
+    lofts::sizing::supply_split $sizing_units [sizing_inputs iref0 5uA]
+} -returnCodes error -result {sizing: Iref0 = 5uA is not a positive current}
+
+test sizing-supply-bias-zero {an Iref0 of 0 A fails} -body {
+    lofts::sizing::supply_split $sizing_units [sizing_inputs iref0 0]
+} -returnCodes error -result {sizing: Iref0 = 0 is not a positive current}
+
 # device data from the op run
-test sizing-op-good {a real op log gives all eight values} -body {
+test sizing-op-good {a real op log gives all nine values} -body {
     set device [lofts::sizing::parse_values [sizing_read sizing_op_good.txt] $lofts::sizing::device_names good]
     lofts::sizing::check_device $device
-    list [dict size $device] [dict get $device vchg] [dict get $device vds3_deep] [dict get $device c_unit]
-} -result {8 0.7850452 0.0319791 3.1095e-14}
+    list [dict size $device] [dict get $device vchg] [dict get $device cgb] [dict get $device vds3_deep] [dict get $device c_unit]
+} -result {9 0.7127941 4.060621e-14 0.03348408 3.1095e-14}
 
 test sizing-op-vchg-missing {an op log without vchg fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_vchg_missing.txt] $lofts::sizing::device_names missing
@@ -184,7 +308,7 @@ test sizing-op-vchg-missing {an op log without vchg fails} -body {
 
 test sizing-op-vchg-garbled {an op log with a garbled vchg fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_vchg_garbled.txt] $lofts::sizing::device_names garbled
-} -returnCodes error -result {sizing: vchg = '7.850452e-01 V' in garbled is not a number}
+} -returnCodes error -result {sizing: vchg = '7.127941e-01 V' in garbled is not a number}
 
 test sizing-op-missing {an op log without cch3 fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_missing.txt] $lofts::sizing::device_names missing
@@ -192,7 +316,15 @@ test sizing-op-missing {an op log without cch3 fails} -body {
 
 test sizing-op-garbled {an op log with a garbled cch3 fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_garbled.txt] $lofts::sizing::device_names garbled
-} -returnCodes error -result {sizing: cch3 = '1.324205e-13x' in garbled is not a number}
+} -returnCodes error -result {sizing: cch3 = '1.340276e-13x' in garbled is not a number}
+
+test sizing-op-cgb-missing {an op log without cgb fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_cgb_missing.txt] $lofts::sizing::device_names missing
+} -returnCodes error -result {sizing: no value of cgb in missing}
+
+test sizing-op-cgb-garbled {an op log with a garbled cgb fails} -body {
+    lofts::sizing::parse_values [sizing_read sizing_op_cgb_garbled.txt] $lofts::sizing::device_names garbled
+} -returnCodes error -result {sizing: cgb = '4.060621e-14 F' in garbled is not a number}
 
 test sizing-op-deep-missing {an op log without vds3_deep fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_deep_missing.txt] $lofts::sizing::device_names missing
@@ -200,7 +332,7 @@ test sizing-op-deep-missing {an op log without vds3_deep fails} -body {
 
 test sizing-op-deep-garbled {an op log with a garbled vds3_deep fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_deep_garbled.txt] $lofts::sizing::device_names garbled
-} -returnCodes error -result {sizing: vds3_deep = '3.197910e-02V' in garbled is not a number}
+} -returnCodes error -result {sizing: vds3_deep = '3.348408e-02V' in garbled is not a number}
 
 test sizing-op-nan {an op log with vth5 = nan fails} -body {
     lofts::sizing::parse_values [sizing_read sizing_op_nan.txt] $lofts::sizing::device_names nan
@@ -215,74 +347,87 @@ test sizing-op-empty {an empty op log fails} -body {
 } -returnCodes error -result {sizing: no value of vchg in empty}
 
 test sizing-device-missing {device data without c_unit fails} -body {
-    lofts::sizing::times [dict remove $sizing_hand c_unit] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict remove $sizing_hand c_unit] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: no c_unit in the device data}
 
 test sizing-device-vchg-missing {device data without vchg fails} -body {
-    lofts::sizing::times [dict remove $sizing_hand vchg] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict remove $sizing_hand vchg] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: no vchg in the device data}
 
 test sizing-device-vchg-garbled {device data with a garbled vchg fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vchg 0.8V] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vchg 0.8V] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: vchg = '0.8V' in the device data is not a number}
 
 test sizing-device-garbled {device data with a garbled vdsat3 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vdsat3 0.125V] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vdsat3 0.125V] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: vdsat3 = '0.125V' in the device data is not a number}
 
 test sizing-device-deep-missing {device data without vds3_deep fails} -body {
-    lofts::sizing::times [dict remove $sizing_hand vds3_deep] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict remove $sizing_hand vds3_deep] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: no vds3_deep in the device data}
 
 test sizing-device-deep-garbled {device data with a garbled vds3_deep fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vds3_deep 25mV] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 25mV] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: vds3_deep = '25mV' in the device data is not a number}
 
 test sizing-device-deep-zero {a deep triode drain voltage of 0 V fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: vds3_deep = 0 must be above 0}
 
 test sizing-device-deep-least {a deep triode drain voltage of 1 uV gives the times} -body {
-    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 1e-6] [sizing_inputs] 0.5 43]
+    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 1e-6] [sizing_inputs] 1 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {137.0497 23.5620}
+} -result {137.0497 24.2620}
 
 test sizing-device-deep-most {a deep triode drain voltage 1 mV under vdsat3 gives the times} -body {
-    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.124] [sizing_inputs] 0.5 43]
+    set times [lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.124] [sizing_inputs] 1 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {100.2716 23.5620}
+} -result {100.2716 24.2620}
 
 test sizing-device-deep-saturation {a deep triode drain voltage equal to vdsat3 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.125] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vds3_deep 0.125] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: the deep triode drain voltage vds3_deep = 0.125 V of M3 is not below its saturation voltage vdsat3 = 0.125 V}
 
 test sizing-device-threshold {a plateau gate voltage at the threshold of M5 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand va1 0.23] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand va1 0.23] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: the plateau gate voltage va1 = 0.23 V is not above the threshold vth5 = 0.23 V of M5}
 
 test sizing-device-negative {a negative gate capacitance of M5 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand cg5 -1e-15] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand cg5 -1e-15] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: cg5 = -1e-15 must not be below 0}
 
+test sizing-device-cgb-missing {device data without cgb fails} -body {
+    lofts::sizing::times [dict remove $sizing_hand cgb] [sizing_inputs] 1 43
+} -returnCodes error -result {sizing: no cgb in the device data}
+
+test sizing-device-cgb-negative {a negative gate capacitance of MB fails} -body {
+    lofts::sizing::times [dict replace $sizing_hand cgb -1e-15] [sizing_inputs] 1 43
+} -returnCodes error -result {sizing: cgb = -1e-15 must not be below 0}
+
+test sizing-device-cgb-zero {no gate capacitance of MB leaves tlin of cg5 and cch3} -body {
+    set times [lofts::sizing::times [dict replace $sizing_hand cgb 0] [sizing_inputs] 1 43]
+    sizing_ns [dict get $times tlin]
+} -result 23.5620
+
 test sizing-device-unit {a MIM unit of 0 F fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand c_unit 0] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand c_unit 0] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: c_unit = 0 must be above 0}
 
 test sizing-device-vchg-above {a charging level 1 mV above va1 + vdsat3 gives the times} -body {
-    set times [lofts::sizing::times [dict replace $sizing_hand vchg 0.426] [sizing_inputs] 0.5 43]
+    set times [lofts::sizing::times [dict replace $sizing_hand vchg 0.426] [sizing_inputs] 1 43]
     list [sizing_ns [dict get $times tsat]] [sizing_ns [dict get $times tlin]]
-} -result {29.9266 23.5620}
+} -result {29.9266 24.2620}
 
 test sizing-device-vchg-level {a charging level at va1 + vdsat3 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vchg 0.425] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vchg 0.425] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: the charging level vchg = 0.425 V is not above va1 + vdsat3 = 0.425 V}
 
 test sizing-device-vchg-below {a charging level below va1 + vdsat3 fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vchg 0.4] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vchg 0.4] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: the charging level vchg = 0.4 V is not above va1 + vdsat3 = 0.425 V}
 
 test sizing-device-vchg-zero {a charging level of 0 V fails} -body {
-    lofts::sizing::times [dict replace $sizing_hand vchg 0] [sizing_inputs] 0.5 43
+    lofts::sizing::times [dict replace $sizing_hand vchg 0] [sizing_inputs] 1 43
 } -returnCodes error -result {sizing: vchg = 0 must be above 0}
 
 # parameter file
@@ -408,9 +553,20 @@ test sizing-run-op {needs ngspice, the op deck gives device data in the range of
     dict with device {}
     list [expr {$vchg > 0.7 && $vchg < 0.9}] [expr {$va1 > 0.2 && $va1 < 0.4}] [expr {$vth5 > 0.1 && $vth5 < $va1}] \
         [expr {$vdsat3 > 0.05 && $vdsat3 < 0.2}] [expr {$vds3_deep > 0.02 && $vds3_deep < 0.05}] \
-        [expr {$cg5 > 1e-14 && $cg5 < 1e-12}] [expr {$cch3 > 1e-14 && $cch3 < 1e-12}] \
+        [expr {$cg5 > 1e-14 && $cg5 < 1e-12}] [expr {$cgb > 1e-15 && $cgb < $cg5}] [expr {$cch3 > 1e-14 && $cch3 < 1e-12}] \
         [expr {abs($c_unit - 31.1e-15) < 1e-15}]
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
+
+# MB and M5 share a gate and a drain voltage, so their gate capacitances go with their unit counts
+test sizing-run-op-booster {needs ngspice, the booster holds a1 at the gate voltage of M2} -body {
+    set folder [file join $sizing_scratch op_booster]
+    set device [lofts::sizing::run_op $folder [sizing_inputs]]
+    set mirror [lofts::sizing::parse_values [sizing_log $folder sizing_op.log] vmirror log]
+    set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
+    set ratio [expr {[dict get $device cgb] / [dict get $device cg5] * [dict get $params m5p_units] / [dict get $params booster_units]}]
+    set offset [expr {[dict get $device va1] - [dict get $mirror vmirror]}]
+    list [expr {abs($offset) < 2e-3 ? "held" : "a1 is $offset V off"}] [expr {abs($ratio - 1) < 0.05 ? "scaled" : "ratio $ratio"}]
+} -result {held scaled}
 
 # the replica's source rises with VREF, and its gate a little more for the body effect
 # the clamp's body effect and the drop of its switch make the level rise faster than VREF
