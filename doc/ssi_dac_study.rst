@@ -36,8 +36,14 @@ where Tsat covers regions R.1 and R.2 and Tlin region R.3. Vchg is the charging 
      - 113.1 / 140.5 ns
      - 19.7 / 6.0 ns
      - 132.9 / 146.5 ns (-9.3 %)
+   * - booster design, commit f694825
+     - 60 ns
+     - 45 units of 31.1 fF, 1.40 pF
+     - 113.5 / 132.1 ns
+     - 19.1 / 15.9 ns
+     - 132.6 / 148.0 ns (-10.4 %)
 
-The split between Tsat and Tlin is not predicted well. In the simulation a1 does not wait at its plateau until M3 is in deep triode. It droops through R.1 and falls through most of R.2, so when V(TOP) - V(a1) reaches Vds3,deep only the last few mV of the fall remain. The timing window depends on the sum. For the tracking design the sum is 9 % short, because the top plate also carries the clamp and the charging switch, which the model leaves out.
+The split between Tsat and Tlin is not predicted well. In the simulation a1 does not wait at its plateau until M3 is in deep triode. It droops through R.1 and falls through most of R.2, so when V(TOP) - V(a1) reaches Vds3,deep only the last few mV of the fall remain. The timing window depends on the sum. For the tracking design the sum is 9 % short, because the top plate also carries the clamp and the charging switch, which the model leaves out. For the booster design it is 10.4 % short, and the static supply split of the same run totals 38.0 uA.
 
 Attempt 1, fixed charging level
 -------------------------------
