@@ -8,15 +8,19 @@ Circuit
 
 The schematic is ``dac/ssi_dac.spice``. Every size comes from ``dac/ssi_dac_params.spice``, which the sizing code writes and which the layout procedures will read.
 
-Both halves share the reference stack M2/M4. IREF sinks Iref0 into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. M1 and M3 have half the units of M2 and M4, so Iref1 is half of Iref0, and M5 has as many units as M2, so the plateau equals Iref0. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5, its charging circuit and a steering pair.
+Both halves share the reference stack M2/M4. IREF sinks Iref0 of 5 uA into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 on its cascode M6, a booster of node a1, its charging circuit and a steering pair. M1 has as many units as M2, so Iref1 equals Iref0, and M5 has twice the units of M2.
 
-In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source is mirrored from Iref0 through XM7 and XMP and gives twice Iref1. The clamp XMR, a diode-connected replica of M5 whose source reaches VREF through an nmos switch, takes what M1/M3 leave over. TOP therefore charges to VREF plus the gate voltage of a replica of M5, and the swing of TOP follows VREF rather than the process and temperature of M5. M1/M3 draw Iref1 throughout phase 1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 and the clamp switch open and C discharges through M3 and M1. M5 has its gate on a1 and mirrors M2 while M3 is saturated. Once M3 enters the triode region, a1 follows TOP down and M5 turns off.
+In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source is mirrored from Iref0 through XM7 and XMP and gives twice Iref1. The clamp XMR, a diode-connected replica of M5 whose source reaches VREF through an nmos switch, takes what M1/M3 leave over. TOP therefore charges to VREF plus the gate voltage of a replica of M5, and the swing of TOP follows VREF rather than the process and temperature of M5. M1/M3 draw Iref1 throughout phase 1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 and the clamp switch open and C discharges through M3 and M1.
+
+The booster holds a1 while TOP falls. Its input MB has its gate on a1 and stands on the cascode MBC, and its load ML drives BOOST, the gate of M3. MB runs at the current density of M2, so the loop sets a1 to the gate voltage of M2, and M5 carries twice Iref0. As TOP falls, the booster raises the gate of M3 by the few mV that the finite output resistance of M3 needs. Once TOP comes within the saturation voltage of M3 above a1, BOOST can no longer hold a1, a1 follows TOP down and M5 turns off. A MIM capacitor XCB on BOOST makes that node the dominant pole of the loop. Without it the loop through a1 rang for some 100 ns after each phase edge. The cascodes M6 and MBC have their gates on IREF, so M5 and MB both see about the drain voltage of M2, and the plateau follows Iref0 at every corner rather than the drop of the steering switch.
+
+The booster loads are fed from a bias line of their own, BOOST_BIAS. M8, cascoded by M9, mirrors M2 into the pmos diode MQ, and each ML mirrors MQ. PBIAS, the bias of the charging sources, would not serve, because the charging switches kick it by about 50 mV at every phase edge. MB, ML, M8 and MQ are stacks of units in series, two high for the nmos devices and four high for the pmos devices, which act as longer devices with less flicker noise.
 
 The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement.
 
 Each half has its own steering driver (subcircuit ``ssi_dac_driver``), built from sg13_lv_nmos and sg13_lv_pmos, which takes DP and DPB (DN and DNB) as logic levels with the 100 ps edges of the latch and drives the two gates of its steering pair, STEER_OUT and STEER_VCM. The two gates come from cross-coupled NAND gates, so that a gate falls only after the other gate has been sensed high, and the pair makes before it breaks. Each gate is driven by an inverter whose current is limited by long devices that stay on. A long device that switched would pour its channel charge onto the gate. A rising gate takes about 1 ns. A falling gate first drops to half of VDD within about 100 ps, as it shares its charge with the node between the switching device and its limiter, and the rest is slow (0.70 ns from 90 % to 10 % at ss_bcs and -40 C). Each gate is sensed by a skewed inverter whose weak pull-down discharges a gate capacitor of about 90 fF, so the other gate starts to fall only once this gate has settled near VDD. The gates therefore cross near 1.19 V, well above the switch source plus a threshold where the pair makes. The output switch turns on when DPB falls and off after DP falls, so DPB times the start of the pulse and DP its end. The driver draws current from VDD only while it switches.
 
-The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats and adds almost nothing. The two bias lines are decoupled to VSS by MIM arrays against the channel charge that the triode M3 draws from the cascode gate line.
+The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats and adds almost nothing. The lines IREF and MIRROR are decoupled to VSS by MIM arrays.
 
 Pins
 ----
@@ -38,7 +42,7 @@ Pins
      - dump node at the output common-mode voltage, 0.6 V in the testbenches
    * - IREF
      - bias input
-     - Iref0 of 10 uA, sunk into the M2/M4 stack
+     - Iref0 of 5 uA, sunk into the M2/M4 stack
    * - PHI1, PHI1B
      - clock inputs
      - phase 1 and its complement, which drive S1, the clamp switch and their dummies
@@ -58,7 +62,7 @@ Pins
 Benches
 -------
 
-The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 10 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
+The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 5 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +71,8 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - figures
      - method
    * - pulse
-     - peak_ratio, supply_ua, residual_pct, plateau_ua, charge_pc, edge_ua, start_ua, early_ua, glitch_ratio, clamp_pc
-     - Q is the integral of the OUTP current over the measured period. The peak is the greatest raw OUTP current, switching glitches included. The residual and edge current are read one edge time before the phase-end edge starts. The supply is the sum of the average currents from VDD, VREF and VCM, and IREF is fed from VDD. The plateau is the mean output current from 20 ns to 60 ns into phase 2. The start and early currents are read 0.2 ns and 1 ns into phase 2. The glitch ratio is the greatest current of the first 8 ns of phase 2 over the current 10 ns into phase 2, after the drivers have settled. The clamp charge is the charge that flows into VREF over the phase 1 before the measured phase 2, from the clamps of both halves.
+     - peak_ratio, supply_ua, residual_pct, plateau_ua, charge_pc, edge_ua, start_ua, early_ua, glitch_ratio, clamp_pc, droop_pct, plateau_end_ns
+     - Q is the integral of the OUTP current over the measured period. The peak is the greatest raw OUTP current, switching glitches included. The residual and edge current are read one edge time before the phase-end edge starts. The supply is the sum of the average currents from VDD, VREF and VCM, and IREF is fed from VDD. The plateau is the mean output current from 20 ns to 60 ns into phase 2. The start and early currents are read 0.2 ns and 1 ns into phase 2. The glitch ratio is the greatest current of the first 8 ns of phase 2 over the current 10 ns into phase 2, after the drivers have settled. The clamp charge is the charge that flows into VREF over the phase 1 before the measured phase 2, from the clamps of both halves. The droop is the greatest move of the output current, either way, from its value 20 ns into phase 2, over a span that ends 20 ns before the current first falls below 90 % of that value. plateau_end_ns gives the end of that span, counted from the start of phase 2, and the figure fails when the span is empty or the current never falls.
    * - jitter
      - dq_per_ns_pct, edge_dq_fc, edge_current_fc
      - Three runs with PHI2, DP, DPB and the following PHI1 edge moved by -1, 0 and +1 ns, at reltol 1e-5 and chgtol 1e-18. The worse of the two charge changes over the nominal charge.
@@ -83,7 +87,7 @@ The noise bench uses ``benches/supplies.spice`` alone. ``benches/run.tcl noise``
 
 ``signoff sim signoff/ssi_dac.toml noise --schematic`` at commit 62548d1 gave plateau_pa from 9.36 pA/rtHz at both ss corners and 125 C to 10.74 pA/rtHz at both ff corners and -40 C, against the row's 6 pA/rtHz. static_ua ran from 10.36 uA at both ss corners and -40 C to 12.79 uA at both ff corners and 125 C. The capacitor and resistor corners do not move the figures, because C is held. At tt and 27 C the plateau level was 0.743 V and the noise 10.15 pA/rtHz, with 5.65 from M1, 5.55 from M3, 4.67 from M5, 3.85 from M4, 1.89 from the switch and 0.46 from M2. M1 and M3 see the same gain to OUTP. M2 gives little, because it moves the gates of M1 and M3 together and a1 stays. A hand run of the same deck at tt and 27 C that printed every noise source put 90 % of the output noise power in flicker noise.
 
-The project adds five rows of its own to the specification.
+The project adds six rows of its own to the specification.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +107,11 @@ The project adds five rows of its own to the specification.
      - 9.5 to 10.5 uA
      - every corner at -40, 27 and 125 C
      - the ratio rows cannot see a wrong plateau, and the noise and supply rows get easier below it
+   * - plateau_droop
+     - pulse.droop_pct
+     - at most 2 %
+     - every corner at -40, 27 and 125 C
+     - the peak ratio is about (1 + glitch)(1 + droop / 2) / (2 ratio), so at a trim ratio of 0.33 with the glitch row at its limit this droop leaves the peak row 1.5 % for the drift of the ratio over temperature
    * - steering_glitch
      - pulse.glitch_ratio
      - at most 1.03
