@@ -27,24 +27,12 @@ let topn_ua = -i(vtopn) * 1e6
 print static_ua topp_ua topn_ua
 
 * operating point of the devices in the hand check
-let m1_gm = @n.xdut.xp.xm1.nsg13_lv_nmos[gm]
-let m1_gds = @n.xdut.xp.xm1.nsg13_lv_nmos[gds]
-let m1_sfl = @n.xdut.xp.xm1.nsg13_lv_nmos[sfl]
-let m1_sid = @n.xdut.xp.xm1.nsg13_lv_nmos[sid]
-let m1_ef = @n.xdut.xp.xm1.nsg13_lv_nmos[lp_ef]
-let m3_gm = @n.xdut.xp.xm3.nsg13_lv_nmos[gm]
-let m3_gmb = @n.xdut.xp.xm3.nsg13_lv_nmos[gmb]
-let m3_gds = @n.xdut.xp.xm3.nsg13_lv_nmos[gds]
-let m3_sfl = @n.xdut.xp.xm3.nsg13_lv_nmos[sfl]
-let m3_sid = @n.xdut.xp.xm3.nsg13_lv_nmos[sid]
-let m3_ef = @n.xdut.xp.xm3.nsg13_lv_nmos[lp_ef]
+let mb_gm = @n.xdut.xp.xmb.nsg13_lv_nmos[gm]
+let ml_sfl = @n.xdut.xp.xml.nsg13_lv_pmos[sfl]
+let ml_sid = @n.xdut.xp.xml.nsg13_lv_pmos[sid]
+let ml_ef = @n.xdut.xp.xml.nsg13_lv_pmos[lp_ef]
 let m5_gm = @n.xdut.xp.xm5.nsg13_lv_nmos[gm]
-let m5_gds = @n.xdut.xp.xm5.nsg13_lv_nmos[gds]
-let switch_gm = @n.xdut.xp.xso.nsg13_lv_nmos[gm]
-let switch_gmb = @n.xdut.xp.xso.nsg13_lv_nmos[gmb]
-let switch_gds = @n.xdut.xp.xso.nsg13_lv_nmos[gds]
-print m1_gm m1_gds m1_sfl m1_sid m1_ef m3_gm m3_gmb m3_gds m3_sfl m3_sid m3_ef
-print m5_gm m5_gds switch_gm switch_gmb switch_gds
+print mb_gm ml_sfl ml_sid ml_ef m5_gm
 
 * ngspice reports an input source without an AC value as a failed convergence
 alter @vref[acmag] = 1
@@ -52,5 +40,7 @@ noise v(outp_current) vref lin 1 10k 10k 1
 print frequency onoise_spectrum
 print onoise_n.xdut.xp.xm1.nsg13_lv_nmos onoise_n.xdut.xp.xm3.nsg13_lv_nmos onoise_n.xdut.xp.xm5.nsg13_lv_nmos
 print onoise_n.xdut.xm4.nsg13_lv_nmos onoise_n.xdut.xm2.nsg13_lv_nmos onoise_n.xdut.xp.xso.nsg13_lv_nmos
+print onoise_n.xdut.xp.xmb.nsg13_lv_nmos onoise_n.xdut.xp.xml.nsg13_lv_pmos onoise_n.xdut.xmq.nsg13_lv_pmos
+print onoise_n.xdut.xm8.nsg13_lv_nmos onoise_n.xdut.xp.xm6.nsg13_lv_nmos
 .endc
 .end

@@ -58,19 +58,23 @@ test crosscheck-charge {the pulse charge matches plateau times effective width} 
     expr {abs($ratio - 1) < 0.25 ? "within" : "off by ratio $ratio"}
 } -result within
 
-# supply by hand: Iref0, the bias branch and the charging sources from VDD in phase 1, the clamp current
-# that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N
+# supply by hand: Iref0, the bias branch, the booster bias branch, the two booster loads and the
+# charging sources from VDD in phase 1, the clamp current that VREF takes back, the M5 plateau into
+# VCM in phase 1 and the pulse of half N. The budget leaves out the overshoot of both M5 into VCM at
+# the start of phase 1, while BOOST comes down from near VDD.
 test crosscheck-supply {the supply current matches its budget} -body {
     set ts [expr {1.0 / [dict get $inputs fs]}]
     set iref0 [dict get $inputs iref0]
     set iref1 [expr {$k * $iref0}]
     set bias [expr {$iref0 * [dict get $params m7_units] / [dict get $params m2_units]}]
+    set booster_bias [expr {$iref0 * [dict get $params m8_units] / [dict get $params m2_units]}]
+    set loads [expr {2 * $booster_bias * [dict get $params load_units] / [dict get $params q_units]}]
     set charging [expr {$bias * [dict get $params charge_units] / [dict get $params p_units]}]
     set discharge [expr {[dict get $model tsat] + [dict get $model tlin]}]
     set clamp [expr {2 * abs(($charging - $iref1) * 0.5 - $iref1 * $discharge / $ts)}]
     set plateau [expr {[dict get $pulse plateau_ua] * 1e-6}]
     set charge [expr {[dict get $pulse charge_pc] * 1e-12}]
-    set hand [expr {$iref0 + $bias + $charging + $clamp + $plateau + $charge / $ts}]
+    set hand [expr {$iref0 + $bias + $booster_bias + $loads + $charging + $clamp + $plateau + $charge / $ts}]
     set ratio [expr {[dict get $pulse supply_ua] * 1e-6 / $hand}]
     expr {abs($ratio - 1) < 0.2 ? "within" : "off by ratio $ratio"}
 } -result within
@@ -134,29 +138,25 @@ test crosscheck-tolerance {the 1 ns charge step barely moves at default toleranc
     expr {$change < 0.02 ? "within" : "moved by [format %.1f [expr {$change * 100}]] %"}
 } -result within
 
-# noise by hand for the larger of M1 and M3 of half P. Its drain noise current is the flicker density sfl
-# at 1 Hz over f to the power ef, plus the thermal density sid. With the top plate held, a1 sees the
-# source of M3 and the drain of M1, so the noise of either device moves a1 by i / (gm3 + gmb3 + gds3 + gds1).
-# M5 turns that into gm5 times the voltage, and the drain of M5 splits its current between gds5 and the
-# source of the switch, which takes gm + gmb + gds of the switch.
-test crosscheck-noise {the largest contributor matches its drain noise carried to OUTP by hand} -body {
+# noise by hand for the booster load ML of half P. Its drain noise current is the flicker density sfl
+# at 1 Hz over f to the power ef, plus the thermal density sid. While the loop holds a1, MB absorbs that
+# current, so a1 moves by i / gm(MB). M5 turns that into gm5 times the voltage, and the cascode M6
+# passes it to OUTP nearly whole. The hand figure neglects the gate noise of ML, the finite loop gain
+# at 10 kHz, the drain conductance of MB behind its cascode, which moves a1 a little further, and the
+# part of the M5 current that gds5 keeps from the source of M6. The last two nearly cancel.
+test crosscheck-noise {the booster load's noise matches its drain noise carried to OUTP by hand} -body {
     set noise [crosscheck_figures noise]
     set logs [glob [file join $root build signoff ssi_dac.sim.noise spec noise * noise.log]]
     set handle [open [lindex $logs 0] r]
     set text [read $handle]
     close $handle
-    set names {m1_gds m3_gm m3_gmb m3_gds m5_gm m5_gds switch_gm switch_gmb switch_gds}
-    set device [expr {[dict get $noise m1_pa] >= [dict get $noise m3_pa] ? "m1" : "m3"}]
-    set op [lofts::log_values $text [lindex $logs 0] [list {*}$names ${device}_sfl ${device}_sid ${device}_ef]]
+    set op [lofts::log_values $text [lindex $logs 0] {mb_gm ml_sfl ml_sid ml_ef m5_gm}]
 
-    set frequency 10e3
-    set flicker [expr {[dict get $op ${device}_sfl] / pow($frequency, [dict get $op ${device}_ef])}]
-    set drain [expr {sqrt($flicker + [dict get $op ${device}_sid])}]
     dict with op {
-        set a1 [expr {$drain / ($m3_gm + $m3_gmb + $m3_gds + $m1_gds)}]
-        set switch [expr {$switch_gm + $switch_gmb + $switch_gds}]
-        set output [expr {$m5_gm * $a1 * $switch / ($switch + $m5_gds)}]
+        set flicker [expr {$ml_sfl / pow($lofts::noise_frequency, $ml_ef)}]
+        set drain [expr {sqrt($flicker + $ml_sid)}]
+        set output [expr {$m5_gm * $drain / $mb_gm}]
     }
-    set ratio [expr {[dict get $noise ${device}_pa] * 1e-12 / $output}]
+    set ratio [expr {[dict get $noise load_pa] * 1e-12 / $output}]
     expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}
 } -result within

@@ -39,15 +39,32 @@ test noise-level-zero {a charging level of 0 V fails} -body {
 
 test noise-good {the noise log gives the plateau noise, its current and the contributors} -body {
     rounded [noise_of noise_good.txt]
-} -result {plateau_pa 10.15 static_ua 11.53 plateau_level_v 0.7425 m1_pa 5.646 m3_pa 5.545 m5_pa 4.671 m4_pa 3.852 m2_pa 0.4551 switch_pa 1.894}
+} -result {plateau_pa 23.27 static_ua 9.996 plateau_level_v 0.7425 m1_pa 0.02171 m3_pa 0.022 m5_pa 4.378 m4_pa 0.1742 m2_pa 6.09 switch_pa 0.08309 mb_pa 9.742 load_pa 12.22 bias_pa 12.13 m8_pa 9.671 m6_pa 0.1318}
 
 test noise-missing {a log without the output noise fails} -body {
     noise_of noise_missing.txt
 } -returnCodes error -match glob -result {lofts: *noise_missing.txt has no line onoise_spectrum}
 
+test noise-missing-load {a log without the noise of the booster load fails} -body {
+    noise_of noise_missing_load.txt
+} -returnCodes error -match glob -result {lofts: *noise_missing_load.txt has no line onoise_n.xdut.xp.xml.nsg13_lv_pmos}
+
+test noise-missing-booster {a log without any one line of the booster and its bias fails} -body {
+    lassign [noise_case noise_good.txt] text path
+    set lines [split $text \n]
+    set missing {}
+    foreach device {xp.xmb.nsg13_lv_nmos xp.xml.nsg13_lv_pmos xmq.nsg13_lv_pmos xm8.nsg13_lv_nmos xp.xm6.nsg13_lv_nmos} {
+        set name onoise_n.xdut.$device
+        set cut [join [lsearch -all -inline -not -glob $lines "$name = *"] \n]
+        set code [catch {lofts::noise_figures $cut $path 0.7425028} message]
+        lappend missing $code [regsub {^lofts: .* has no line } $message {}]
+    }
+    set missing
+} -result {1 onoise_n.xdut.xp.xmb.nsg13_lv_nmos 1 onoise_n.xdut.xp.xml.nsg13_lv_pmos 1 onoise_n.xdut.xmq.nsg13_lv_pmos 1 onoise_n.xdut.xm8.nsg13_lv_nmos 1 onoise_n.xdut.xp.xm6.nsg13_lv_nmos}
+
 test noise-garbled {a garbled output noise fails} -body {
     noise_of noise_garbled.txt
-} -returnCodes error -match glob -result {lofts: onoise_spectrum = '1.0l5421e-11' in *noise_garbled.txt is not a number}
+} -returnCodes error -match glob -result {lofts: onoise_spectrum = '2.3l6748e-11' in *noise_garbled.txt is not a number}
 
 test noise-zero {an output noise of zero fails} -body {
     noise_of noise_zero.txt
@@ -59,7 +76,7 @@ test noise-nan {an output noise of nan fails} -body {
 
 test noise-negative {a negative output noise fails} -body {
     noise_of noise_negative.txt
-} -returnCodes error -match glob -result {lofts: plateau_pa = -10.15421 pA/rtHz from *noise_negative.txt is not above 0}
+} -returnCodes error -match glob -result {lofts: plateau_pa = -23.26748 pA/rtHz from *noise_negative.txt is not above 0}
 
 test noise-frequency {noise at 1 kHz in place of 10 kHz fails} -body {
     noise_of noise_frequency.txt
@@ -71,29 +88,29 @@ test noise-top-floating {a top-plate source without current fails} -body {
 
 test noise-switch-negative {a negative contributor fails} -body {
     lassign [noise_case noise_good.txt] text path
-    set text [string map {{xso.nsg13_lv_nmos = 1.894454e-12} {xso.nsg13_lv_nmos = -1.894454e-12}} $text]
+    set text [string map {{xso.nsg13_lv_nmos = 8.309351e-14} {xso.nsg13_lv_nmos = -8.309351e-14}} $text]
     lofts::noise_figures $text $path 0.7425028
-} -returnCodes error -match glob -result {lofts: switch_pa = -1.894454 pA/rtHz from * is not above 0}
+} -returnCodes error -match glob -result {lofts: switch_pa = -0.08309351 pA/rtHz from * is not above 0}
 
 test noise-twice {a log that prints the output noise twice fails} -body {
     lassign [noise_case noise_good.txt] text path
-    lofts::noise_figures "$text\nonoise_spectrum = 1.015421e-11\n" $path 0.7425028
+    lofts::noise_figures "$text\nonoise_spectrum = 2.326748e-11\n" $path 0.7425028
 } -returnCodes error -match glob -result {lofts: * prints onoise_spectrum 2 times}
 
-# the top-plate current against 1 % of the plateau current of 11.5324 uA
+# the top-plate current against 1 % of the plateau current of 9.996195 uA
 proc top_current {value} {
     lassign [noise_case noise_good.txt] text path
-    set text [string map [list {topn_ua = 5.012383e+00} "topn_ua = $value"] $text]
+    set text [string map [list {topn_ua = 5.000532e+00} "topn_ua = $value"] $text]
     dict get [lofts::noise_figures $text $path 0.7425028] static_ua
 }
 
 test noise-top-above {a top-plate current just above 1 % of the plateau passes} -body {
-    top_current 0.1154
-} -result 11.5324
+    top_current 0.09997
+} -result 9.996195
 
 test noise-top-below {a top-plate current just below 1 % of the plateau fails} -body {
-    top_current 0.1153
-} -returnCodes error -match glob -result {lofts: topn_ua = 0.1153 uA in * is below 1 % of the plateau current*}
+    top_current 0.09996
+} -returnCodes error -match glob -result {lofts: topn_ua = 0.09996 uA in * is below 1 % of the plateau current*}
 
 # ngspice joins a top-level node named after a net inside an instance to that net
 

@@ -10,6 +10,11 @@ namespace eval lofts {
         m4_pa onoise_n.xdut.xm4.nsg13_lv_nmos
         m2_pa onoise_n.xdut.xm2.nsg13_lv_nmos
         switch_pa onoise_n.xdut.xp.xso.nsg13_lv_nmos
+        mb_pa onoise_n.xdut.xp.xmb.nsg13_lv_nmos
+        load_pa onoise_n.xdut.xp.xml.nsg13_lv_pmos
+        bias_pa onoise_n.xdut.xmq.nsg13_lv_pmos
+        m8_pa onoise_n.xdut.xm8.nsg13_lv_nmos
+        m6_pa onoise_n.xdut.xp.xm6.nsg13_lv_nmos
     }
 }
 
