@@ -62,13 +62,18 @@ XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 XM3 TOP BOOST A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 XM1 A1 MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 XM5 OUTPUT_STACK A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
-XM6 DRAIN BIAS_CASCODE OUTPUT_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m5_units}
+XM6 DRAIN BIAS_CASCODE OUTPUT_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m6_units}
 
 * booster, whose load current sets a1 at the gate voltage of M2. Its output node carries a
-* compensation capacitor, without which the loop through a1 rings for some 100 ns.
-XMB BOOST_STACK A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={booster_units}
-XMBC BOOST BIAS_CASCODE BOOST_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={booster_units}
-XML BOOST BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
+* compensation capacitor, without which the loop through a1 rings for some 100 ns. MB and its
+* load are stacks of units in series, which act as longer devices with less flicker noise.
+XMB BOOST_STACK A1 BOOST_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={booster_units}
+XMBS BOOST_SERIES A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={booster_units}
+XMBC BOOST BIAS_CASCODE BOOST_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={booster_cascode_units}
+XML BOOST BOOST_BIAS LOAD_SERIES2 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
+XMLS2 LOAD_SERIES2 BOOST_BIAS LOAD_SERIES1 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
+XMLS1 LOAD_SERIES1 BOOST_BIAS LOAD_SERIES0 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
+XMLS0 LOAD_SERIES0 BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
 XCB BOOST VSS cap_cmim w={cap_w} l={cap_l} m={compensation_units}
 
 * steering pair, make-before-break from its driver
@@ -108,10 +113,15 @@ XM7 PBIAS MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m7_units}
 XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={p_units}
 
 * bias of the booster loads. It is kept apart from PBIAS, which the charging switches kick by
-* 50 mV, and cascoded so that its current follows M2 at every corner.
-XM8 BOOST_STACK MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m8_units}
-XM9 BOOST_BIAS IREF BOOST_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m9_units}
-XMQ BOOST_BIAS BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
+* 50 mV, and cascoded so that its current follows M2 at every corner. M8 and MQ are stacks of
+* units in series like MB and ML.
+XM8 BIAS_STACK MIRROR M8_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m8_units}
+XM8S M8_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m8_units}
+XM9 BOOST_BIAS IREF BIAS_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m9_units}
+XMQ BOOST_BIAS BOOST_BIAS Q_SERIES2 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
+XMQS2 Q_SERIES2 BOOST_BIAS Q_SERIES1 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
+XMQS1 Q_SERIES1 BOOST_BIAS Q_SERIES0 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
+XMQS0 Q_SERIES0 BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
 
 XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
 XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
