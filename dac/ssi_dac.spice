@@ -60,7 +60,8 @@ XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 * top plate falls, and lets go once M3 leaves saturation. M5 and MB stand on cascodes from IREF, so
 * that both see the drain voltage of M2 and the plateau follows Iref0 at every corner.
 XM3 TOP BOOST A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
-XM1 A1 MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
+XM1 A1 MIRROR M1_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
+XM1S M1_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 XM5 OUTPUT_STACK A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m5_units}
 XM6 DRAIN BIAS_CASCODE OUTPUT_STACK VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m6_units}
 
@@ -100,16 +101,19 @@ XTS3 BOTTOM3 TRIM3 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=8
 * PHI2 and PHI2B gate DP and DN in the quantizer latch and have no load here
 .subckt ssi_dac VDD VSS VREF VCM IREF PHI1 PHI1B PHI2 PHI2B DP DPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 OUTP OUTN
 
-* shared reference stack, Iref0 sunk into IREF
+* shared reference stack, Iref0 sunk into IREF. M2, M1 and M7 are stacks of two units in series, so
+* that M8 copies M2 with the structure of its own stack.
 XM4 IREF IREF MIRROR VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m4_units}
-XM2 MIRROR MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
+XM2 MIRROR MIRROR M2_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
+XM2S M2_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
 
 * bias line decoupling
 XDC IREF VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 XDM MIRROR VSS cap_cmim w={cap_w} l={cap_l} m={decouple_units}
 
 * bias of the charging current sources
-XM7 PBIAS MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m7_units}
+XM7 PBIAS MIRROR M7_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m7_units}
+XM7S M7_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m7_units}
 XMP PBIAS PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={p_units}
 
 * bias of the booster loads. It is kept apart from PBIAS, which the charging switches kick by
