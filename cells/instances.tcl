@@ -11,12 +11,14 @@ lofts_mirror_small {
     }
 }
 
+# the tiled mirror puts every unit in parallel, while the DAC stacks M2 and M1 two units high, so
+# this instance is not yet the DAC's mirror
 lofts_mirror_dac {
     primitive cascode_mirror
     ring p
     parameters {
         unit lofts_nfet_unit
-        rows 3 columns 15 cascode_rows 1 cascode_columns 21
+        rows 3 columns 17 cascode_rows 1 cascode_columns 21
         reference {mirror m2_units cascode m4_units}
         branches {
             P {mirror m1_units cascode m3_units output m5p_units}

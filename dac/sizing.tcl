@@ -19,6 +19,10 @@ namespace eval lofts::sizing {
         trim_step 0.03
     }
     variable device_names {vchg va1 vth5 vdsat3 vds3_deep cg5 cgb cch3 c_unit}
+
+    # units in series in each stack of the schematic, every other count one unit high. The W/L of a
+    # stack is that of its units in parallel over its height.
+    variable stacks {m1_units 2 m2_units 2 m7_units 2 m8_units 2 booster_units 2 load_units 4 q_units 4}
     variable header "* written by the sizing code (dac/sizing.tcl), do not edit by hand"
 }
 
@@ -130,13 +134,145 @@ proc lofts::sizing::unit_counts {params names} {
     return $counts
 }
 
-# mirror ratios from the unit counts of the parameter file
-proc lofts::sizing::check_units {params inputs} {
-    set names {m1_units m2_units m3_units m4_units m5p_units m5n_units m7_units p_units charge_units
-        m8_units m9_units q_units booster_units load_units}
-    dict for {name value} [unit_counts $params $names] {
-        set $name $value
+proc lofts::sizing::height {name} {
+    variable stacks
+    expr {[dict exists $stacks $name] ? [dict get $stacks $name] : 1}
+}
+
+# W/L of a device in units
+proc lofts::sizing::size {counts name} {
+    expr {double([dict get $counts $name]) / [height $name]}
+}
+
+# the stack height of every unit count that sets the m of a MOS device, from the series chains of a
+# netlist. Devices of one count whose source is the drain of another form one stack.
+proc lofts::sizing::netlist_stacks {path} {
+    if {![file readable $path]} {
+        error "sizing: no netlist $path"
     }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # continuation lines joined, control blocks left out
+    set lines {}
+    set control 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        set word [string tolower [lindex [words $line] 0]]
+        if {$word eq ".control"} {
+            set control 1
+        }
+        if {$control || $line eq "" || [string index $line 0] eq "*"} {
+            if {$word eq ".endc"} {
+                set control 0
+            }
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "sizing: $path starts with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set groups [dict create]
+    set scope ""
+    foreach line $lines {
+        set items [words $line]
+        set word [string tolower [lindex $items 0]]
+        if {$word eq ".subckt"} {
+            set scope [lindex $items 1]
+            continue
+        }
+        if {$word eq ".ends"} {
+            set scope ""
+            continue
+        }
+        set model [lsearch -regexp $items {^sg13_(lv|hv)_(nmos|pmos)$}]
+        if {![regexp -nocase {^x} $word] || $model < 0} continue
+        if {$model != 5} {
+            error "sizing: unparsed device line in $path: $line"
+        }
+        set m [lsearch -all -inline -regexp [lrange $items 6 end] {^m=}]
+        if {[llength $m] == 0 || [regexp {^m=[0-9]+$} [lindex $m 0]]} continue
+        if {[llength $m] > 1 || ![regexp {^m=\{([A-Za-z_][A-Za-z0-9_]*)\}$} [lindex $m 0] -> name]} {
+            error "sizing: unparsed unit count in $path: $line"
+        }
+        lassign $items device drain gate source
+        dict lappend groups [list $scope $name] [list $device $drain $gate $source]
+    }
+
+    set heights [dict create]
+    dict for {key devices} $groups {
+        lassign $key scope name
+        set stack [dict create]
+        foreach device $devices {
+            dict set stack [lindex $device 0] [lindex $device 0]
+        }
+
+        # a device whose source is the drain of another stands on it
+        foreach lower $devices {
+            foreach upper $devices {
+                if {$upper eq $lower || [lindex $upper 3] ne [lindex $lower 1]} continue
+                if {[lindex $upper 2] ne [lindex $lower 2]} {
+                    error "sizing: [lindex $upper 0] stands on [lindex $lower 0] in $path with another gate"
+                }
+                set from [dict get $stack [lindex $upper 0]]
+                set to [dict get $stack [lindex $lower 0]]
+                dict for {device label} $stack {
+                    if {$label eq $from} {
+                        dict set stack $device $to
+                    }
+                }
+            }
+        }
+        set sizes [dict create]
+        foreach label [dict values $stack] {
+            dict incr sizes $label
+        }
+        foreach height [dict values $sizes] {
+            if {[dict exists $heights $name] && [dict get $heights $name] != $height} {
+                error "sizing: $name sets stacks of [dict get $heights $name] and $height units in $path"
+            }
+            dict set heights $name $height
+        }
+    }
+    if {[dict size $heights] == 0} {
+        error "sizing: no device of $path takes its m from a unit count"
+    }
+    return $heights
+}
+
+# the stack heights of a netlist against those of the sizing code, with the stacks that it must hold
+proc lofts::sizing::check_stacks {path {names ""}} {
+    variable stacks
+    set heights [netlist_stacks $path]
+    if {$names eq ""} {
+        set names [dict keys $stacks]
+    }
+    foreach name $names {
+        if {![dict exists $heights $name]} {
+            error "sizing: no device of $path takes its m from $name"
+        }
+    }
+    dict for {name height} $heights {
+        if {$height != [height $name]} {
+            error "sizing: $path stacks $name $height high, the sizing code [height $name]"
+        }
+    }
+    return $heights
+}
+
+# mirror ratios from the W/L of the parameter file's stacks
+proc lofts::sizing::check_units {params inputs} {
+    set names {m1_units m2_units m5p_units m5n_units m7_units p_units charge_units m8_units q_units booster_units load_units}
+    set counts [unit_counts $params $names]
+    set m5p_units [dict get $counts m5p_units]
+    set m5n_units [dict get $counts m5n_units]
     if {$m5p_units != $m5n_units} {
         error "sizing: M5 has $m5p_units units in half P and $m5n_units in half N, they must be equal"
     }
@@ -144,42 +280,69 @@ proc lofts::sizing::check_units {params inputs} {
         error "sizing: M5 has $m5p_units units, not a multiple of ten"
     }
 
-    # every cascode at the current density of M4. The netlist gives M6 and MBC as many units as
-    # M5 and MB, so M4 must match M2.
-    if {$m4_units != $m2_units} {
-        error "sizing: M4/M2 of $m4_units/$m2_units units differs from M6/M5 and MBC/MB, which the netlist makes equal, so M5 and MB would not see the drain voltage of M2"
-    }
-    if {$m3_units * $m2_units != $m1_units * $m4_units} {
-        error "sizing: M3/M1 of $m3_units/$m1_units units and M4/M2 of $m4_units/$m2_units units differ, so a1 would not follow the mirror node"
-    }
-    if {$m9_units * $m2_units != $m8_units * $m4_units} {
-        error "sizing: M9/M8 of $m9_units/$m8_units units and M4/M2 of $m4_units/$m2_units units differ, so the BOOST_BIAS branch would not follow M2"
-    }
-
-    set ratio [expr {double($m5p_units) / $m2_units}]
+    set m2 [size $counts m2_units]
+    set m5 [size $counts m5p_units]
+    set ratio [expr {$m5 / $m2}]
     set iref0 [dict get $inputs iref0]
     set plateau [dict get $inputs plateau]
     if {abs($ratio * $iref0 - $plateau) > 1e-6 * $plateau} {
-        error [format "sizing: M5 of %d units over M2 of %d units gives a plateau of %.7g uA at Iref0 = %.7g uA, not %.7g uA" \
-            $m5p_units $m2_units [expr {$ratio * $iref0 * 1e6}] [expr {$iref0 * 1e6}] [expr {$plateau * 1e6}]]
+        error [format "sizing: M5 of W/L %g units over M2 of W/L %g units gives a plateau of %.7g uA at Iref0 = %.7g uA, not %.7g uA" \
+            $m5 $m2 [expr {$ratio * $iref0 * 1e6}] [expr {$iref0 * 1e6}] [expr {$plateau * 1e6}]]
     }
 
     # booster at the current density of M2, so that it holds a1 at the gate voltage of M2
-    if {$m8_units * $load_units != $q_units * $booster_units} {
-        set load [expr {double($m8_units) / $m2_units * $iref0 * $load_units / $q_units}]
-        error [format "sizing: a booster load of %.7g uA (M8 %d, MQ %d and ML %d units) runs MB of %d units at %.7g uA per unit and M2 at %.7g uA per unit, so the booster would not hold a1 at the gate voltage of M2" \
-            [expr {$load * 1e6}] $m8_units $q_units $load_units $booster_units [expr {$load / $booster_units * 1e6}] \
-            [expr {$iref0 / $m2_units * 1e6}]]
+    set currents [branch_currents $counts $inputs]
+    set load [dict get $currents booster_load]
+    set booster [size $counts booster_units]
+    set density [expr {$load / $booster}]
+    set reference [expr {$iref0 / $m2}]
+    if {abs($density - $reference) > 1e-9 * $reference} {
+        error [format "sizing: a booster load of %.7g uA (M8, MQ and ML of W/L %g, %g and %g units) runs MB of W/L %g units at %.7g uA per unit and M2 at %.7g uA per unit, so the booster would not hold a1 at the gate voltage of M2" \
+            [expr {$load * 1e6}] [size $counts m8_units] [size $counts q_units] [size $counts load_units] $booster \
+            [expr {$density * 1e6}] [expr {$reference * 1e6}]]
     }
 
-    # charging current and Iref1, both in currents of one M2 unit
-    set charge [expr {double($m7_units) * $charge_units / $p_units}]
-    if {$charge <= $m1_units} {
-        error [format "sizing: the charging current of %.7g uA (M7 %d, MP %d and MC %d units) is not above Iref1 = %.7g uA, so the clamp would carry nothing" \
-            [expr {$charge / $m2_units * $iref0 * 1e6}] $m7_units $p_units $charge_units [expr {double($m1_units) / $m2_units * $iref0 * 1e6}]]
+    # the clamp carries the charging current less Iref1
+    set k [expr {[size $counts m1_units] / $m2}]
+    set iref1 [expr {$k * $iref0}]
+    set charging [dict get $currents charging]
+    if {$charging <= $iref1 * (1 + 1e-9)} {
+        error [format "sizing: the charging current of %.7g uA (M7 of W/L %g, MP of %g and MC of %g units) is not above Iref1 = %.7g uA, so the clamp would carry nothing" \
+            [expr {$charging * 1e6}] [size $counts m7_units] [size $counts p_units] [size $counts charge_units] [expr {$iref1 * 1e6}]]
     }
-    return [dict create k [expr {double($m1_units) / $m2_units}] mirror_ratio $ratio m5_units $m5p_units \
-        charge_ratio [expr {$charge / $m2_units}]]
+    return [dict create k $k mirror_ratio $ratio m5_units $m5p_units \
+        charge_ratio [expr {[size $counts m7_units] / $m2 * [size $counts charge_units] / [size $counts p_units]}]]
+}
+
+# every cascode at the current density of M4, so that the devices below the cascodes see about the
+# drain voltage of M2
+proc lofts::sizing::check_cascodes {params} {
+    set names {m1_units m2_units m3_units m4_units m5p_units m6_units m8_units m9_units booster_units booster_cascode_units}
+    set counts [unit_counts $params $names]
+    set reference [expr {[size $counts m2_units] / [dict get $counts m4_units]}]
+    set off {}
+    foreach {cascode units device below} {M3 m3_units M1 m1_units M9 m9_units M8 m8_units M6 m6_units M5 m5p_units
+            MBC booster_cascode_units MB booster_units} {
+        set density [expr {[size $counts $below] / [dict get $counts $units]}]
+        if {abs($density / $reference - 1) > 1e-9} {
+            lappend off [format "%s on %s at %.4g" $cascode $device [expr {$density / $reference}]]
+        }
+    }
+    if {[llength $off] > 0} {
+        error "sizing: cascodes off the current density of M4, in times that density: [join $off {, }]"
+    }
+}
+
+# currents of the bias branches, the charging source and the booster load from the W/L of the stacks
+proc lofts::sizing::branch_currents {counts inputs} {
+    set iref0 [dict get $inputs iref0]
+    set m2 [size $counts m2_units]
+    set pbias [expr {$iref0 * [size $counts m7_units] / $m2}]
+    set boost_bias [expr {$iref0 * [size $counts m8_units] / $m2}]
+    dict create pbias $pbias \
+        charging [expr {$pbias * [size $counts charge_units] / [size $counts p_units]}] \
+        boost_bias $boost_bias booster_load [expr {$boost_bias * [size $counts load_units] / [size $counts q_units]}] \
+        m5p [expr {$iref0 * [size $counts m5p_units] / $m2}] m5n [expr {$iref0 * [size $counts m5n_units] / $m2}]
 }
 
 # average currents from the supplies over one period, each M5 on all period as the warm start keeps
@@ -187,9 +350,7 @@ proc lofts::sizing::check_units {params inputs} {
 # into VREF is left out, as it depends on the discharge time.
 proc lofts::sizing::supply_split {params inputs} {
     set names {m2_units m5p_units m5n_units m7_units p_units charge_units m8_units q_units load_units}
-    dict for {name value} [unit_counts $params $names] {
-        set $name $value
-    }
+    set counts [unit_counts $params $names]
     if {![dict exists $inputs iref0]} {
         error "sizing: no iref0 in the inputs"
     }
@@ -198,15 +359,12 @@ proc lofts::sizing::supply_split {params inputs} {
         error "sizing: Iref0 = $iref0 is not a positive current"
     }
 
-    set unit [expr {double($iref0) / $m2_units}]
-    set pbias [expr {$unit * $m7_units}]
-    set boost_bias [expr {$unit * $m8_units}]
-    set load [expr {$boost_bias * $load_units / $q_units}]
-    set charging [expr {$pbias * $charge_units / $p_units}]
+    set currents [branch_currents $counts $inputs]
+    dict with currents {}
     return [dict create iref0 [expr {double($iref0)}] pbias_branch $pbias boost_bias_branch $boost_bias \
-        booster_load_p $load booster_load_n $load \
+        booster_load_p $booster_load booster_load_n $booster_load \
         charging_source_p [expr {$charging / 2}] charging_source_n [expr {$charging / 2}] \
-        m5_plateau_p [expr {$unit * $m5p_units / 2}] m5_plateau_n [expr {$unit * $m5n_units}]]
+        m5_plateau_p [expr {$m5p / 2}] m5_plateau_n $m5n]
 }
 
 # lines of the form name = number, each name exactly once
@@ -360,11 +518,16 @@ proc lofts::sizing::check_trim {units inputs} {
 proc lofts::sizing::run_op {folder inputs} {
     variable root
     variable device_names
+    set params [read_params [file join $root dac ssi_dac_params.spice]]
+    set counts [unit_counts $params {m1_units m2_units m5p_units m5n_units m7_units p_units charge_units m8_units q_units load_units}]
+    set currents [branch_currents $counts $inputs]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder sizing_bias.spice] w]
     puts $handle [format ".param iref0=%s vref=%s vcm=%s vdd=%s" \
         [dict get $inputs iref0] [dict get $inputs vref] [dict get $inputs vcm] [dict get $inputs vdd]]
+    puts $handle [format ".param iref1=%.9g charging=%.9g" \
+        [expr {[dict get $inputs iref0] * [size $counts m1_units] / [size $counts m2_units]}] [dict get $currents charging]]
     close $handle
 
     set deck [file join $root dac sizing_op.sp]
@@ -462,9 +625,14 @@ proc lofts::sizing::main {} {
     set path [file join $root dac ssi_dac_params.spice]
     set build [file join $root build sizing]
 
+    check_stacks [file join $root dac ssi_dac.spice]
+    check_stacks [file join $root dac sizing_op.sp] {m1_units m2_units m8_units booster_units load_units q_units}
     set params [read_params $path]
     set mirror [check_units $params $inputs]
     set supply [supply_split $params $inputs]
+
+    # cascodes off the density of M4 fail the run once its figures are printed
+    set cascodes [catch {check_cascodes $params} cascode_message]
     set k [dict get $mirror k]
     set device [run_op [file join $build op] $inputs]
     set units [choose_units $device $inputs $k]
@@ -518,6 +686,9 @@ proc lofts::sizing::main {} {
         puts [format "%-20s %10.2f" $name [expr {$current * 1e6}]]
     }
     puts [format "%-20s %10.2f" total [expr {[tcl::mathop::+ {*}[dict values $supply]] * 1e6}]]
+    if {$cascodes} {
+        error $cascode_message
+    }
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

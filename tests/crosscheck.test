@@ -59,17 +59,18 @@ test crosscheck-charge {the pulse charge matches plateau times effective width} 
 } -result within
 
 # supply by hand: Iref0, the bias branch, the booster bias branch, the two booster loads and the
-# charging sources from VDD in phase 1, the clamp current that VREF takes back, the M5 plateau into
-# VCM in phase 1 and the pulse of half N. The budget leaves out the overshoot of both M5 into VCM at
+# charging sources from VDD in phase 1, each from the W/L of its stacks, the clamp current that VREF
+# takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The budget leaves out the overshoot of both M5 into VCM at
 # the start of phase 1, while BOOST comes down from near VDD.
 test crosscheck-supply {the supply current matches its budget} -body {
     set ts [expr {1.0 / [dict get $inputs fs]}]
     set iref0 [dict get $inputs iref0]
     set iref1 [expr {$k * $iref0}]
-    set bias [expr {$iref0 * [dict get $params m7_units] / [dict get $params m2_units]}]
-    set booster_bias [expr {$iref0 * [dict get $params m8_units] / [dict get $params m2_units]}]
-    set loads [expr {2 * $booster_bias * [dict get $params load_units] / [dict get $params q_units]}]
-    set charging [expr {$bias * [dict get $params charge_units] / [dict get $params p_units]}]
+    set m2 [lofts::sizing::size $params m2_units]
+    set bias [expr {$iref0 * [lofts::sizing::size $params m7_units] / $m2}]
+    set booster_bias [expr {$iref0 * [lofts::sizing::size $params m8_units] / $m2}]
+    set loads [expr {2 * $booster_bias * [lofts::sizing::size $params load_units] / [lofts::sizing::size $params q_units]}]
+    set charging [expr {$bias * [lofts::sizing::size $params charge_units] / [lofts::sizing::size $params p_units]}]
     set discharge [expr {[dict get $model tsat] + [dict get $model tlin]}]
     set clamp [expr {2 * abs(($charging - $iref1) * 0.5 - $iref1 * $discharge / $ts)}]
     set plateau [expr {[dict get $pulse plateau_ua] * 1e-6}]
@@ -138,25 +139,77 @@ test crosscheck-tolerance {the 1 ns charge step barely moves at default toleranc
     expr {$change < 0.02 ? "within" : "moved by [format %.1f [expr {$change * 100}]] %"}
 } -result within
 
-# noise by hand for the booster load ML of half P. Its drain noise current is the flicker density sfl
-# at 1 Hz over f to the power ef, plus the thermal density sid. While the loop holds a1, MB absorbs that
-# current, so a1 moves by i / gm(MB). M5 turns that into gm5 times the voltage, and the cascode M6
-# passes it to OUTP nearly whole. The hand figure neglects the gate noise of ML, the finite loop gain
-# at 10 kHz, the drain conductance of MB behind its cascode, which moves a1 a little further, and the
-# part of the M5 current that gds5 keeps from the source of M6. The last two nearly cancel.
-test crosscheck-noise {the booster load's noise matches its drain noise carried to OUTP by hand} -body {
+# current out of the drain end of a stack of units in series, for a gate voltage vg and a noise
+# current in each unit from drain to source, with the drain end and the source rail held still. The
+# units go from the rail up, each as gm, gmb, gds and its noise current. Node voltages are taken from
+# the rail, downward for a pmos stack, so that one form serves both kinds, and each is carried up the
+# stack as a + b i.
+proc stack_current {units vg} {
+    set a 0.0
+    set b 0.0
+    foreach unit [lrange $units 0 end-1] {
+        lassign $unit gm gmb gds noise
+        set g [expr {$gm + $gmb + $gds}]
+        set a [expr {($g * $a - $gm * $vg - $noise) / $gds}]
+        set b [expr {(1 + $g * $b) / $gds}]
+    }
+    lassign [lindex $units end] gm gmb gds noise
+    set g [expr {$gm + $gmb + $gds}]
+    expr {($gm * $vg + $noise - $g * $a) / (1 + $g * $b)}
+}
+
+# one unit passes its own noise whole and has its own gm. Of two equal saturated units, with g the sum
+# of gm, gmb and gds, the lower one's noise passes as g / (g + gds), the upper one's only as
+# gds / (g + gds), and the pair has the gm of the lower one.
+test crosscheck-stack-hand {the stack current of one unit and of two equal units} -body {
+    set unit {1e-4 2e-5 1e-6}
+    list [stack_current [list [list {*}$unit 1.0]] 0] [stack_current [list [list {*}$unit 0.0]] 1] \
+        [format %.4f [stack_current [list [list {*}$unit 1.0] [list {*}$unit 0.0]] 0]] \
+        [format %.4f [stack_current [list [list {*}$unit 0.0] [list {*}$unit 1.0]] 0]] \
+        [format %.4g [stack_current [list [list {*}$unit 0.0] [list {*}$unit 0.0]] 1]]
+} -result {1.0 0.0001 0.9918 0.0082 0.0001}
+
+# noise by hand for the booster load ML of half P, a stack of four units. The drain noise density of
+# each unit is its flicker density sfl at 1 Hz over f to the power ef, plus its thermal density sid.
+# Each unit's noise reaches the top of the stack through the others, which cascode the units below
+# them and degenerate the units above them. While the loop holds a1, the MB stack absorbs the load's
+# noise current, so a1 moves by it over the transconductance of the MB stack, found the same way
+# with its drain held by MBC. M5 turns that into gm5 times the voltage, and the cascode M6 passes it
+# to OUTP nearly whole. The hand figure neglects the gate noise of the units of ML, the finite loop
+# gain at 10 kHz, which leaves BOOST not quite still, the drain conductance of the MB stack behind
+# MBC, which moves a1 a little further, and the share of the M5 current that gds5 keeps from the
+# source of M6.
+test crosscheck-noise {the booster load's noise matches the drain noise of its stack carried to OUTP by hand} -body {
     set noise [crosscheck_figures noise]
     set logs [glob [file join $root build signoff ssi_dac.sim.noise spec noise * noise.log]]
     set handle [open [lindex $logs 0] r]
     set text [read $handle]
     close $handle
-    set op [lofts::log_values $text [lindex $logs 0] {mb_gm ml_sfl ml_sid ml_ef m5_gm}]
-
-    dict with op {
-        set flicker [expr {$ml_sfl / pow($lofts::noise_frequency, $ml_ef)}]
-        set drain [expr {sqrt($flicker + $ml_sid)}]
-        set output [expr {$m5_gm * $drain / $mb_gm}]
+    set load {mls0 mls1 mls2 ml}
+    set booster {mbs mb}
+    set names m5_gm
+    foreach unit [concat $load $booster] {
+        lappend names ${unit}_gm ${unit}_gmb ${unit}_gds
     }
+    foreach unit $load {
+        lappend names ${unit}_sfl ${unit}_sid ${unit}_ef
+    }
+    set op [lofts::log_values $text [lindex $logs 0] $names]
+
+    set power 0.0
+    for {set index 0} {$index < [llength $load]} {incr index} {
+        set units {}
+        foreach unit $load {
+            set source [expr {$unit eq [lindex $load $index] ? 1.0 : 0.0}]
+            lappend units [list [dict get $op ${unit}_gm] [dict get $op ${unit}_gmb] [dict get $op ${unit}_gds] $source]
+        }
+        set unit [lindex $load $index]
+        set density [expr {[dict get $op ${unit}_sfl] / pow($lofts::noise_frequency, [dict get $op ${unit}_ef]) + [dict get $op ${unit}_sid]}]
+        set power [expr {$power + [stack_current $units 0] ** 2 * $density}]
+    }
+    set units [lmap unit $booster {list [dict get $op ${unit}_gm] [dict get $op ${unit}_gmb] [dict get $op ${unit}_gds] 0.0}]
+    set transconductance [stack_current $units 1]
+    set output [expr {[dict get $op m5_gm] * sqrt($power) / $transconductance}]
     set ratio [expr {[dict get $noise load_pa] * 1e-12 / $output}]
     expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}
 } -result within

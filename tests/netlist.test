@@ -33,6 +33,11 @@ test netlist-resolve {a count named after a parameter takes its value} -body {
     dict get [instances instances_good] named_pair parameters units
 } -result 5
 
+test netlist-comment {comment lines between and inside entries are left out} -body {
+    set entries [instances instances_comment]
+    list [dict keys $entries] [dict get $entries small_pair parameters]
+} -result {small_pair {unit lofts_nfet_unit units 2}}
+
 test netlist-fraction {a count that is not whole fails} -body {
     instances instances_fraction
 } -returnCodes error -result {lofts: instance half_pair takes half_units = 2.5, which is not a whole number of units}

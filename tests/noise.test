@@ -11,7 +11,7 @@ proc noise_case {name} {
     return [list $text $path]
 }
 
-proc noise_of {name {level 0.7425028}} {
+proc noise_of {name {level 0.7515768}} {
     lassign [noise_case $name] text path
     lofts::noise_figures $text $path $level
 }
@@ -24,7 +24,7 @@ proc rounded {figures} {
 
 test noise-level-good {the static log gives the charging level} -body {
     lofts::plateau_level {*}[noise_case static_good.txt]
-} -result 0.7425028
+} -result 0.7515768
 
 test noise-level-missing {a static log without the charging level fails} -body {
     lofts::plateau_level {*}[noise_case static_missing.txt]
@@ -32,14 +32,32 @@ test noise-level-missing {a static log without the charging level fails} -body {
 
 test noise-level-zero {a charging level of 0 V fails} -body {
     lassign [noise_case static_good.txt] text path
-    lofts::plateau_level [string map {{charge_level = 7.425028e-01} {charge_level = 0.000000e+00}} $text] $path
+    lofts::plateau_level [string map {{charge_level = 7.515768e-01} {charge_level = 0.000000e+00}} $text] $path
 } -returnCodes error -match glob -result {lofts: the charging level 0.0 V in * is not above 0}
 
 # figures of the noise log
 
 test noise-good {the noise log gives the plateau noise, its current and the contributors} -body {
     rounded [noise_of noise_good.txt]
-} -result {plateau_pa 23.27 static_ua 9.996 plateau_level_v 0.7425 m1_pa 0.02171 m3_pa 0.022 m5_pa 4.378 m4_pa 0.1742 m2_pa 6.09 switch_pa 0.08309 mb_pa 9.742 load_pa 12.22 bias_pa 12.13 m8_pa 9.671 m6_pa 0.1318}
+} -result {plateau_pa 11.63 static_ua 10.36 plateau_level_v 0.7516 m1_pa 0.006983 m3_pa 0.01102 m5_pa 4.472 m4_pa 0.1814 m2_pa 3.602 switch_pa 0.08347 mb_pa 5.634 load_pa 4.399 bias_pa 4.388 m8_pa 5.627 m6_pa 0.1988}
+
+# ML of half P by hand from its four lines, 2.468533, 2.020551, 2.088521 and 2.193897 pA/rtHz:
+# 6.093655 + 4.082626 + 4.361920 + 4.813184 = 19.351385 pA2/Hz, whose root is 4.399021 pA/rtHz
+test noise-stack-sum {a stack's figure is the root sum of squares of its units} -body {
+    format %.6f [dict get [noise_of noise_good.txt] load_pa]
+} -result 4.399021
+
+test noise-stack-negative {a negative unit inside a stack fails, though its square would not show it} -body {
+    lassign [noise_case noise_good.txt] text path
+    set text [string map {{xmls1.nsg13_lv_pmos = 2.088521e-12} {xmls1.nsg13_lv_pmos = -2.088521e-12}} $text]
+    lofts::noise_figures $text $path 0.7515768
+} -returnCodes error -match glob -result {lofts: onoise_n.xdut.xp.xmls1.nsg13_lv_pmos = -2.088521e-12 from * is not above 0}
+
+test noise-stack-garbled {a garbled unit inside a stack fails} -body {
+    lassign [noise_case noise_good.txt] text path
+    set text [string map {{xm8s.nsg13_lv_nmos = 3.982466e-12} {xm8s.nsg13_lv_nmos = 3.982466e-12 A}} $text]
+    lofts::noise_figures $text $path 0.7515768
+} -returnCodes error -match glob -result {lofts: onoise_n.xdut.xm8s.nsg13_lv_nmos = '3.982466e-12 A' in * is not a number}
 
 test noise-missing {a log without the output noise fails} -body {
     noise_of noise_missing.txt
@@ -49,26 +67,35 @@ test noise-missing-load {a log without the noise of the booster load fails} -bod
     noise_of noise_missing_load.txt
 } -returnCodes error -match glob -result {lofts: *noise_missing_load.txt has no line onoise_n.xdut.xp.xml.nsg13_lv_pmos}
 
-test noise-missing-booster {a log without any one line of the booster and its bias fails} -body {
+# every unit of every stack, as a stack's figure would otherwise hold only some of its units
+test noise-missing-any {a log without any one line of a contributor fails on that line} -body {
     lassign [noise_case noise_good.txt] text path
     set lines [split $text \n]
-    set missing {}
-    foreach device {xp.xmb.nsg13_lv_nmos xp.xml.nsg13_lv_pmos xmq.nsg13_lv_pmos xm8.nsg13_lv_nmos xp.xm6.nsg13_lv_nmos} {
-        set name onoise_n.xdut.$device
-        set cut [join [lsearch -all -inline -not -glob $lines "$name = *"] \n]
-        set code [catch {lofts::noise_figures $cut $path 0.7425028} message]
-        lappend missing $code [regsub {^lofts: .* has no line } $message {}]
+    set all {}
+    foreach names [dict values $lofts::noise_devices] {
+        lappend all {*}$names
     }
-    set missing
-} -result {1 onoise_n.xdut.xp.xmb.nsg13_lv_nmos 1 onoise_n.xdut.xp.xml.nsg13_lv_pmos 1 onoise_n.xdut.xmq.nsg13_lv_pmos 1 onoise_n.xdut.xm8.nsg13_lv_nmos 1 onoise_n.xdut.xp.xm6.nsg13_lv_nmos}
+    set failed {}
+    foreach name $all {
+        set cut [join [lsearch -all -inline -not -glob $lines "$name = *"] \n]
+        if {[catch {lofts::noise_figures $cut $path 0.7515768} message] && [string match "lofts: * has no line $name" $message]} {
+            lappend failed $name
+        }
+    }
+    expr {$failed eq $all ? "every line of [llength $all]" : "only $failed"}
+} -result {every line of 21}
+
+test noise-lines {the contributors read 21 lines, ML and MQ four each and M1, M2, MB and M8 two each} -body {
+    lmap {figure names} $lofts::noise_devices {llength $names}
+} -result {2 1 1 1 2 1 2 4 4 2 1}
 
 test noise-garbled {a garbled output noise fails} -body {
     noise_of noise_garbled.txt
-} -returnCodes error -match glob -result {lofts: onoise_spectrum = '2.3l6748e-11' in *noise_garbled.txt is not a number}
+} -returnCodes error -match glob -result {lofts: onoise_spectrum = '1.l62551e-11' in *noise_garbled.txt is not a number}
 
 test noise-zero {an output noise of zero fails} -body {
     noise_of noise_zero.txt
-} -returnCodes error -match glob -result {lofts: plateau_pa = 0.0 pA/rtHz from *noise_zero.txt is not above 0}
+} -returnCodes error -match glob -result {lofts: onoise_spectrum = 0.0 from *noise_zero.txt is not above 0}
 
 test noise-nan {an output noise of nan fails} -body {
     noise_of noise_nan.txt
@@ -76,7 +103,7 @@ test noise-nan {an output noise of nan fails} -body {
 
 test noise-negative {a negative output noise fails} -body {
     noise_of noise_negative.txt
-} -returnCodes error -match glob -result {lofts: plateau_pa = -23.26748 pA/rtHz from *noise_negative.txt is not above 0}
+} -returnCodes error -match glob -result {lofts: onoise_spectrum = -1.162551e-11 from *noise_negative.txt is not above 0}
 
 test noise-frequency {noise at 1 kHz in place of 10 kHz fails} -body {
     noise_of noise_frequency.txt
@@ -88,29 +115,29 @@ test noise-top-floating {a top-plate source without current fails} -body {
 
 test noise-switch-negative {a negative contributor fails} -body {
     lassign [noise_case noise_good.txt] text path
-    set text [string map {{xso.nsg13_lv_nmos = 8.309351e-14} {xso.nsg13_lv_nmos = -8.309351e-14}} $text]
-    lofts::noise_figures $text $path 0.7425028
-} -returnCodes error -match glob -result {lofts: switch_pa = -0.08309351 pA/rtHz from * is not above 0}
+    set text [string map {{xso.nsg13_lv_nmos = 8.347419e-14} {xso.nsg13_lv_nmos = -8.347419e-14}} $text]
+    lofts::noise_figures $text $path 0.7515768
+} -returnCodes error -match glob -result {lofts: onoise_n.xdut.xp.xso.nsg13_lv_nmos = -8.347419e-14 from * is not above 0}
 
 test noise-twice {a log that prints the output noise twice fails} -body {
     lassign [noise_case noise_good.txt] text path
-    lofts::noise_figures "$text\nonoise_spectrum = 2.326748e-11\n" $path 0.7425028
+    lofts::noise_figures "$text\nonoise_spectrum = 1.162551e-11\n" $path 0.7515768
 } -returnCodes error -match glob -result {lofts: * prints onoise_spectrum 2 times}
 
-# the top-plate current against 1 % of the plateau current of 9.996195 uA
+# the top-plate current against 1 % of the plateau current of 10.36074 uA
 proc top_current {value} {
     lassign [noise_case noise_good.txt] text path
-    set text [string map [list {topn_ua = 5.000532e+00} "topn_ua = $value"] $text]
-    dict get [lofts::noise_figures $text $path 0.7425028] static_ua
+    set text [string map [list {topn_ua = 5.001382e+00} "topn_ua = $value"] $text]
+    dict get [lofts::noise_figures $text $path 0.7515768] static_ua
 }
 
 test noise-top-above {a top-plate current just above 1 % of the plateau passes} -body {
-    top_current 0.09997
-} -result 9.996195
+    top_current 0.10361
+} -result 10.36074
 
 test noise-top-below {a top-plate current just below 1 % of the plateau fails} -body {
-    top_current 0.09996
-} -returnCodes error -match glob -result {lofts: topn_ua = 0.09996 uA in * is below 1 % of the plateau current*}
+    top_current 0.10360
+} -returnCodes error -match glob -result {lofts: topn_ua = 0.1036 uA in * is below 1 % of the plateau current*}
 
 # ngspice joins a top-level node named after a net inside an instance to that net
 

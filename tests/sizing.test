@@ -112,22 +112,23 @@ test sizing-trim-code {a trim code beyond four bits fails} -body {
     lofts::sizing::check_trim 40 [sizing_inputs trim_code 16]
 } -returnCodes error -result {sizing: trim code 16 is outside 0 to 15}
 
-# mirror units, as the schematic has them: Iref1 of 5 uA, a charging current of 10 uA and a booster load
-# of 2 uA on two units of MB
-set sizing_units {m1_units 5 m2_units 5 m3_units 5 m4_units 5 m5p_units 10 m5n_units 10 m7_units 2 p_units 1
-    charge_units 5 m8_units 2 m9_units 2 q_units 1 booster_units 2 load_units 1}
+# mirror units, as the schematic has them: Iref1 of 5 uA, a charging current of 11 uA and a booster load
+# of 2 uA on MB of W/L 2. M1, M2, M7, M8 and MB are two units high, ML and MQ four.
+set sizing_units {m1_units 10 m2_units 10 m3_units 5 m4_units 5 m5p_units 10 m5n_units 10 m6_units 5 m7_units 4
+    p_units 2 charge_units 11 m8_units 4 m9_units 2 q_units 4 booster_units 4 booster_cascode_units 1 load_units 4}
 
-test sizing-units-plain {the units of the schematic give k = 1, a 2:1 mirror and a charging current of twice Iref0} -body {
-    lofts::sizing::check_units $sizing_units [sizing_inputs]
-} -result {k 1.0 mirror_ratio 2.0 m5_units 10 charge_ratio 2.0}
+test sizing-units-plain {the units of the schematic give k = 1, a 2:1 mirror and a charging current of 2.2 Iref0} -body {
+    set mirror [lofts::sizing::check_units $sizing_units [sizing_inputs]]
+    dict set mirror charge_ratio [format %.4f [dict get $mirror charge_ratio]]
+} -result {k 1.0 mirror_ratio 2.0 m5_units 10 charge_ratio 2.2000}
 
 test sizing-units-real {the parameter file of the schematic passes} -body {
     set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
     dict get [lofts::sizing::check_units $params [sizing_inputs]] k
 } -result 1.0
 
-test sizing-units-k {ten units of M1 and M3 with twice the charging current give k = 2} -body {
-    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m3_units 10 charge_units 10}] [sizing_inputs]] k
+test sizing-units-k {twenty units of M1 with twice the charging current give k = 2} -body {
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 20 charge_units 22}] [sizing_inputs]] k
 } -result 2.0
 
 test sizing-units-halves-pn {more units of M5 in half P than in half N fail} -body {
@@ -144,54 +145,48 @@ test sizing-units-tens {M5 of eleven units fails} -body {
 
 test sizing-units-plateau-high {a 2:1 mirror at Iref0 = 10 uA fails} -body {
     lofts::sizing::check_units $sizing_units [sizing_inputs iref0 10e-6]
-} -returnCodes error -result {sizing: M5 of 10 units over M2 of 5 units gives a plateau of 20 uA at Iref0 = 10 uA, not 10 uA}
+} -returnCodes error -result {sizing: M5 of W/L 10 units over M2 of W/L 5 units gives a plateau of 20 uA at Iref0 = 10 uA, not 10 uA}
 
+# M2 of twenty units two high has the W/L of M5
 test sizing-units-plateau-low {a 1:1 mirror at Iref0 = 5 uA fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m2_units 10 m3_units 10 m4_units 10 m7_units 4}] [sizing_inputs]
-} -returnCodes error -result {sizing: M5 of 10 units over M2 of 10 units gives a plateau of 5 uA at Iref0 = 5 uA, not 10 uA}
+    lofts::sizing::check_units [dict merge $sizing_units {m1_units 20 m2_units 20 m7_units 8}] [sizing_inputs]
+} -returnCodes error -result {sizing: M5 of W/L 10 units over M2 of W/L 10 units gives a plateau of 5 uA at Iref0 = 5 uA, not 10 uA}
 
 test sizing-units-plateau-bias {a 1:1 mirror at Iref0 = 10 uA gives the plateau} -body {
-    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 10 m2_units 10 m3_units 10 m4_units 10 m7_units 4}] [sizing_inputs iref0 10e-6]] mirror_ratio
+    dict get [lofts::sizing::check_units [dict merge $sizing_units {m1_units 20 m2_units 20 m7_units 8}] [sizing_inputs iref0 10e-6]] mirror_ratio
 } -result 1.0
 
-test sizing-units-cascode {a cascode ratio unlike the mirror ratio fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {m3_units 20}] [sizing_inputs]
-} -returnCodes error -result {sizing: M3/M1 of 20/5 units and M4/M2 of 5/5 units differ, so a1 would not follow the mirror node}
+# ten units of M5 over ten of M2 would be the 2:1 mirror if M2 were one unit high
+test sizing-units-stack-height {the unit counts of the schematic with M2 taken one unit high give a 1:1 mirror and fail} -body {
+    set saved $lofts::sizing::stacks
+    dict set lofts::sizing::stacks m2_units 1
+    set code [catch {lofts::sizing::check_units $sizing_units [sizing_inputs]} message]
+    set lofts::sizing::stacks $saved
+    list $code $message
+} -result {1 {sizing: M5 of W/L 10 units over M2 of W/L 10 units gives a plateau of 5 uA at Iref0 = 5 uA, not 10 uA}}
 
-test sizing-units-m4-more {one unit of M4 more than of M2 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {m4_units 6}] [sizing_inputs]
-} -returnCodes error -result {sizing: M4/M2 of 6/5 units differs from M6/M5 and MBC/MB, which the netlist makes equal, so M5 and MB would not see the drain voltage of M2}
+# a booster bias from M8 of W/L 20 into MQ of W/L 10, so that one unit of M8 is 5 % of the load
+set sizing_fine [dict merge $sizing_units {m8_units 40 m9_units 20 q_units 40}]
 
-test sizing-units-m4-fewer {one unit of M4 fewer than of M2 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {m4_units 4}] [sizing_inputs]
-} -returnCodes error -result {sizing: M4/M2 of 4/5 units differs from M6/M5 and MBC/MB, which the netlist makes equal, so M5 and MB would not see the drain voltage of M2}
-
-# a booster bias of 20 M8 units into 10 MQ units, so that one unit is 5 % of the load
-set sizing_fine [dict merge $sizing_units {m8_units 20 m9_units 20 q_units 10}]
-
-test sizing-units-bias-cascode-more {one unit of M9 more than of M8 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_fine {m9_units 21}] [sizing_inputs]
-} -returnCodes error -result {sizing: M9/M8 of 21/20 units and M4/M2 of 5/5 units differ, so the BOOST_BIAS branch would not follow M2}
-
-test sizing-units-bias-cascode-fewer {one unit of M9 fewer than of M8 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_fine {m9_units 19}] [sizing_inputs]
-} -returnCodes error -result {sizing: M9/M8 of 19/20 units and M4/M2 of 5/5 units differ, so the BOOST_BIAS branch would not follow M2}
-
-test sizing-units-booster-equal {a booster load of 2 uA from 20 units of M8 into 10 of MQ passes} -body {
+test sizing-units-booster-equal {a booster load of 2 uA from M8 of W/L 20 into MQ of W/L 10 passes} -body {
     dict get [lofts::sizing::check_units $sizing_fine [sizing_inputs]] k
 } -result 1.0
 
 test sizing-units-booster-above {a booster load 5 % above the density of M2 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_fine {m8_units 21 m9_units 21}] [sizing_inputs]
-} -returnCodes error -result {sizing: a booster load of 2.1 uA (M8 21, MQ 10 and ML 1 units) runs MB of 2 units at 1.05 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+    lofts::sizing::check_units [dict merge $sizing_fine {m8_units 42}] [sizing_inputs]
+} -returnCodes error -result {sizing: a booster load of 2.1 uA (M8, MQ and ML of W/L 21, 10 and 1 units) runs MB of W/L 2 units at 1.05 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
 
 test sizing-units-booster-below {a booster load 5 % below the density of M2 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_fine {m8_units 19 m9_units 19}] [sizing_inputs]
-} -returnCodes error -result {sizing: a booster load of 1.9 uA (M8 19, MQ 10 and ML 1 units) runs MB of 2 units at 0.95 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+    lofts::sizing::check_units [dict merge $sizing_fine {m8_units 38}] [sizing_inputs]
+} -returnCodes error -result {sizing: a booster load of 1.9 uA (M8, MQ and ML of W/L 19, 10 and 1 units) runs MB of W/L 2 units at 0.95 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
 
-test sizing-units-booster-units {three units of MB on a 2 uA load fail} -body {
+test sizing-units-booster-units {three units of MB two high on a 2 uA load fail} -body {
     lofts::sizing::check_units [dict merge $sizing_units {booster_units 3}] [sizing_inputs]
-} -returnCodes error -result {sizing: a booster load of 2 uA (M8 2, MQ 1 and ML 1 units) runs MB of 3 units at 0.6666667 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+} -returnCodes error -result {sizing: a booster load of 2 uA (M8, MQ and ML of W/L 2, 1 and 1 units) runs MB of W/L 1.5 units at 1.333333 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
+
+test sizing-units-booster-load {five units of ML four high on MQ of four fail} -body {
+    lofts::sizing::check_units [dict merge $sizing_units {load_units 5}] [sizing_inputs]
+} -returnCodes error -result {sizing: a booster load of 2.5 uA (M8, MQ and ML of W/L 2, 1 and 1.25 units) runs MB of W/L 2 units at 1.25 uA per unit and M2 at 1 uA per unit, so the booster would not hold a1 at the gate voltage of M2}
 
 test sizing-units-bias-inside {Iref0 off by 0.5 ppm still gives the plateau} -body {
     dict get [lofts::sizing::check_units $sizing_units [sizing_inputs iref0 5.0000025e-6]] mirror_ratio
@@ -199,15 +194,15 @@ test sizing-units-bias-inside {Iref0 off by 0.5 ppm still gives the plateau} -bo
 
 test sizing-units-bias-past {Iref0 off by 2 ppm fails} -body {
     lofts::sizing::check_units $sizing_units [sizing_inputs iref0 5.00001e-6]
-} -returnCodes error -result {sizing: M5 of 10 units over M2 of 5 units gives a plateau of 10.00002 uA at Iref0 = 5.00001 uA, not 10 uA}
+} -returnCodes error -result {sizing: M5 of W/L 10 units over M2 of W/L 5 units gives a plateau of 10.00002 uA at Iref0 = 5.00001 uA, not 10 uA}
 
 test sizing-units-bias-past-low {Iref0 low by 2 ppm fails} -body {
     lofts::sizing::check_units $sizing_units [sizing_inputs iref0 4.99999e-6]
-} -returnCodes error -result {sizing: M5 of 10 units over M2 of 5 units gives a plateau of 9.99998 uA at Iref0 = 4.99999 uA, not 10 uA}
+} -returnCodes error -result {sizing: M5 of W/L 10 units over M2 of W/L 5 units gives a plateau of 9.99998 uA at Iref0 = 4.99999 uA, not 10 uA}
 
-test sizing-units-missing {a parameter file without M4 fails} -body {
-    lofts::sizing::check_units [dict remove $sizing_units m4_units] [sizing_inputs]
-} -returnCodes error -result {sizing: no m4_units in the parameter file}
+test sizing-units-missing {a parameter file without M2 fails} -body {
+    lofts::sizing::check_units [dict remove $sizing_units m2_units] [sizing_inputs]
+} -returnCodes error -result {sizing: no m2_units in the parameter file}
 
 test sizing-units-charge-missing {a parameter file without MC fails} -body {
     lofts::sizing::check_units [dict remove $sizing_units charge_units] [sizing_inputs]
@@ -225,46 +220,151 @@ test sizing-units-garbled {a unit count that is not a whole number fails} -body 
     lofts::sizing::check_units [dict merge $sizing_units {q_units 1.5}] [sizing_inputs]
 } -returnCodes error -result {sizing: q_units = 1.5 in the parameter file is not a whole number of units}
 
+# M7 of W/L 1 gives 1 uA into MP of ten units
 test sizing-units-charge-above {a charging current of 5.1 uA over Iref1 = 5 uA passes} -body {
-    dict get [lofts::sizing::check_units [dict merge $sizing_units {m7_units 1 p_units 10 charge_units 51}] [sizing_inputs]] charge_ratio
-} -result 1.02
+    format %.4f [dict get [lofts::sizing::check_units [dict merge $sizing_units {m7_units 2 p_units 10 charge_units 51}] [sizing_inputs]] charge_ratio]
+} -result 1.0200
 
 test sizing-units-charge-equal {a charging current equal to Iref1 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {m7_units 1 p_units 10 charge_units 50}] [sizing_inputs]
-} -returnCodes error -result {sizing: the charging current of 5 uA (M7 1, MP 10 and MC 50 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
+    lofts::sizing::check_units [dict merge $sizing_units {m7_units 2 p_units 10 charge_units 50}] [sizing_inputs]
+} -returnCodes error -result {sizing: the charging current of 5 uA (M7 of W/L 1, MP of 10 and MC of 50 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
 
 test sizing-units-charge-below {a charging current below Iref1 fails} -body {
-    lofts::sizing::check_units [dict merge $sizing_units {charge_units 2}] [sizing_inputs]
-} -returnCodes error -result {sizing: the charging current of 4 uA (M7 2, MP 1 and MC 2 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
+    lofts::sizing::check_units [dict merge $sizing_units {charge_units 4}] [sizing_inputs]
+} -returnCodes error -result {sizing: the charging current of 4 uA (M7 of W/L 2, MP of 2 and MC of 4 units) is not above Iref1 = 5 uA, so the clamp would carry nothing}
+
+# cascode densities against M4, which carries Iref0 on five units. M6 and MBC carry twice that
+# density in the schematic, so sizing-cascodes-real is a listed miss.
+set sizing_cascoded [dict merge $sizing_units {m6_units 10 booster_cascode_units 2}]
+
+test sizing-cascodes-real {the parameter file of the schematic holds every cascode at the density of M4} -body {
+    lofts::sizing::check_cascodes [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
+} -result {}
+
+test sizing-cascodes-schematic {the unit counts of the schematic put M6 and MBC at twice the density of M4} -body {
+    lofts::sizing::check_cascodes $sizing_units
+} -returnCodes error -result {sizing: cascodes off the current density of M4, in times that density: M6 on M5 at 2, MBC on MB at 2}
+
+test sizing-cascodes-equal {M6 of ten units and MBC of two pass} -body {
+    lofts::sizing::check_cascodes $sizing_cascoded
+} -result {}
+
+test sizing-cascodes-m3 {M3 of twenty units fails} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {m3_units 20}]
+} -returnCodes error -result {sizing: cascodes off the current density of M4, in times that density: M3 on M1 at 0.25}
+
+test sizing-cascodes-m4-more {one unit of M4 more fails on every other cascode} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {m4_units 6}]
+} -returnCodes error -result {sizing: cascodes off the current density of M4, in times that density: M3 on M1 at 1.2, M9 on M8 at 1.2, M6 on M5 at 1.2, MBC on MB at 1.2}
+
+test sizing-cascodes-m4-fewer {one unit of M4 fewer fails on every other cascode} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {m4_units 4}]
+} -returnCodes error -result {sizing: cascodes off the current density of M4, in times that density: M3 on M1 at 0.8, M9 on M8 at 0.8, M6 on M5 at 0.8, MBC on MB at 0.8}
+
+test sizing-cascodes-m9-more {one unit of M9 more than M8 of W/L 20 needs fails} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {m8_units 40 m9_units 21}]
+} -returnCodes error -result {sizing: cascodes off the current density of M4, in times that density: M9 on M8 at 0.9524}
+
+test sizing-cascodes-m9-fewer {one unit of M9 fewer than M8 of W/L 20 needs fails} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {m8_units 40 m9_units 19}]
+} -returnCodes error -result {sizing: cascodes off the current density of M4, in times that density: M9 on M8 at 1.053}
+
+test sizing-cascodes-m9-equal {M9 of twenty units on M8 of W/L 20 passes} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {m8_units 40 m9_units 20}]
+} -result {}
+
+test sizing-cascodes-missing {a parameter file without M4 fails} -body {
+    lofts::sizing::check_cascodes [dict remove $sizing_cascoded m4_units]
+} -returnCodes error -result {sizing: no m4_units in the parameter file}
+
+test sizing-cascodes-m6-missing {a parameter file without M6 fails} -body {
+    lofts::sizing::check_cascodes [dict remove $sizing_cascoded m6_units]
+} -returnCodes error -result {sizing: no m6_units in the parameter file}
+
+test sizing-cascodes-garbled {a garbled count of MBC fails} -body {
+    lofts::sizing::check_cascodes [dict merge $sizing_cascoded {booster_cascode_units two}]
+} -returnCodes error -result {sizing: booster_cascode_units = two in the parameter file is not a whole number of units}
+
+# stack heights of the sizing code against the netlists
+
+test sizing-stacks-netlist {the schematic stacks its devices as the sizing code has them} -body {
+    set heights [lofts::sizing::check_stacks [file join $sizing_root dac ssi_dac.spice]]
+    lmap name {m2_units m1_units m7_units m8_units booster_units load_units q_units m5_units m6_units booster_cascode_units} {
+        dict get $heights $name
+    }
+} -result {2 2 2 2 2 4 4 1 1 1}
+
+test sizing-stacks-op {the op deck stacks its devices as the schematic} -body {
+    set names {m1_units m2_units m8_units booster_units load_units q_units}
+    set heights [lofts::sizing::check_stacks [file join $sizing_root dac sizing_op.sp] $names]
+    lmap name [concat $names m5p_units m6_units] {dict get $heights $name}
+} -result {2 2 2 2 4 4 1 1}
+
+test sizing-stacks-short {M2 one unit high fails} -body {
+    lofts::sizing::check_stacks [file join $sizing_cases sizing_stacks_short.spice] m2_units
+} -returnCodes error -match glob -result {sizing: */sizing_stacks_short.spice stacks m2_units 1 high, the sizing code 2}
+
+test sizing-stacks-tall {M2 three units high, on a continued line, fails} -body {
+    lofts::sizing::check_stacks [file join $sizing_cases sizing_stacks_tall.spice] m2_units
+} -returnCodes error -match glob -result {sizing: */sizing_stacks_tall.spice stacks m2_units 3 high, the sizing code 2}
+
+test sizing-stacks-missing {a netlist without MQ fails} -body {
+    lofts::sizing::check_stacks [file join $sizing_cases sizing_stacks_short.spice] q_units
+} -returnCodes error -match glob -result {sizing: no device of */sizing_stacks_short.spice takes its m from q_units}
+
+test sizing-stacks-uneven {M1 two high in one subcircuit and one in another fails} -body {
+    lofts::sizing::netlist_stacks [file join $sizing_cases sizing_stacks_uneven.spice]
+} -returnCodes error -match glob -result {sizing: m1_units sets stacks of 2 and 1 units in */sizing_stacks_uneven.spice}
+
+test sizing-stacks-gate {a stack whose units have two gates fails} -body {
+    lofts::sizing::netlist_stacks [file join $sizing_cases sizing_stacks_gate.spice]
+} -returnCodes error -match glob -result {sizing: XM2 stands on XM2S in */sizing_stacks_gate.spice with another gate}
+
+test sizing-stacks-garbled {a device line without its bulk fails} -body {
+    lofts::sizing::netlist_stacks [file join $sizing_cases sizing_stacks_garbled.spice]
+} -returnCodes error -match glob -result {sizing: unparsed device line in */sizing_stacks_garbled.spice: XM2S M2_SERIES MIRROR VSS sg13_lv_nmos *}
+
+test sizing-stacks-count-garbled {a unit count that is not one name fails} -body {
+    lofts::sizing::netlist_stacks [file join $sizing_cases sizing_stacks_count.spice]
+} -returnCodes error -match glob -result {sizing: unparsed unit count in */sizing_stacks_count.spice: XM2 *}
+
+test sizing-stacks-no-counts {a netlist without unit counts fails} -body {
+    lofts::sizing::netlist_stacks [file join $sizing_cases sizing_bench_no_control.sp]
+} -returnCodes error -match glob -result {sizing: no device of */sizing_bench_no_control.sp takes its m from a unit count}
+
+test sizing-stacks-absent {a netlist that does not exist fails} -body {
+    lofts::sizing::netlist_stacks [file join $sizing_cases sizing_nonetlist.spice]
+} -returnCodes error -match glob -result {sizing: no netlist */sizing_nonetlist.spice}
 
 # static supply split of the schematic, in uA
-#   Iref0 5, PBIAS branch 2, BOOST_BIAS branch 2, booster loads 2 and 2
-#   charging sources 10 uA each for half a period, 5 and 5
+#   Iref0 5, PBIAS branch 2 from M7 of W/L 2, BOOST_BIAS branch 2, booster loads 2 and 2
+#   charging sources 11 uA each for half a period, 5.5 and 5.5
 #   M5 of half P 10 uA in phase 1, 5, and M5 of half N 10 uA all period, 10
-#   total 38
+#   total 39
 proc sizing_supply {params inputs} {
     set split [lofts::sizing::supply_split $params $inputs]
     set currents [lmap current [dict values $split] {format %.2f [expr {$current * 1e6}]}]
     list [dict keys $split] $currents [format %.2f [expr {[tcl::mathop::+ {*}[dict values $split]] * 1e6}]]
 }
 
-test sizing-supply-schematic {the schematic draws 38 uA} -body {
+test sizing-supply-schematic {the schematic draws 39 uA} -body {
     sizing_supply $sizing_units [sizing_inputs]
-} -result {{iref0 pbias_branch boost_bias_branch booster_load_p booster_load_n charging_source_p charging_source_n m5_plateau_p m5_plateau_n} {5.00 2.00 2.00 2.00 2.00 5.00 5.00 5.00 10.00} 38.00}
+} -result {{iref0 pbias_branch boost_bias_branch booster_load_p booster_load_n charging_source_p charging_source_n m5_plateau_p m5_plateau_n} {5.00 2.00 2.00 2.00 2.00 5.50 5.50 5.00 10.00} 39.00}
 
-# hand case with every part distinct, 1 uA per M2 unit from Iref0 = 4 uA on 4 units
-#   PBIAS branch 3, BOOST_BIAS branch 1, booster loads 1 * 5 / 2 = 2.5 each
+# hand case with every part distinct, 1 uA per unit of W/L of M2 from Iref0 = 4 uA on M2 of W/L 4
+#   PBIAS branch 3 from M7 of W/L 3, BOOST_BIAS branch 1 from M8 of W/L 1
+#   booster loads 1 * 5 / 2 = 2.5 each from ML of W/L 5 and MQ of W/L 2
 #   charging sources 3 * 6 / 2 = 9 uA each for half a period, 4.5 each
 #   M5 of 8 units, 4 in phase 1 of half P and 8 all period in half N
 #   total 4 + 3 + 1 + 2.5 + 2.5 + 4.5 + 4.5 + 4 + 8 = 34
+set sizing_hand_split {m2_units 8 m7_units 6 p_units 2 charge_units 6 m8_units 2 q_units 8 load_units 20 m5p_units 8 m5n_units 8}
+
 test sizing-supply-hand {a hand case with every part distinct draws 34 uA} -body {
-    set params {m2_units 4 m7_units 3 p_units 2 charge_units 6 m8_units 1 q_units 2 load_units 5 m5p_units 8 m5n_units 8}
-    lindex [sizing_supply $params [sizing_inputs iref0 4e-6]] 1
+    lindex [sizing_supply $sizing_hand_split [sizing_inputs iref0 4e-6]] 1
 } -result {4.00 3.00 1.00 2.50 2.50 4.50 4.50 4.00 8.00}
 
 test sizing-supply-hand-total {the hand case totals 34 uA} -body {
-    set params {m2_units 4 m7_units 3 p_units 2 charge_units 6 m8_units 1 q_units 2 load_units 5 m5p_units 8 m5n_units 8}
-    lindex [sizing_supply $params [sizing_inputs iref0 4e-6]] 2
+    lindex [sizing_supply $sizing_hand_split [sizing_inputs iref0 4e-6]] 2
 } -result 34.00
 
 test sizing-supply-halves {unequal M5 counts give each half its own part, in both orders} -body {
@@ -434,7 +534,7 @@ test sizing-device-vchg-zero {a charging level of 0 V fails} -body {
 test sizing-params-real {the parameter file of the schematic reads} -body {
     set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
     lmap name {unit_w m5p_units trim3_units charge_units replica_units} {dict get $params $name}
-} -result {2u 10 8 5 5}
+} -result {2u 10 8 11 5}
 
 test sizing-params-absent {a parameter file that does not exist fails} -body {
     lofts::sizing::read_params [file join $sizing_cases sizing_nofile.txt]
@@ -557,15 +657,18 @@ test sizing-run-op {needs ngspice, the op deck gives device data in the range of
         [expr {abs($c_unit - 31.1e-15) < 1e-15}]
 } -result {1 1 1 1 1 1 1 1 1}
 
-# MB and M5 share a gate and a drain voltage, so their gate capacitances go with their unit counts
+# MB is a stack of two with twice its units of gate area, the lower unit in triode, so its gate
+# capacitance per unit of gate area lies between that of M5 in saturation and 3/2 of it. One unit of
+# the stack alone, or both counted twice, falls outside.
 test sizing-run-op-booster {needs ngspice, the booster holds a1 at the gate voltage of M2} -body {
     set folder [file join $sizing_scratch op_booster]
     set device [lofts::sizing::run_op $folder [sizing_inputs]]
     set mirror [lofts::sizing::parse_values [sizing_log $folder sizing_op.log] vmirror log]
     set params [lofts::sizing::read_params [file join $sizing_root dac ssi_dac_params.spice]]
-    set ratio [expr {[dict get $device cgb] / [dict get $device cg5] * [dict get $params m5p_units] / [dict get $params booster_units]}]
+    set area [expr {[lofts::sizing::height booster_units] * [dict get $params booster_units]}]
+    set ratio [expr {[dict get $device cgb] / [dict get $device cg5] * [dict get $params m5p_units] / $area}]
     set offset [expr {[dict get $device va1] - [dict get $mirror vmirror]}]
-    list [expr {abs($offset) < 2e-3 ? "held" : "a1 is $offset V off"}] [expr {abs($ratio - 1) < 0.05 ? "scaled" : "ratio $ratio"}]
+    list [expr {abs($offset) < 2e-3 ? "held" : "a1 is $offset V off"}] [expr {$ratio >= 1 && $ratio <= 1.5 ? "scaled" : "ratio $ratio"}]
 } -result {held scaled}
 
 # the replica's source rises with VREF, and its gate a little more for the body effect

@@ -10,6 +10,9 @@ proc lofts::read_instances {path root} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
+
+    # the file is read as a list, so comment lines are taken out first
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}]} {
         error "lofts: $path is not a list of names and values"
     }

@@ -2,18 +2,21 @@ namespace eval lofts {
     variable noise_frequency 10e3
 
     # the total of each device's noise sources at the output, as ngspice 45 names it for the PSP
-    # instance inside the kit's subcircuit
+    # instance inside the kit's subcircuit. A stack of units in series is one figure, the root sum of
+    # squares of its units.
     variable noise_devices {
-        m1_pa onoise_n.xdut.xp.xm1.nsg13_lv_nmos
+        m1_pa {onoise_n.xdut.xp.xm1.nsg13_lv_nmos onoise_n.xdut.xp.xm1s.nsg13_lv_nmos}
         m3_pa onoise_n.xdut.xp.xm3.nsg13_lv_nmos
         m5_pa onoise_n.xdut.xp.xm5.nsg13_lv_nmos
         m4_pa onoise_n.xdut.xm4.nsg13_lv_nmos
-        m2_pa onoise_n.xdut.xm2.nsg13_lv_nmos
+        m2_pa {onoise_n.xdut.xm2.nsg13_lv_nmos onoise_n.xdut.xm2s.nsg13_lv_nmos}
         switch_pa onoise_n.xdut.xp.xso.nsg13_lv_nmos
-        mb_pa onoise_n.xdut.xp.xmb.nsg13_lv_nmos
-        load_pa onoise_n.xdut.xp.xml.nsg13_lv_pmos
-        bias_pa onoise_n.xdut.xmq.nsg13_lv_pmos
-        m8_pa onoise_n.xdut.xm8.nsg13_lv_nmos
+        mb_pa {onoise_n.xdut.xp.xmb.nsg13_lv_nmos onoise_n.xdut.xp.xmbs.nsg13_lv_nmos}
+        load_pa {onoise_n.xdut.xp.xml.nsg13_lv_pmos onoise_n.xdut.xp.xmls2.nsg13_lv_pmos
+            onoise_n.xdut.xp.xmls1.nsg13_lv_pmos onoise_n.xdut.xp.xmls0.nsg13_lv_pmos}
+        bias_pa {onoise_n.xdut.xmq.nsg13_lv_pmos onoise_n.xdut.xmqs2.nsg13_lv_pmos
+            onoise_n.xdut.xmqs1.nsg13_lv_pmos onoise_n.xdut.xmqs0.nsg13_lv_pmos}
+        m8_pa {onoise_n.xdut.xm8.nsg13_lv_nmos onoise_n.xdut.xm8s.nsg13_lv_nmos}
         m6_pa onoise_n.xdut.xp.xm6.nsg13_lv_nmos
     }
 }
@@ -58,7 +61,7 @@ proc lofts::plateau_level {text path} {
 proc lofts::noise_figures {text path level} {
     variable noise_frequency
     variable noise_devices
-    set names [list frequency onoise_spectrum static_ua topp_ua topn_ua {*}[dict values $noise_devices]]
+    set names [list frequency onoise_spectrum static_ua topp_ua topn_ua {*}[concat {*}[dict values $noise_devices]]]
     set values [lofts::log_values $text $path $names]
 
     set frequency [dict get $values frequency]
@@ -79,13 +82,17 @@ proc lofts::noise_figures {text path level} {
     }
 
     set noise [dict create plateau_pa [expr {[dict get $values onoise_spectrum] * 1e12}]]
-    dict for {figure name} $noise_devices {
-        dict set noise $figure [expr {[dict get $values $name] * 1e12}]
-    }
-    dict for {figure value} $noise {
-        if {$value <= 0} {
-            error "lofts: $figure = $value pA/rtHz from $path is not above 0"
+    foreach name [concat onoise_spectrum {*}[dict values $noise_devices]] {
+        if {[dict get $values $name] <= 0} {
+            error "lofts: $name = [dict get $values $name] from $path is not above 0"
         }
+    }
+    dict for {figure names} $noise_devices {
+        set power 0.0
+        foreach name $names {
+            set power [expr {$power + [dict get $values $name] ** 2}]
+        }
+        dict set noise $figure [expr {sqrt($power) * 1e12}]
     }
     return [dict merge [dict create plateau_pa {} static_ua $static plateau_level_v $level] $noise]
 }

@@ -1,0 +1,5 @@
+* a unit count written as an expression
+.subckt reference IREF MIRROR VSS
+XM2 MIRROR MIRROR M2_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={2*m2_units}
+XM2S M2_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m2_units}
+.ends
