@@ -81,13 +81,15 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
    * - noise
      - plateau_pa, static_ua, plateau_level_v, m1_pa, m3_pa, m5_pa, m4_pa, m2_pa, switch_pa, mb_pa, load_pa, bias_pa, m8_pa, m6_pa
-     - The OUTP current noise density at 10 kHz on the static plateau of half P, from .noise. PHI2 and DP are held high and PHI1 low, and ideal sources hold both top plates at the charging level in place of C. static_ua is the OUTP current of the same operating point. The contributors are the noise at OUTP of M1, M3 and M5 of half P, of M4 and M2, of the steering switch XSO of half P, of the booster MB, its load ML and the cascode M6 of half P, and of the pmos diode MQ and M8 of the booster bias line, each the total of the device's noise sources.
+     - The OUTP current noise density at 10 kHz on the static plateau of half P, from .noise. PHI2 and DP are held high and PHI1 low, and ideal sources hold both top plates at the charging level in place of C. static_ua is the OUTP current of the same operating point. The contributors are the noise at OUTP of M1, M3 and M5 of half P, of M4 and M2, of the steering switch XSO of half P, of the booster MB, its load ML and the cascode M6 of half P, and of the pmos diode MQ and M8 of the booster bias line, each the total of the device's noise sources. M1, M2, MB, M8, ML and MQ are stacks of units in series, and the figure of a stack is the root sum of squares of the totals of its units.
 
-The noise bench uses ``benches/supplies.spice`` alone. ``benches/run.tcl noise`` runs ``benches/static.sp`` first and takes its charge_level, the level at which S1 and the clamp hold the top plate in phase 1, as plateau_level_v. It then runs ``benches/noise.sp`` with that level. The top-plate sources sit on the nodes ``xdut.topp`` and ``xdut.topn`` of the deck, which ngspice joins to the nets TOPP and TOPN inside the DAC, so the schematic and the netlist that signoff gives stay as they are. A source on a net that the netlist lacks would hold a node of its own, so the bench fails when a top-plate source carries less than 1 % of the plateau current. The OUTP current reaches the noise analysis through a current-controlled voltage source of 1 V/A on VOUTP. ngspice 45 names each noise source of the kit's PSP devices after the device inside the subcircuit and the source, as in ``onoise_n.xdut.xp.xm1.nsg13_lv_nmos_flicker``, and gives the total of the device without the suffix. The names of pmos devices end in nsg13_lv_pmos, as in ``onoise_n.xdut.xp.xml.nsg13_lv_pmos``. PSP 103 has two sources named flicker, so the bench reads the totals. The measurement code in ``tcl/lofts/noise.tcl`` fails the bench on a missing line in either log, a number it cannot read, a noise density of zero, below zero or nan, and a frequency other than 10 kHz.
+The noise bench uses ``benches/supplies.spice`` alone. ``benches/run.tcl noise`` runs ``benches/static.sp`` first and takes its charge_level, the level at which S1 and the clamp hold the top plate in phase 1, as plateau_level_v. It then runs ``benches/noise.sp`` with that level. The top-plate sources sit on the nodes ``xdut.topp`` and ``xdut.topn`` of the deck, which ngspice joins to the nets TOPP and TOPN inside the DAC, so the schematic and the netlist that signoff gives stay as they are. A source on a net that the netlist lacks would hold a node of its own, so the bench fails when a top-plate source carries less than 1 % of the plateau current. The OUTP current reaches the noise analysis through a current-controlled voltage source of 1 V/A on VOUTP. ngspice 45 names each noise source of the kit's PSP devices after the device inside the subcircuit and the source, as in ``onoise_n.xdut.xp.xm1.nsg13_lv_nmos_flicker``, and gives the total of the device without the suffix. The names of pmos devices end in nsg13_lv_pmos, as in ``onoise_n.xdut.xp.xml.nsg13_lv_pmos``. PSP 103 has two sources named flicker, so the bench reads the totals. The measurement code in ``tcl/lofts/noise.tcl`` fails the bench on a missing line in either log, the line of any one unit of a stack included, a number it cannot read, a noise density of zero, below zero or nan, also for a single unit of a stack, and a frequency other than 10 kHz.
 
 ``signoff sim signoff/ssi_dac.toml noise --schematic`` at commit 62548d1 gave plateau_pa from 9.36 pA/rtHz at both ss corners and 125 C to 10.74 pA/rtHz at both ff corners and -40 C, against the row's 6 pA/rtHz. static_ua ran from 10.36 uA at both ss corners and -40 C to 12.79 uA at both ff corners and 125 C. The capacitor and resistor corners do not move the figures, because C is held. At tt and 27 C the plateau level was 0.743 V and the noise 10.15 pA/rtHz, with 5.65 from M1, 5.55 from M3, 4.67 from M5, 3.85 from M4, 1.89 from the switch and 0.46 from M2. M1 and M3 see the same gain to OUTP. M2 gives little, because it moves the gates of M1 and M3 together and a1 stays. A hand run of the same deck at tt and 27 C that printed every noise source put 90 % of the output noise power in flicker noise.
 
 On the booster design, ``signoff sim signoff/ssi_dac.toml noise --schematic --corner tt --at temp=27`` at commit 2bc0ffe gave 23.27 pA/rtHz at a plateau level of 0.743 V and a static current of 10.00 uA. The contributors were 12.22 pA/rtHz from ML, 12.13 from MQ, 9.74 from MB, 9.67 from M8, 6.09 from M2, 4.38 from M5, 0.17 from M4, 0.13 from M6, 0.08 from the switch and 0.02 each from M1 and M3. The booster holds a1, so M1 and M3 hardly reach OUTP. The noise current of ML, and that of MQ and M8 through the gate of ML, moves a1 by itself over the gm of MB.
+
+With M1, M2 and M7 two units high and the charging source at 11 uA, the same command at commit 790520d gave 11.63 pA/rtHz at a plateau level of 0.752 V and a static current of 10.36 uA. The contributors were 5.63 pA/rtHz each from MB and M8, 4.47 from M5, 4.40 from ML, 4.39 from MQ, 3.60 from M2, 0.20 from M6, 0.18 from M4, 0.08 from the switch, 0.011 from M3 and 0.007 from M1. The four units of ML gave 2.47 pA/rtHz from the top unit and 2.02 to 2.19 from the three below it.
 
 The project adds six rows of its own to the specification.
 
@@ -135,6 +137,6 @@ The trim code of a chip is chosen at 27 C from two currents that can be measured
 Cross-checks
 ------------
 
-``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model. The supply current must lie within 20 % of its budget of Iref0, the bias branch of the charging sources, the bias branch of the booster loads (the units of M8 over those of M2, times Iref0), the two booster loads (the units of ML over those of MQ, times that branch, each), the charging sources in phase 1, the clamp current that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %. The noise of the booster load ML must lie within 10 % of a hand figure. Its drain noise density is the flicker density sfl at 1 Hz over f to the power ef plus the thermal density sid, all from the PSP operating point. While the loop holds a1, MB absorbs that current, so a1 moves by it over the gm of MB. M5 turns that voltage into a current of gm5 times it, and the cascode M6 passes that current to OUTP nearly whole. The hand figure neglects the gate noise of ML, the finite loop gain at 10 kHz, the drain conductance of MB behind its cascode, which moves a1 a little further, and the share of the M5 current that gds5 keeps from M6. A hand run of the noise deck at tt and 27 C that printed the conductances put the last two near 3 % each, of opposite sign.
+``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model. The supply current must lie within 20 % of its budget of Iref0, the bias branch of the charging sources (the W/L of M7 over that of M2, times Iref0), the bias branch of the booster loads (the W/L of M8 over that of M2, times Iref0), the two booster loads (the W/L of ML over that of MQ, times that branch, each), the charging sources in phase 1 (the W/L of MC over that of MP, times the first branch), the clamp current that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %. The noise of the booster load ML must lie within 10 % of a hand figure. ML is a stack of four units, and the drain noise density of each unit is its flicker density sfl at 1 Hz over f to the power ef plus its thermal density sid, all from the PSP operating point of that unit. Each unit's noise current reaches the top of the stack through the other units, which cascode the units below them and degenerate the units above them. The hand figure solves the small-signal stack, with the gm, gmb and gds of each unit, for the share of each unit's noise that leaves the top, and adds the shares in power. While the loop holds a1, the MB stack absorbs that current, so a1 moves by it over the transconductance of the MB stack, solved the same way from its two units. M5 turns that voltage into a current of gm5 times it, and the cascode M6 passes that current to OUTP nearly whole. The hand figure neglects the gate noise of the units of ML, the finite loop gain at 10 kHz, the drain conductance of the MB stack behind MBC, which moves a1 a little further, and the share of the M5 current that gds5 keeps from M6. A hand run of the noise deck at tt and 27 C before the stacks that printed the conductances put the last two near 3 % each, of opposite sign.
 
-In the run of ``tests/crosscheck.test`` at commit 2bc0ffe, the hand figure for ML was 12.30 pA/rtHz against 12.22 pA/rtHz from .noise, a ratio of 0.993. The supply current was 44.75 uA against a budget of 37.67 uA, a ratio of 1.188. The budget leaves out the overshoot of both M5 into VCM at the start of phase 1, while BOOST comes down from near VDD. In the waveform of that run the VCM current peaks near 71 uA about 55 ns into phase 1, against about 20 uA on the plateau, and VCM gives 3.4 uA more on average than the budget holds for it.
+The run of ``tests/crosscheck.test`` at commit 790520d passed every case but the default tolerance case, a listed miss, in which the charge step moved by 2.6 %. The test prints only whether a case is within its limit. The same formulas applied by hand to the logs of that run give 4.49 pA/rtHz for ML against 4.40 pA/rtHz from .noise, a ratio of 0.981, and a supply current of 47.16 uA against a budget of 40.01 uA, a ratio of 1.179. The budget leaves out the overshoot of both M5 into VCM at the start of phase 1, while BOOST comes down from near VDD. In the waveform of the run at commit 2bc0ffe the VCM current peaked near 71 uA about 55 ns into phase 1, against about 20 uA on the plateau, and VCM gave 3.4 uA more on average than the budget held for it.
