@@ -57,8 +57,10 @@ XSRA CLAMP PHI1B CLAMP VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
 
 * discharge branch and output device. The booster MB holds a1 through the gate of M3 while the
-* top plate falls, and lets go once M3 leaves saturation. M5 and MB stand on cascodes from IREF, so
-* that both see the drain voltage of M2 and the plateau follows Iref0 at every corner.
+* top plate falls, and lets go once M3 leaves saturation. M5 and MB stand on cascodes from IREF at
+* the same current density, so that both see the same drain voltage and the plateau does not follow
+* the drop of the steering switch. That density is twice that of M4, so the drain sits below the
+* drain of M2.
 XM3 TOP BOOST A1 VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1 m={m3_units}
 XM1 A1 MIRROR M1_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
 XM1S M1_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={m1_units}
