@@ -79,6 +79,11 @@ XMLS1 LOAD_SERIES1 BOOST_BIAS LOAD_SERIES0 VDD sg13_lv_pmos w={unit_w} l={unit_l
 XMLS0 LOAD_SERIES0 BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={load_units}
 XCB BOOST VSS cap_cmim w={cap_w} l={cap_l} m={compensation_units}
 
+* clamp of BOOST, about a pmos threshold above MIRROR, so that BOOST does not run up to VDD while
+* the top plate falls and a1 does not overshoot when phase 1 recharges the top plate
+XBC CLAMP_SERIES MIRROR BOOST VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clamp_units}
+XBCS VSS MIRROR CLAMP_SERIES VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clamp_units}
+
 * steering pair, make-before-break from its driver
 XDRIVE D DB STEER_OUT STEER_VCM VDD VSS ssi_dac_driver
 XSO DRAIN STEER_OUT OUT VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
