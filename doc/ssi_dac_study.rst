@@ -707,6 +707,68 @@ The fifth attempt keeps every size of attempt 4 and adds the steering drivers, a
 
 The drivers take the glitch off the peak. The worst peak ratio falls from 2.10 to 1.71, and the steering rows now lie within 0.1 % of the peak ratio with the crossing in place, so the crossing of DPB no longer matters. The glitch row and the clamp row hold at every condition, and the supply row too, with 3.6 uA to spare. The peak row still misses at every corner at -40 C and 27 C, and it holds at 125 C. The edge row misses at the two ff corners at 125 C, where no trim code holds it at ff_wcs. The trim window explains both. The plateau still droops through phase 2, its share of the pulse grows with temperature, and the VCM switch of the driver opens 2.8 ns to 5.5 ns into phase 2, so at one target the cold pulse is too short for the peak row while the hot pulse is too long for the edge row. The noise row misses at every condition by the flicker noise of M1, M3, M5 and M4, which the device areas of the next attempts must bring down.
 
+Flat plateau
+------------
+
+The plateau of attempt 5 fell by about 20 % over 100 ns, because a1 followed the falling top plate through the gain of the cascode M3, 33 at tt and 27 C (gm 91 uS and gds 2.8 uS in the operating point of attempt 6, where M3 is unchanged). Both cures of the plan were first probed on copies of the schematic, with the pulse bench at tt and 27 C, ss_bcs and -40 C and ff_wcs and 125 C at the trim codes of attempt 5, and with the noise bench at tt and 27 C. These probes were run by hand and are not signed off.
+
+Units at a lower gm/Id add no device on a1 (design review W3). With every mirror and cascode unit at 2 um by 8 um on the schematic of attempt 5, the noise fell from 10.15 to 4.10 pA/rtHz at tt and 27 C, and to 3.83 to 4.22 pA/rtHz at the three conditions. The static plateau ran from 9.84 to 10.59 uA. The droop fell only to 4.7 to 5.9 % on the measure of the plateau_droop row, and the fall became slow, with 15.7 to 36.3 % of the peak left at the phase-end edge. The sizing code of attempt 5 asked for C of about 17 MIM units with these units, where one trim unit is a step of 5.9 % against the 3 % of the plan. A second probe put the 2 um by 4 um and the 2 um by 8 um units into the booster design below. The noise fell to 8.58 and 6.21 pA/rtHz at tt and 27 C, but the loop through a1 did not settle within the plateau even with 40 compensation units. The design keeps the 2 um by 2 um units and holds a1 with a booster.
+
+The booster holds a1 through the gate of M3. The first booster, one nmos MB of two units loaded by one pmos unit, had four faults, and each has its part in the design.
+
+- Loaded from PBIAS, the booster lost most of the start of the plateau. The current was 5.8 uA at 10 ns and 9.0 uA at 20 ns into phase 2 at tt and 27 C, against a static plateau of 10.9 uA, because the charging switches kick PBIAS by 52 mV at each phase edge and PBIAS settles over some 60 ns. The booster loads have their own bias line, BOOST_BIAS.
+- With MB and M5 on drains of their own, the plateau followed the difference between the drain of MB, which is the gate of M3 at 0.37 to 0.75 V over the three conditions, and the drain of M5 behind the steering switch, at 0.38 to 0.47 V. The static plateau ran from 8.12 to 10.65 uA. With the cascodes M6 and MBC on IREF it ran from 9.67 to 10.22 uA.
+- Without compensation the loop through a1 rang with a period of about 25 ns and had not settled after 200 ns. A capacitor on BOOST makes that node the dominant pole. BOOST must rise over the plateau by about the swing of the top plate over the gain of M3, about 10 mV, and the capacitor takes that current from the booster, so a1 sits below its set point by that current over gm of MB. With 5 MIM units the current still rang by 3 % at ss_bcs and -40 C, where gm is highest. With 10 units it sank by 3 % and with 20 units by 6 % from 10 ns to 80 ns at tt and 27 C. Seven units (217 fF) are kept.
+- With ten units in M6 the output current overshot by 3.5 % some 6 ns into phase 2 at tt and 27 C, from the charge of the drain node of the steering pair, and the glitch ratio was 1.035. M6 has five units and MBC one, so both still run at the same density.
+
+The noise bench then showed the price of the booster. The loop holds a1 against the noise of M1, M3 and M4, whose contributions fall to about 0.02 pA/rtHz, and a1 follows whatever sets it instead, MB and its load current. MB carries 2 uA and M5 10 uA, so the noise of the load current, of BOOST_BIAS and of M2 reaches OUTP five times over. In weak inversion the relative flicker noise of a device is set by its gate area and not by its current, so every device of that chain needs about the area of M5 to add no more than M5. On attempt 6 the plateau noise at tt and 27 C was 23.3 pA/rtHz, from ML 12.2, MQ 12.1, MB 9.7, M8 9.7, M2 6.1 and M5 4.4. Attempt 7 builds MB and M8 as stacks of two units in series and four in parallel, and ML and MQ as stacks of four by four, which act as longer devices of four and sixteen times the area at the same current. Attempt 8 stacks M2, M1 and M7 two high as well, so that M8 copies M2 with the same structure.
+
+A stack of MB larger than two by four would load a1 with more gate than M5 itself, and the fall would slow with it. MB and M5 together give at least 6.2 pA/rtHz when MB has the gate area of M5, so the booster cannot meet the noise row of 6 pA/rtHz without a booster current near the plateau current, which the supply row does not allow.
+
+The supply split below is the static budget that ``make sizing`` prints, currents averaged over one period at their nominal values, before each attempt was run. The M5 of half P counts only in phase 1, when it runs into VCM, because its pulse leaves through OUTP, which the supply row does not count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - attempt 5
+     - attempts 6 and 7
+     - attempt 8
+   * - Iref0
+     - 10
+     - 5
+     - 5
+   * - PBIAS branch (M7)
+     - 2
+     - 2
+     - 2
+   * - BOOST_BIAS branch (M8)
+     - none
+     - 2
+     - 2
+   * - booster loads, both halves
+     - none
+     - 4
+     - 4
+   * - charging sources, both halves
+     - 10
+     - 10
+     - 11
+   * - M5 of half P, phase 1
+     - 5
+     - 5
+     - 5
+   * - M5 of half N
+     - 10
+     - 10
+     - 10
+   * - total in uA
+     - 37
+     - 38
+     - 39
+
+The supply row also sees what the budget leaves out. The clamp current returns to VREF and counts a second time there. The drivers draw current while they switch. In phase 1 the booster comes back from near VDD, where the fall left BOOST, and a1 follows the recharging top plate about 90 mV above its set point for some 40 ns. M5 then carries up to 33 uA into VCM. On attempt 7 at tt and 27 C the pulse bench drew 25.8 uA from VDD, 16.1 uA from VCM and 2.3 uA into VREF, 44.2 uA in all against the 38 uA of the budget.
+
 Kept design
 -----------
 
@@ -736,4 +798,6 @@ Run times
 
 On this machine with 8 cores, the run of attempt 1 took 2 min 14 s of wall time and 16 min 21 s of processor time for the whole ``signoff run signoff/ssi_dac.toml`` on the schematic, with ngspice free to use several threads. Since attempt 2 every ngspice run has one thread, because parallel runs with several threads each stalled one another. One jitter run of three transients at the tight tolerances then takes about 42 s, alone or eight at a time. The whole run of attempt 3 took 3 min 45 s of wall time and 27 min 8 s of processor time, and its trim search (``make trim``, 42 transients) 1 min 44 s and 11 min 17 s.
 
-The steering drivers add 30 transistors to each half, 60 to the 46 of attempt 4, and every transient of the benches takes about 13,000 steps, which the 100 ps step limit sets. A pulse run at tt and 27 C took 50 s against 24 s for the schematic of attempt 4, both run side by side on the loaded machine. One run of the jitter deck with a 1 ns step limit at ff_wcs and 125 C took 134 s against 226 s and moved the figure by 0.03 %, but with ngspice's default tolerances the same deck then moved the charge step by 2.3 %, past the 2 % of ``crosscheck-tolerance``. The benches therefore keep the 100 ps limit.
+The steering drivers add 30 transistors to each half, 60 to the 46 of attempt 4, and every transient of the benches takes about 13,000 steps, which the 100 ps step limit sets. A pulse run at tt and 27 C took 50 s against 24 s for the schematic of attempt 4, both run side by side on the loaded machine. With the drivers, ``.ci/run`` took 126 min 20 s of processor time at commit 6166ef3, past the 100 min that a machine of two cores allows for its 60 min.
+
+Two decks now take longer steps where the figure allows it. The jitter deck has a 1 ns step limit at its tight tolerances. On the schematic of attempt 5 at ff_wcs and 125 C it gave a charge step within 0.03 % of the 100 ps limit (1.00209 against 1.00175 fC) in 85 s against 181 s of processor time. The trim search and the room-temperature ratio of the trim window run ``benches/charge.sp``, the pulse deck with a 1 ns step limit at reltol 1e-4, which only writes the output current. At tt and 27 C it gave the charge within 0.002 % of the pulse bench (1.37960 against 1.37958 pC) in 8.1 s against 30.9 s, and the trim search on attempt 5 chose the same seven codes in 5 min 35 s of processor time against about 28 min. The pulse and steering benches keep the 100 ps limit, because the glitch and the peak are read from single points of the first nanoseconds.
