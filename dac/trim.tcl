@@ -4,12 +4,11 @@ namespace eval lofts::trim {
     package require lofts
 
     # the ratio is the mean OUTP current with DP every period over the static plateau, which a user
-    # can measure on the pins. The target comes from the trim window of the sizing study (make window),
-    # whose overlap over the corners is empty with attempt 5, so it sits midway between the lowest
-    # ratio that holds the peak row at -40 C at ff_wcs (0.3240) and the highest that holds the edge
-    # row at 125 C at ff_bcs (0.2851).
+    # can measure on the pins. The target comes from the trim window of the sizing study (make window).
+    # With attempt 6 the edge row holds at no code at ff_bcs and ff_wcs, so the target sits midway
+    # between the greatest low boundary, 0.3303 at ff_wcs, and the least high one, 0.3120 at fs.
     variable inputs {
-        target 0.305
+        target 0.321
         temperature 27
         vdd 1.2
         limits signoff/ssi_dac.limits.toml
