@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row. The findings R1 to R12 and S1 to S2 concern the plan, W1 to W5 the change that closes the pulse window, and D1 to D6 the steering drivers as first built, which a separate review worked on the schematic at the corners where each fault is worst.
+Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row. The findings R1 to R12 and S1 to S2 concern the plan, W1 to W5 the change that closes the pulse window, D1 to D6 the steering drivers as first built, and B1 to B8 the booster of a1 as first built (attempt 6). Separate reviews worked the drivers and the booster on the schematic at the corners where each fault is worst.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - high
      - A booster on a1 loads the fall and adds its offset to the mismatch. An input sized for the mismatch budget takes the hot edge figure to about 0.08 %/ns.
      - The booster's input gate enters the a1 load of the sizing code and its offset the mismatch budget, and the study compares it with units at a lower gm/Id.
-     - Not built yet: the flat plateau, with its row in ``signoff/pending`` as unbuilt:case:flat_plateau.
+     - The gate of MB in Tlin of the sizing code (``tests/sizing.test``), and the comparison with units of 2 um by 8 um in the sizing study, which met the noise row but drooped by 4.7 to 5.9 % and fell too slowly for C of more than 17 MIM units. The fall from half the plateau to a tenth took 33.5 ns against 32.8 ns without the booster at tt and 27 C, 25.7 against 26.8 ns at ss_bcs and -40 C and 51.0 against 53.3 ns at ff_wcs and 125 C (attempt 7 against attempt 5 at the trim codes of attempt 5). The plateau_droop row at all 21 conditions, where attempt 8 gave at most DROOP8. Not built yet: the offset of MB in the sensitivity table of the kept design and the halves row.
    * - W4
      - high
      - The drop of the 0.3/0.13 um clamp switch is part of the charging level and spreads it by about 6 mV per half, 4.3 % on the halves row.
@@ -106,7 +106,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - Opening M5's path in phase 1 costs a spike near 25 uA, and lowering a1 in phase 1 a slow start that loses about 5 % of the charge.
      - The warm start stays, and the booster and drivers are paid for by Iref0 of 5 uA, a small booster bias or both, with the supply total shown before an attempt is run.
-     - The warm start of the schematic, and the supply row at all 21 conditions with the drivers, where attempt 5 gave at most 46.4 uA (ff_bcs, 125 C). The drivers draw current only while they switch. Not built yet: the booster's share, with unbuilt:case:flat_plateau.
+     - The warm start of the schematic, the supply split of the sizing study before attempts 6, 7 and 8, and the supply row at all 21 conditions, where attempt 8 gave at most SUPPLY8. Iref0 is 5 uA with a 2:1 mirror to M5, and the booster chain takes 6 uA. A probe that reset BOOST to IREF in phase 1 started each pulse at 11.3 uA, which had come down only to 10.4 uA after 80 ns at tt and 27 C, so BOOST keeps its own level in phase 1.
    * - D1
      - medium
      - The make waits for the sense, so part of the plateau goes to VCM at the start of every pulse, 1.68 % of the charge at ss_bcs and -40 C, which raises the peak ratio from 1.701 to 1.730.
@@ -137,3 +137,43 @@ Each finding of the design review of the plan is kept here with the case that sh
      - The output switch turns on when DPB falls, so DPB times the start of the pulse at 0.87 %/ns of the charge, while the plan named DP.
      - The pins table states that DPB and DNB time the start and must be gated by PHI2 like DP and DN.
      - The pins table of the manual of the DAC, and the steering bench, which moves DPB 50 ps either way at the ss corners and -40 C.
+   * - B1
+     - high
+     - The load current of the booster sets a1, so the noise of ML, MQ and M8 reaches OUTP five times over, the ratio of the M5 current to the booster current. On the first booster the plateau noise was 23.3 pA/rtHz at tt and 27 C, 23.1 at ss_wcs and -40 C and 22.2 at ff_wcs and 125 C, against 10.2 before the booster.
+     - MB, ML, MQ and M8 are stacks of units in series, and M2, M1 and M7 stacks of two, so that each device of the chain has more gate area at the same current (attempts 7 and 8). A differential booster that compares a1 with MIRROR, which the review proposed, is not built. The sizing study gives the noise floor of the single booster.
+     - The plateau_noise row at all 21 conditions, where attempt 8 gave at most NOISE8. The row stands in ``signoff/pending``.
+   * - B2
+     - high
+     - The offset of MB reaches a1 one for one. One hundred mismatch samples of the static plateau gave a difference between the halves of 4.0 % for one sigma at tt and 27 C and 4.65 % at ss_bcs and -40 C, against 2.9 % before the booster, and MB against M5 alone gave 3.8 %. Twenty samples of the pulse charge gave 8.3 % at ss_bcs and -40 C.
+     - MB is a stack of two by four units in attempts 7 and 8, four times the gate area of the first booster. Not built yet: the sensitivity table of the kept design and the halves bench.
+     - Not built yet: the halves row, unbuilt:bench:halves in ``signoff/pending``.
+   * - B3
+     - medium
+     - BOOST ran up towards VDD at about 3 mV/ns through the fall and into phase 1, to 0.70 to 1.17 V. a1 then followed the recharging top plate 72 to 122 mV above its set point, both M5 drew up to 85 uA into VCM at ff_wcs and -40 C, and the gates of M6 and MBC kicked IREF by -56 and +46 mV at ss_bcs and -40 C. The overshoot cost about 2.75 uA of supply, and moving the start of phase 2 by 1 ns moved the charge by 0.099 %/ns against 0.056 %/ns before.
+     - Attempt 8 clamps BOOST a pmos threshold above MIRROR with a stack of two pmos units. The cascode gates stay on IREF.
+     - The supply row at all 21 conditions, where attempt 8 gave at most SUPPLY8. The rest of the overshoot stands in ``signoff/pending`` as unbuilt:case:booster_recovery.
+   * - B4
+     - medium
+     - The loop through a1 had a phase margin of 37.3 degrees at ss_bcs and -40 C (44.5 at ss_wcs and 46.1 at sf, both at -40 C), and a step of 0.1 uA into BOOST overshot by 13 % and settled within 2 % only after 95 ns.
+     - None yet. The compensation stays at 7 MIM units, because more capacitance slows the recovery in phase 1 and adds to the droop at 125 C.
+     - The plateau_droop and steering_glitch rows at all 21 conditions. The margin stands in ``signoff/pending`` as unbuilt:case:booster_margin, with the capacitance of a1 after extraction.
+   * - B5
+     - medium
+     - The steering switch drops 240 mV at 10 uA at ss and -40 C, so M6 runs 84 mV below its saturation voltage and M5 sees 31 mV less drain voltage than M2 (plateau 9.666 uA). At ss_bcs and -40 C and 1.08 V the margin is -149 mV and the plateau 9.08 uA.
+     - None yet. M5 and MB still see equal drain voltages, which is what sets the plateau. The crossing at 1.08 V is run in the next issue.
+     - The plateau_current row at all 21 conditions, where attempt 8 gave PLATEAU8. Not built yet: the crossing run, unbuilt:run:crossings.
+   * - B6
+     - high
+     - The edge row fails at 125 C, 0.0767 %/ns at ff_bcs and 0.0549 %/ns at tt on the codes of attempt 5, and no code at ff_bcs holds both rows. The booster holds the plateau longer, but the fall from half the plateau to a tenth is unchanged, 32.6 against 32.8 ns at 27 C and 47.8 against 46.7 ns at 125 C.
+     - The fast tail of the next issue.
+     - The edge row at all 21 conditions and the trim window of each attempt. The row stands in ``signoff/pending``.
+   * - B7
+     - low
+     - The supply reached 47.6 uA at ff and 125 C, and 48.1 uA at code 4, about 2.75 uA of it from the overshoot of B3.
+     - The clamp of B3, and the supply split of the sizing study before each attempt.
+     - The supply row at all 21 conditions.
+   * - B8
+     - low
+     - The op deck of the sizing code still had M3 on IREF and no booster, and its Tlin was off by 33 %.
+     - The sizing code models the booster, M6, the stacks and the gate of MB in the load of a1, and checks the stack heights against the netlist.
+     - ``tests/sizing.test``, and the predicted and simulated times of the sizing study.

@@ -769,6 +769,141 @@ The supply split below is the static budget that ``make sizing`` prints, current
 
 The supply row also sees what the budget leaves out. The clamp current returns to VREF and counts a second time there. The drivers draw current while they switch. In phase 1 the booster comes back from near VDD, where the fall left BOOST, and a1 follows the recharging top plate about 90 mV above its set point for some 40 ns. M5 then carries up to 33 uA into VCM. On attempt 7 at tt and 27 C the pulse bench drew 25.8 uA from VDD, 16.1 uA from VCM and 2.3 uA into VREF, 44.2 uA in all against the 38 uA of the budget.
 
+Attempt 6, booster
+------------------
+
+The sixth attempt adds the booster to each half of attempt 5 (commit 9d8bee9): MB of two units at 2 uA on the cascode MBC, loaded by one pmos unit ML from BOOST_BIAS, 7 MIM units on BOOST, M5 on the cascode M6 of ten units, and Iref0 of 5 uA with M2 and M4 of five units. Every other size stays.
+
+The trim window of attempt 6, from ``make window`` on commit 9d8bee9, shows what the flat plateau buys. The peak row at -40 C now holds from ratios of 0.317 to 0.330 at 27 C, and the ss corners and sf have windows of 0.020 to 0.024. At ss_bcs the window is wider than one step plus the drift. The edge row at 125 C still holds at no code at ff_bcs (0.0501 %/ns at code 0) and ff_wcs (0.0631 %/ns at code 0), and at fs only up to 0.312.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low boundary
+     - high boundary
+     - window
+     - trim step
+     - drift
+     - wider than step plus drift
+   * - tt
+     - 0.3299
+     - 0.3280
+     - -0.0019
+     - 0.0071
+     - 0.0190
+     - no
+   * - ss_wcs
+     - 0.3183
+     - 0.3412
+     - 0.0230
+     - 0.0076
+     - 0.0158
+     - no
+   * - ff_bcs
+     - 0.3299
+     - none
+     - none
+     - 0.0067
+     - 0.0264
+     - no
+   * - ss_bcs
+     - 0.3171
+     - 0.3407
+     - 0.0236
+     - 0.0063
+     - 0.0162
+     - yes
+   * - ff_wcs
+     - 0.3303
+     - none
+     - none
+     - 0.0080
+     - 0.0247
+     - no
+   * - sf
+     - 0.3181
+     - 0.3377
+     - 0.0196
+     - 0.0073
+     - 0.0174
+     - no
+   * - fs
+     - 0.3302
+     - 0.3120
+     - -0.0182
+     - 0.0071
+     - 0.0217
+     - no
+
+The target is midway between the greatest low boundary, 0.3303 at ff_wcs, and the least high one, 0.3120 at fs, 0.321. The trim search chose 4 at tt, 0 at ss_wcs, 9 at ff_bcs, 9 at ss_bcs, 1 at ff_wcs, 3 at sf and 5 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit f844de7, which took 23 min 31 s of wall time beside two window sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0056
+     - 0.0675
+     - 0.0680 at ff_bcs, 125 C
+   * - peak_current
+     - 1.6
+     - 1.57
+     - 1.44
+     - 1.65 at tt, -40 C
+   * - plateau_noise
+     - 6 pA/rtHz
+     - 23.11
+     - 22.25
+     - 23.74 at fs, -40 C
+   * - supply_current
+     - 50 uA
+     - 40.9
+     - 47.7
+     - 47.7 at ff_wcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 9.49
+     - 9.91
+     - 9.48 at ss_wcs, -40 C to 9.92 at ff_bcs, 125 C
+   * - plateau_droop (project)
+     - 2 %
+     - 1.56
+     - 2.24
+     - 3.00 at ss_wcs, -40 C
+   * - steering_glitch (project)
+     - 1.03
+     - 0.991
+     - 1.006
+     - 1.051 at tt, -40 C
+   * - clamp_charge (project)
+     - at least 0.55 pC
+     - 0.469
+     - 1.373
+     - 0.469 at ss_bcs, -40 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 0.76
+     - 9.67
+     - 9.73 at ff_bcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 1.57
+     - not run
+     - 1.60 at ss_wcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 1.57
+     - not run
+     - 1.61 at ss_wcs, -40 C
+
+The booster flattens the plateau. The peak ratio falls from 1.71 to 1.65 at the worst condition and holds at 15 of 21. The plateau current runs from 9.48 to 9.92 uA, against 9.53 to 12.13 uA, and misses by 0.02 uA at both ss corners at -40 C. The droop row holds at 13 of 21 conditions. It misses at six corners at 125 C (2.10 to 2.74 %), where gm of MB is lowest and the current into the compensation capacitor sets a1 furthest below its set point, and at ss_wcs and -40 C (3.00 %) and ss_bcs and 27 C (2.38 %). The glitch row misses at seven conditions, worst 1.051 at tt and -40 C, because ten units of M6 add charge to the drain node of the steering pair. The clamp row misses at both ss corners at -40 C (0.469 pC at ss_bcs), because the charging source of 10 uA leaves little over what the longer pulse of the higher target takes. The noise rises from 10.74 to 23.74 pA/rtHz, as the section on the flat plateau explains, and the edge row still misses at ff_bcs, ff_wcs and fs at 125 C.
+
 Kept design
 -----------
 
