@@ -56,24 +56,29 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set samples [match_samples]
 
+# the tiled mirror and pair take their unit counts from the DAC's parameters
+set units [lofts::read_params [file join $root dac ssi_dac_params.spice]]
+set reference_units [dict get $units m2_units]
+set branch_units [dict get $units m1_units]
+
 # current error per mV is gm/Id, 18.1 /V for the unit at 1 uA, tt and 27 C (make unit)
 set gm_id 18.1
 
 # sample sigma of 30 runs is within about 13 % of the true one, so 30 % still catches a factor of 2
-test match-mirror-hand {the mirror's sigma matches M1 of 5 units against M2 of 10} -body {
-    set hand [expr {$gm_id * 1e-3 * [unit_sigma_mv] * sqrt(1.0 / 5 + 1.0 / 10) * 100}]
+test match-mirror-hand {the mirror's sigma matches M1 against M2 by their unit counts} -body {
+    set hand [expr {$gm_id * 1e-3 * [unit_sigma_mv] * sqrt(1.0 / $branch_units + 1.0 / $reference_units) * 100}]
     set ratio [expr {[sigma [dict get $samples mirror_pct]] / $hand}]
     expr {abs($ratio - 1) < 0.3 ? "within" : "off by ratio $ratio"}
 } -result within
 
 test match-mirror-n-hand {half N's sigma matches the same hand figure} -body {
-    set hand [expr {$gm_id * 1e-3 * [unit_sigma_mv] * sqrt(1.0 / 5 + 1.0 / 10) * 100}]
+    set hand [expr {$gm_id * 1e-3 * [unit_sigma_mv] * sqrt(1.0 / $branch_units + 1.0 / $reference_units) * 100}]
     set ratio [expr {[sigma [dict get $samples mirror_n_pct]] / $hand}]
     expr {abs($ratio - 1) < 0.3 ? "within" : "off by ratio $ratio"}
 } -result within
 
-test match-pair-hand {the pair's sigma matches two devices of 5 units} -body {
-    set hand [expr {$gm_id * 1e-3 * [unit_sigma_mv] * sqrt(2.0 / 5) * 100}]
+test match-pair-hand {the pair's sigma matches two devices of the branch's unit count} -body {
+    set hand [expr {$gm_id * 1e-3 * [unit_sigma_mv] * sqrt(2.0 / $branch_units) * 100}]
     set ratio [expr {[sigma [dict get $samples pair_pct]] / $hand}]
     expr {abs($ratio - 1) < 0.3 ? "within" : "off by ratio $ratio"}
 } -result within
@@ -90,7 +95,7 @@ proc one_sample {seed} {
         lappend deck ".include [file join $::root build spice $cell.spice]"
     }
     set probes {}
-    foreach {instance units} {xmirror.xm2 10 xmirror.xm1p 5 xpair.xa 5 xpair.xb 5} {
+    foreach {instance units} [list xmirror.xm2 $::reference_units xmirror.xm1p $::branch_units xpair.xa $::branch_units xpair.xb $::branch_units] {
         for {set unit 1} {$unit <= $units} {incr unit} {
             foreach parameter {delvto factuo gm ids} {
                 lappend probes "print @n.${instance}_$unit.xm.nsg13_lv_nmos\[$parameter\]"
@@ -142,13 +147,13 @@ set one [one_sample 7]
 
 # the mirror's own error at nominal is about 0.3 %, so the bound is a fifth of the figure plus that
 test match-mirror-one {half P's figure of one sample matches the drawn thresholds of M2 and M1P} -body {
-    set hand [hand_pct $one xmirror.xm2 10 xmirror.xm1p 5]
+    set hand [hand_pct $one xmirror.xm2 $reference_units xmirror.xm1p $branch_units]
     set figure [dict get $one mirror_pct]
     expr {abs($figure - $hand) < 0.2 * abs($hand) + 0.3 ? "within" : "figure $figure against $hand by hand"}
 } -result within
 
 test match-pair-one {the pair's figure of one sample matches the drawn thresholds of A and B} -body {
-    set hand [hand_pct $one xpair.xa 5 xpair.xb 5]
+    set hand [hand_pct $one xpair.xa $branch_units xpair.xb $branch_units]
     set figure [dict get $one pair_pct]
     expr {abs($figure - $hand) < 0.2 * abs($hand) + 0.1 ? "within" : "figure $figure against $hand by hand"}
 } -result within
