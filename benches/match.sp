@@ -14,7 +14,7 @@ VDRAINN drainn 0 0.6
 XMIRROR iref mirror 0 topp a1p drainp topn a1n drainn lofts_mirror_dac
 
 * pair with A diode-connected at the current of its units and B held at the same gate and drain voltage
-IPAIR vdd da 5u
+IPAIR vdd da {m1_units*1u}
 EPAIR copy 0 da 0 1
 VPAIR copy db 0
 XPAIR da db da 0 0 lofts_pair_n5
@@ -25,7 +25,7 @@ let iref = 10e-6
 let drawn = m1_units / m2_units
 let mirror_p = -i(vtopp) / (drawn * iref)
 let mirror_n = -i(vtopn) / (drawn * iref)
-let pair_a = 5e-6
+let pair_a = m1_units * 1e-6
 let pair_b = i(vpair)
 let mirror_pct = (mirror_p - 1) * 100
 let mirror_n_pct = (mirror_n - 1) * 100

@@ -133,7 +133,7 @@ Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitive
    * - lofts_mirror_dac
      - cascode mirror
      - p
-     - the DAC's mirror, M2 and M4 of 10 units, M1 and M3 of 5 and M5 of 10 in each half
+     - the DAC's mirror with the unit counts of its parameters, M2 of 10 units and M4 of 5, M1 of 10, M3 of 5 and M5 of 10 in each half, all in parallel where the DAC stacks M2 and M1 two high
    * - lofts_pair_n2
      - interdigitated pair
      - p
@@ -141,7 +141,7 @@ Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitive
    * - lofts_pair_n5
      - interdigitated pair
      - p
-     - two nfet devices of 5 units each, the size of M1, measured by the match bench
+     - two nfet devices of m1_units each, 10 units, measured by the match bench
    * - lofts_pair_p2
      - interdigitated pair
      - n
@@ -245,7 +245,7 @@ Guard-ring check
 Match bench
 -----------
 
-``benches/match.sp`` is the fixed-seed Monte Carlo of the library's two binding rows. Each run is one mismatch sample and one operating point. lofts_mirror_dac takes 10 uA into IREF, with TOPP and TOPN held at 0.75 V, the plateau level of the top plate, and DRAINP and DRAINN at 0.6 V, the dump level. ``mirror_pct`` is the current into TOPP over the drawn share of Iref0, m1_units over m2_units, less one, in percent, and ``mirror_n_pct`` the same for TOPN, printed beside it because the row takes one value a sample. In lofts_pair_n5 device A is diode-connected at 5 uA, 1 uA a unit, and a voltage source holds the drain of B at the drain voltage of A. ``pair_pct`` is the difference of the two drain currents over their mean, in percent. The rows hold abs(mean) + 3 sigma of 30 samples within 2 % at tt, ss_wcs and ff_bcs, each at -40, 27 and 125 C.
+``benches/match.sp`` is the fixed-seed Monte Carlo of the library's two binding rows. Each run is one mismatch sample and one operating point. lofts_mirror_dac takes 10 uA into IREF, with TOPP and TOPN held at 0.75 V, the plateau level of the top plate, and DRAINP and DRAINN at 0.6 V, the dump level. ``mirror_pct`` is the current into TOPP over the drawn share of Iref0, m1_units over m2_units, less one, in percent, and ``mirror_n_pct`` the same for TOPN, printed beside it because the row takes one value a sample. In lofts_pair_n5 device A is diode-connected at 1 uA a unit, and a voltage source holds the drain of B at the drain voltage of A. ``pair_pct`` is the difference of the two drain currents over their mean, in percent. The rows hold abs(mean) + 3 sigma of 30 samples within 2 % at tt, ss_wcs and ff_bcs, each at -40, 27 and 125 C.
 
 The kit gives each unit a threshold spread of 3.9 mV um over the root of its gate area, 1.95 mV for the 2 um by 2 um unit, and a current factor spread that adds less than 0.2 %. Times the unit's gm/Id of 18.1 /V at 1 uA, tt and 27 C, the hand sigma is 1.93 % for the mirror (5 units against 10) and 2.23 % for the pair (5 units against 5). ``tests/match.test`` runs the bench with 30 samples on the schematic at tt and 27 C through ``signoff sim`` and wants the sigma of each figure within 30 % of the hand figure. One such run gave 1.58 % for half P, 1.92 % for half N and 2.37 % for the pair. A sigma does not show a swapped sense, so the same test also runs the bench deck once in ngspice with the kit's mismatch models and a fixed seed, prints the threshold shift and current factor that the kit drew for every unit of M2, M1P, A and B, and computes each figure of that sample by hand as gm/Id times the difference of the mean threshold shifts plus the difference of the mean current factors. With seed 7 the bench gave -1.18 % for half P against -1.41 % by hand, whose gap is the mirror's own error of about 0.3 % at nominal, and -0.46 % for the pair against -0.43 %.
 
