@@ -247,7 +247,7 @@ Match bench
 
 ``benches/match.sp`` is the fixed-seed Monte Carlo of the library's two binding rows. Each run is one mismatch sample and one operating point. lofts_mirror_dac takes 10 uA into IREF, with TOPP and TOPN held at 0.75 V, the plateau level of the top plate, and DRAINP and DRAINN at 0.6 V, the dump level. ``mirror_pct`` is the current into TOPP over the drawn share of Iref0, m1_units over m2_units, less one, in percent, and ``mirror_n_pct`` the same for TOPN, printed beside it because the row takes one value a sample. In lofts_pair_n5 device A is diode-connected at 1 uA a unit, and a voltage source holds the drain of B at the drain voltage of A. ``pair_pct`` is the difference of the two drain currents over their mean, in percent. The rows hold abs(mean) + 3 sigma of 30 samples within 2 % at tt, ss_wcs and ff_bcs, each at -40, 27 and 125 C.
 
-The kit gives each unit a threshold spread of 3.9 mV um over the root of its gate area, 1.95 mV for the 2 um by 2 um unit, and a current factor spread that adds less than 0.2 %. Times the unit's gm/Id of 18.1 /V at 1 uA, tt and 27 C, the hand sigma is 1.93 % for the mirror (5 units against 10) and 2.23 % for the pair (5 units against 5). ``tests/match.test`` runs the bench with 30 samples on the schematic at tt and 27 C through ``signoff sim`` and wants the sigma of each figure within 30 % of the hand figure. One such run gave 1.58 % for half P, 1.92 % for half N and 2.37 % for the pair. A sigma does not show a swapped sense, so the same test also runs the bench deck once in ngspice with the kit's mismatch models and a fixed seed, prints the threshold shift and current factor that the kit drew for every unit of M2, M1P, A and B, and computes each figure of that sample by hand as gm/Id times the difference of the mean threshold shifts plus the difference of the mean current factors. With seed 7 the bench gave -1.18 % for half P against -1.41 % by hand, whose gap is the mirror's own error of about 0.3 % at nominal, and -0.46 % for the pair against -0.43 %.
+The kit gives each unit a threshold spread of 3.9 mV um over the root of its gate area, 1.95 mV for the 2 um by 2 um unit, and a current factor spread that adds less than 0.2 %. Times the unit's gm/Id of 18.1 /V at 1 uA, tt and 27 C, the hand sigma is 1.58 % for the mirror (10 units against 10) and 1.58 % for the pair (10 units against 10), the counts that ``tests/match.test`` reads from the DAC's parameters. ``tests/match.test`` runs the bench with 30 samples on the schematic at tt and 27 C through ``signoff sim`` and wants the sigma of each figure within 30 % of the hand figure. With M1 of 5 units, before the stacks of attempt 8, one such run gave 1.58 % for half P, 1.92 % for half N and 2.37 % for the pair against 1.93 % and 2.23 % by hand. A sigma does not show a swapped sense, so the same test also runs the bench deck once in ngspice with the kit's mismatch models and a fixed seed, prints the threshold shift and current factor that the kit drew for every unit of M2, M1P, A and B, and computes each figure of that sample by hand as gm/Id times the difference of the mean threshold shifts plus the difference of the mean current factors. With seed 7 and those counts the bench gave -1.18 % for half P against -1.41 % by hand, whose gap is the mirror's own error of about 0.3 % at nominal, and -0.46 % for the pair against -0.43 %.
 
 Both rows miss with the 2 um by 2 um unit. ``signoff run signoff/lofts.toml`` at the commit that added the mirror's gate line gave these worst figures on the extracted cells.
 
