@@ -5,10 +5,11 @@ namespace eval lofts::trim {
 
     # the ratio is the mean OUTP current with DP every period over the static plateau, which a user
     # can measure on the pins. The target comes from the trim window of the sizing study (make window).
-    # With attempt 6 the edge row holds at no code at ff_bcs and ff_wcs, so the target sits midway
-    # between the greatest low boundary, 0.3303 at ff_wcs, and the least high one, 0.3120 at fs.
+    # With attempt 8 the edge row holds at no code at ff_bcs and ff_wcs. Midway between the greatest
+    # low boundary, 0.3302 at ss_wcs, and the least high one, 0.2998 at fs, lies 0.315, below the
+    # ratio of code 0 at ss_wcs, so the target is the nearest that every corner reaches.
     variable inputs {
-        target 0.321
+        target 0.331
         temperature 27
         vdd 1.2
         limits signoff/ssi_dac.limits.toml
