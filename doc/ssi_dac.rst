@@ -8,13 +8,15 @@ Circuit
 
 The schematic is ``dac/ssi_dac.spice``. Every size comes from ``dac/ssi_dac_params.spice``, which the sizing code writes and which the layout procedures will read.
 
-Both halves share the reference stack M2/M4. IREF sinks Iref0 of 5 uA into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 on its cascode M6, a booster of node a1, its charging circuit and a steering pair. M1 has as many units as M2, so Iref1 equals Iref0, and M5 has twice the units of M2.
+Both halves share the reference stack M2/M4. IREF sinks Iref0 of 5 uA into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 on its cascode M6, a booster of node a1, its charging circuit and a steering pair. M1 has the W/L of M2, so Iref1 equals Iref0, and M5 has twice the W/L of M2.
 
-In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source is mirrored from Iref0 through XM7 and XMP and gives twice Iref1. The clamp XMR, a diode-connected replica of M5 whose source reaches VREF through an nmos switch, takes what M1/M3 leave over. TOP therefore charges to VREF plus the gate voltage of a replica of M5, and the swing of TOP follows VREF rather than the process and temperature of M5. M1/M3 draw Iref1 throughout phase 1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 and the clamp switch open and C discharges through M3 and M1.
+Several devices are stacks of 2 um by 2 um units in series, which act as longer devices with more gate area and less flicker noise. M2, M1, M7, M8, MB and the clamp of BOOST are two units high, and ML and MQ four high. A stack of k units in series with m in parallel has the W/L of m/k units, and ``dac/ssi_dac_params.spice`` gives m.
 
-The booster holds a1 while TOP falls. Its input MB has its gate on a1 and stands on the cascode MBC, and its load ML drives BOOST, the gate of M3. MB runs at the current density of M2, so the loop sets a1 to the gate voltage of M2, and M5 carries twice Iref0. As TOP falls, the booster raises the gate of M3 by the few mV that the finite output resistance of M3 needs. Once TOP comes within the saturation voltage of M3 above a1, BOOST can no longer hold a1, a1 follows TOP down and M5 turns off. A MIM capacitor XCB on BOOST makes that node the dominant pole of the loop. Without it the loop through a1 rang for some 100 ns after each phase edge. The cascodes M6 and MBC have their gates on IREF, so M5 and MB both see about the drain voltage of M2, and the plateau follows Iref0 at every corner rather than the drop of the steering switch.
+In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source is mirrored from Iref0 through XM7 and XMP and gives 11 uA, 2.2 times Iref1. The clamp XMR, a diode-connected replica of M5 whose source reaches VREF through an nmos switch, takes what M1/M3 leave over. TOP therefore charges to VREF plus the gate voltage of a replica of M5, and the swing of TOP follows VREF rather than the process and temperature of M5. M1/M3 draw Iref1 throughout phase 1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 and the clamp switch open and C discharges through M3 and M1.
 
-The booster loads are fed from a bias line of their own, BOOST_BIAS. M8, cascoded by M9, mirrors M2 into the pmos diode MQ, and each ML mirrors MQ. PBIAS, the bias of the charging sources, would not serve, because the charging switches kick it by about 50 mV at every phase edge. MB, ML, M8 and MQ are stacks of units in series, two high for the nmos devices and four high for the pmos devices, which act as longer devices with less flicker noise.
+The booster holds a1 while TOP falls. Its input MB has its gate on a1 and stands on the cascode MBC, and its load ML drives BOOST, the gate of M3. MB runs at the current density of M5, so the loop sets a1 where M5 carries five times the load current, 10 uA. The plateau is therefore set by MB and its load current, which M8 copies from M2. As TOP falls, the booster raises the gate of M3 by the few mV that the finite output resistance of M3 needs. Once TOP comes within the saturation voltage of M3 above a1, BOOST can no longer hold a1, a1 follows TOP down and M5 turns off. A MIM capacitor XCB on BOOST makes that node the dominant pole of the loop. Without it the loop through a1 rang for some 100 ns after each phase edge. A stack of two pmos units from BOOST to VSS with its gates on MIRROR clamps BOOST about a pmos threshold above MIRROR, so that BOOST does not run up towards VDD during the fall, from where it would let a1 overshoot when phase 1 recharges TOP. The cascodes M6 and MBC have their gates on IREF and run at the same current density, so M5 and MB see the same drain voltage, and the plateau does not follow the drop of the steering switch. That density is twice that of M4, so their drains sit a little below the drain of M2.
+
+The booster loads are fed from a bias line of their own, BOOST_BIAS. M8, cascoded by M9 at the density of M4, mirrors M2 into the pmos diode MQ, and each ML mirrors MQ. PBIAS, the bias of the charging sources, would not serve, because the charging switches kick it by about 50 mV at every phase edge.
 
 The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement.
 
@@ -75,7 +77,7 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - Q is the integral of the OUTP current over the measured period. The peak is the greatest raw OUTP current, switching glitches included. The residual and edge current are read one edge time before the phase-end edge starts. The supply is the sum of the average currents from VDD, VREF and VCM, and IREF is fed from VDD. The plateau is the mean output current from 20 ns to 60 ns into phase 2. The start and early currents are read 0.2 ns and 1 ns into phase 2. The glitch ratio is the greatest current of the first 8 ns of phase 2 over the current 10 ns into phase 2, after the drivers have settled. The clamp charge is the charge that flows into VREF over the phase 1 before the measured phase 2, from the clamps of both halves. The droop is the greatest move of the output current, either way, from its value 20 ns into phase 2, over a span that ends 20 ns before the current first falls below 90 % of that value. plateau_end_ns gives the end of that span, counted from the start of phase 2, and the figure fails when the span is empty or the current never falls.
    * - jitter
      - dq_per_ns_pct, edge_dq_fc, edge_current_fc
-     - Three runs with PHI2, DP, DPB and the following PHI1 edge moved by -1, 0 and +1 ns, at reltol 1e-5 and chgtol 1e-18. The worse of the two charge changes over the nominal charge.
+     - Three runs with PHI2, DP, DPB and the following PHI1 edge moved by -1, 0 and +1 ns, at reltol 1e-5 and chgtol 1e-18 with a 1 ns step limit. The worse of the two charge changes over the nominal charge.
    * - steering
      - peak_ratio_early, peak_ratio_late
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
@@ -132,7 +134,7 @@ The sizing study gives the reasoning behind the limits of the last two rows.
 Trim
 ----
 
-The trim code of a chip is chosen at 27 C from two currents that can be measured on its pins. The first is the static plateau, the OUTP current with PHI1 and DP held high, so that S1 holds the top plate at the charging level and M5 runs at the start of its plateau (``benches/static.sp``). The second is the mean OUTP current with DP pulsing in every period. Their ratio is the effective width of the pulse over Ts. The code whose ratio lies nearest the target of 0.305 is kept, the lower of two that tie. The target comes from the trim window of the sizing study. The ratio grows with the code, so the trim search ``dac/trim.tcl`` (``make trim``) measures the codes 0 and 15 and then bisects, six runs at each of the seven process and capacitor corners. It fails if the target lies outside the ratios of codes 0 and 15. It writes ``build/trim/trim_table.txt``, and sign-off compares that table with the committed ``dac/trim_table.txt``. A chip's user can apply the same procedure with an ammeter on OUTP.
+The trim code of a chip is chosen at 27 C from two currents that can be measured on its pins. The first is the static plateau, the OUTP current with PHI1 and DP held high, so that S1 holds the top plate at the charging level and M5 runs at the start of its plateau (``benches/static.sp``). The second is the mean OUTP current with DP pulsing in every period. Their ratio is the effective width of the pulse over Ts. The code whose ratio lies nearest the target of 0.331 is kept, the lower of two that tie. The target comes from the trim window of the sizing study, and it is the lowest ratio that the codes reach at ss_wcs. The trim search and the window measure the mean current with ``benches/charge.sp``, the pulse deck with a 1 ns step limit at reltol 1e-4, which gives the charge within 0.002 % of the pulse bench in a quarter of its time. The ratio grows with the code, so the trim search ``dac/trim.tcl`` (``make trim``) measures the codes 0 and 15 and then bisects, six runs of the charge deck at each of the seven process and capacitor corners. It fails if the target lies outside the ratios of codes 0 and 15. It writes ``build/trim/trim_table.txt``, and sign-off compares that table with the committed ``dac/trim_table.txt``. A chip's user can apply the same procedure with an ammeter on OUTP.
 
 Cross-checks
 ------------

@@ -904,6 +904,141 @@ The target is midway between the greatest low boundary, 0.3303 at ff_wcs, and th
 
 The booster flattens the plateau. The peak ratio falls from 1.71 to 1.65 at the worst condition and holds at 15 of 21. The plateau current runs from 9.48 to 9.92 uA, against 9.53 to 12.13 uA, and misses by 0.02 uA at both ss corners at -40 C. The droop row holds at 13 of 21 conditions. It misses at six corners at 125 C (2.10 to 2.74 %), where gm of MB is lowest and the current into the compensation capacitor sets a1 furthest below its set point, and at ss_wcs and -40 C (3.00 %) and ss_bcs and 27 C (2.38 %). The glitch row misses at seven conditions, worst 1.051 at tt and -40 C, because ten units of M6 add charge to the drain node of the steering pair. The clamp row misses at both ss corners at -40 C (0.469 pC at ss_bcs), because the charging source of 10 uA leaves little over what the longer pulse of the higher target takes. The noise rises from 10.74 to 23.74 pA/rtHz, as the section on the flat plateau explains, and the edge row still misses at ff_bcs, ff_wcs and fs at 125 C.
 
+Attempt 7, stacked booster chain
+--------------------------------
+
+The seventh attempt builds the devices of the booster chain as stacks of units in series, which act as longer devices with more gate area at the same current. MB and M8 are two units high and four wide, W/L of two units at 2 uA, and ML and MQ four high and four wide, W/L of one pmos unit at 2 uA. M6 has five units and MBC one, so that both run at 2 uA a unit. Every other size stays as in attempt 6 (commit 51cb574). On the noise bench at tt and 27 C, a probe of this schematic gave 12.35 pA/rtHz, from M2 6.1, MB 5.5, M8 5.5, M5 4.3, ML 4.3 and MQ 4.3.
+
+The trim window of attempt 7, from ``make window`` on commit 51cb574, is much like that of attempt 6. The peak row at -40 C holds from 0.318 to 0.330, the edge row at 125 C holds at no code at ff_bcs (0.0510 %/ns at code 0) and ff_wcs (0.0670 %/ns at code 0), and at fs only up to 0.306.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low boundary
+     - high boundary
+     - window
+     - trim step
+     - drift
+     - wider than step plus drift
+   * - tt
+     - 0.3300
+     - 0.3228
+     - -0.0072
+     - 0.0071
+     - 0.0196
+     - no
+   * - ss_wcs
+     - 0.3195
+     - 0.3371
+     - 0.0176
+     - 0.0074
+     - 0.0147
+     - no
+   * - ff_bcs
+     - 0.3278
+     - none
+     - none
+     - 0.0066
+     - 0.0287
+     - no
+   * - ss_bcs
+     - 0.3178
+     - 0.3372
+     - 0.0194
+     - 0.0061
+     - 0.0152
+     - no
+   * - ff_wcs
+     - 0.3278
+     - none
+     - none
+     - 0.0079
+     - 0.0256
+     - no
+   * - sf
+     - 0.3299
+     - 0.3330
+     - 0.0031
+     - 0.0072
+     - 0.0177
+     - no
+   * - fs
+     - 0.3284
+     - 0.3062
+     - -0.0222
+     - 0.0071
+     - 0.0223
+     - no
+
+Midway between the greatest low boundary, 0.3300 at tt, and the least high one, 0.3062 at fs, lies 0.318, below the ratio of code 0 at ss_wcs (0.3195), where the trim search stops. The target is therefore 0.320, the nearest that every corner reaches. The trim search chose 4 at tt, 0 at ss_wcs, 8 at ff_bcs, 8 at ss_bcs, 0 at ff_wcs, 3 at sf and 4 at fs. The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 6f98be2, 17 min 14 s of wall time beside the window sweep of attempt 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0051
+     - 0.0670
+     - 0.0684 at ff_bcs, 125 C
+   * - peak_current
+     - 1.6
+     - 1.59
+     - 1.48
+     - 1.66 at fs, -40 C
+   * - plateau_noise
+     - 6 pA/rtHz
+     - 12.53
+     - 11.54
+     - 12.69 at tt, -40 C
+   * - supply_current
+     - 50 uA
+     - 41.1
+     - 47.4
+     - 47.4 at ff_wcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 9.53
+     - 9.66
+     - 9.49 at ss_wcs, -40 C to 9.73 at ff_bcs, 125 C
+   * - plateau_droop (project)
+     - 2 %
+     - 1.29
+     - 0.96
+     - 2.38 at ff_bcs, 125 C
+   * - steering_glitch (project)
+     - 1.03
+     - 1.007
+     - 1.029
+     - 1.050 at tt, -40 C
+   * - clamp_charge (project)
+     - at least 0.55 pC
+     - 0.541
+     - 1.373
+     - 0.541 at ss_bcs, -40 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 0.67
+     - 9.30
+     - 9.81 at ff_bcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 1.59
+     - not run
+     - 1.59 at ss_bcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 1.59
+     - not run
+     - 1.59 at ss_bcs, -40 C
+
+The stacks halve the noise of attempt 6, to 11.54 to 12.69 pA/rtHz, still above the 10.74 of attempt 5. The droop row now holds at 20 of 21 conditions and misses at ff_bcs and 125 C (2.38 %). The peak ratio misses at seven conditions, worst 1.66 at fs and -40 C, because the target sits lower than the peak row wants at -40 C. The glitch row misses at ten conditions, worst 1.050 at tt and -40 C, so the smaller M6 does not cure it. In the probe waveforms of attempt 6 at tt and 27 C the current rose to 10.21 uA 6.5 ns into phase 2, after the VCM switch opened, and sank to 9.88 uA by 10 ns. The clamp row misses by 0.01 pC at both ss corners at -40 C, and the plateau current by 0.01 uA at ss_wcs and -40 C.
+
 Kept design
 -----------
 
