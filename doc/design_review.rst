@@ -16,7 +16,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - high
      - With a fixed charging level no C meets the peak row at ss_bcs and -40 C and the edge row at ff_wcs and 125 C. Trimmed at 27 C, the charge still grows 6 to 7 % from -40 to 125 C.
      - Trim units in the MIM array, a charging level that tracks the plateau gate voltage, a steep turn-off of M5 and a small load on a1.
-     - The trim search from pin measurements and its table, the tracking charging level, the pulse and jitter rows at all 21 conditions on the schematic, and four attempts recorded in the sizing study. The window is not closed, and the peak and edge rows stand in the pending list. Not built yet: the crossing run.
+     - The trim search from pin measurements and its table, the tracking charging level, the pulse and jitter rows at all 21 conditions on the schematic, and eight attempts recorded in the sizing study. The window is not closed, and the peak and edge rows stand in the pending list. Not built yet: the crossing run.
    * - R2
      - high
      - The matching budget left out M3 and the path by which M1 also lowers the plateau. 100 um2 devices give 2.9 to 3.2 % against the 3 % row.
@@ -86,17 +86,17 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - The charging source gives 2 Iref1 and M1 takes Iref1 in both phases, so the clamp conducts only through the slack of M1 leaving saturation late in phase 2. The margin is not designed.
      - The pulse bench prints the charge that the clamps return to VREF in each phase 1, and a project row holds it above a stated minimum at every condition.
-     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, where attempt 5 gave at least 0.734 pC (ss_bcs, -40 C), and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. Not built yet: the same figure in the Monte Carlo of the halves bench.
+     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, where attempt 8 gave at least 0.982 pC (ss_bcs, -40 C) with a charging source of 11 uA, and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. Not built yet: the same figure in the Monte Carlo of the halves bench.
    * - W2
      - high
      - A window narrower than one trim step plus the drift from 27 C cannot be hit. Near the hot end the edge figure moves about four times as fast as the pulse width.
      - The study prints the window at every process and capacitor corner beside the trim step and the drift, and a design is kept only where the window is wider than both. Otherwise the trim gets a fifth bit of 1 % steps.
-     - The trim window of the sizing study (``make window``, ``dac/window_table.txt``) and ``tests/window.test``. With attempt 5 no corner has a window wider than the step plus the drift, and the corners do not overlap. The fifth bit stands in ``signoff/pending`` as unbuilt:case:trim_fifth_bit until the window opens.
+     - The trim window of the sizing study (``make window``, ``dac/window_table.txt``) and ``tests/window.test``. With attempt 8 only ss_bcs has a window wider than the step plus the drift, and the corners do not overlap. The fifth bit stands in ``signoff/pending`` as unbuilt:case:trim_fifth_bit until the window opens.
    * - W3
      - high
      - A booster on a1 loads the fall and adds its offset to the mismatch. An input sized for the mismatch budget takes the hot edge figure to about 0.08 %/ns.
      - The booster's input gate enters the a1 load of the sizing code and its offset the mismatch budget, and the study compares it with units at a lower gm/Id.
-     - The gate of MB in Tlin of the sizing code (``tests/sizing.test``), and the comparison with units of 2 um by 8 um in the sizing study, which met the noise row but drooped by 4.7 to 5.9 % and fell too slowly for C of more than 17 MIM units. The fall from half the plateau to a tenth took 33.5 ns against 32.8 ns without the booster at tt and 27 C, 25.7 against 26.8 ns at ss_bcs and -40 C and 51.0 against 53.3 ns at ff_wcs and 125 C (attempt 7 against attempt 5 at the trim codes of attempt 5). The plateau_droop row at all 21 conditions, where attempt 8 gave at most DROOP8. Not built yet: the offset of MB in the sensitivity table of the kept design and the halves row.
+     - The gate of MB in Tlin of the sizing code (``tests/sizing.test``), and the comparison with units of 2 um by 8 um in the sizing study, which met the noise row but drooped by 4.7 to 5.9 % and fell too slowly for C of more than 17 MIM units. The fall from half the plateau to a tenth took 33.5 ns against 32.8 ns without the booster at tt and 27 C, 25.7 against 26.8 ns at ss_bcs and -40 C and 51.0 against 53.3 ns at ff_wcs and 125 C (attempt 7 against attempt 5 at the trim codes of attempt 5). The plateau_droop row at all 21 conditions, where attempt 8 gave at most 1.98 % (sf, 125 C). Not built yet: the offset of MB in the sensitivity table of the kept design and the halves row.
    * - W4
      - high
      - The drop of the 0.3/0.13 um clamp switch is part of the charging level and spreads it by about 6 mV per half, 4.3 % on the halves row.
@@ -106,12 +106,12 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - Opening M5's path in phase 1 costs a spike near 25 uA, and lowering a1 in phase 1 a slow start that loses about 5 % of the charge.
      - The warm start stays, and the booster and drivers are paid for by Iref0 of 5 uA, a small booster bias or both, with the supply total shown before an attempt is run.
-     - The warm start of the schematic, the supply split of the sizing study before attempts 6, 7 and 8, and the supply row at all 21 conditions, where attempt 8 gave at most SUPPLY8. Iref0 is 5 uA with a 2:1 mirror to M5, and the booster chain takes 6 uA. A probe that reset BOOST to IREF in phase 1 started each pulse at 11.3 uA, which had come down only to 10.4 uA after 80 ns at tt and 27 C, so BOOST keeps its own level in phase 1.
+     - The warm start of the schematic, the supply split of the sizing study before attempts 6, 7 and 8, and the supply row at all 21 conditions, where attempt 8 gave at most 49.1 uA (ff_wcs, 125 C). Iref0 is 5 uA with a 2:1 mirror to M5, and the booster chain takes 6 uA. A probe that reset BOOST to IREF in phase 1 started each pulse at 11.3 uA, which had come down only to 10.4 uA after 80 ns at tt and 27 C, so BOOST keeps its own level in phase 1.
    * - D1
      - medium
      - The make waits for the sense, so part of the plateau goes to VCM at the start of every pulse, 1.68 % of the charge at ss_bcs and -40 C, which raises the peak ratio from 1.701 to 1.730.
      - None yet. A sense that released the VCM switch near 1.0 V gave glitch ratios of 1.09 to 1.17 at tt and 27 C in the probes of the driver, and the sense that replaced the first one after D2 and D3 waits longer. The trim takes up the constant part of the loss.
-     - The peak and steering_glitch rows at all 21 conditions, where attempt 5 gave a peak ratio of at most 1.71 and a glitch ratio of at most 1.020, and the make delay of ``make driver``. The open part stands in ``signoff/pending`` as unbuilt:case:driver_make_delay.
+     - The peak and steering_glitch rows at all 21 conditions, where attempt 5 gave a peak ratio of at most 1.71 and a glitch ratio of at most 1.020 and attempt 8 at most 1.59 and 1.050, and the make delay of ``make driver``. The open part stands in ``signoff/pending`` as unbuilt:case:driver_make_delay.
    * - D2
      - medium
      - The channel of the long sense device filled from the sense node when the sensed gate rose, and kicked that node to 1.70 V at ss_bcs and -40 C on every data edge.
@@ -131,7 +131,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - low
      - The gate that opens a switch first dropped from 90 % to 50 % of VDD within 31 to 40 ps, by charge sharing with the node between the switching device and its limiter, and only the rest of the edge was slow.
      - The kept driver has a shorter pull-down limiter, and the first half of the edge takes about 100 ps at ss_bcs and -40 C. The manual of the DAC states the two parts of that edge. The glitch is held by the make-before-break order and the steering_glitch row.
-     - The steering_glitch row at all 21 conditions, at most 1.020 in attempt 5.
+     - The steering_glitch row at all 21 conditions, at most 1.020 in attempt 5 and 1.050 in attempt 8, where it misses at eight conditions.
    * - D6
      - low
      - The output switch turns on when DPB falls, so DPB times the start of the pulse at 0.87 %/ns of the charge, while the plan named DP.
@@ -141,7 +141,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - high
      - The load current of the booster sets a1, so the noise of ML, MQ and M8 reaches OUTP five times over, the ratio of the M5 current to the booster current. On the first booster the plateau noise was 23.3 pA/rtHz at tt and 27 C, 23.1 at ss_wcs and -40 C and 22.2 at ff_wcs and 125 C, against 10.2 before the booster.
      - MB, ML, MQ and M8 are stacks of units in series, and M2, M1 and M7 stacks of two, so that each device of the chain has more gate area at the same current (attempts 7 and 8). A differential booster that compares a1 with MIRROR, which the review proposed, is not built. The sizing study gives the noise floor of the single booster.
-     - The plateau_noise row at all 21 conditions, where attempt 8 gave at most NOISE8. The row stands in ``signoff/pending``.
+     - The plateau_noise row at all 21 conditions, where attempt 8 gave at most 12.01 pA/rtHz (tt, -40 C). The row stands in ``signoff/pending``.
    * - B2
      - high
      - The offset of MB reaches a1 one for one. One hundred mismatch samples of the static plateau gave a difference between the halves of 4.0 % for one sigma at tt and 27 C and 4.65 % at ss_bcs and -40 C, against 2.9 % before the booster, and MB against M5 alone gave 3.8 %. Twenty samples of the pulse charge gave 8.3 % at ss_bcs and -40 C.
@@ -151,7 +151,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - BOOST ran up towards VDD at about 3 mV/ns through the fall and into phase 1, to 0.70 to 1.17 V. a1 then followed the recharging top plate 72 to 122 mV above its set point, both M5 drew up to 85 uA into VCM at ff_wcs and -40 C, and the gates of M6 and MBC kicked IREF by -56 and +46 mV at ss_bcs and -40 C. The overshoot cost about 2.75 uA of supply, and moving the start of phase 2 by 1 ns moved the charge by 0.099 %/ns against 0.056 %/ns before.
      - Attempt 8 clamps BOOST a pmos threshold above MIRROR with a stack of two pmos units. The cascode gates stay on IREF.
-     - The supply row at all 21 conditions, where attempt 8 gave at most SUPPLY8. The rest of the overshoot stands in ``signoff/pending`` as unbuilt:case:booster_recovery.
+     - The supply row at all 21 conditions, where attempt 8 gave at most 49.1 uA (ff_wcs, 125 C). The rest of the overshoot stands in ``signoff/pending`` as unbuilt:case:booster_recovery.
    * - B4
      - medium
      - The loop through a1 had a phase margin of 37.3 degrees at ss_bcs and -40 C (44.5 at ss_wcs and 46.1 at sf, both at -40 C), and a step of 0.1 uA into BOOST overshot by 13 % and settled within 2 % only after 95 ns.
@@ -161,7 +161,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - The steering switch drops 240 mV at 10 uA at ss and -40 C, so M6 runs 84 mV below its saturation voltage and M5 sees 31 mV less drain voltage than M2 (plateau 9.666 uA). At ss_bcs and -40 C and 1.08 V the margin is -149 mV and the plateau 9.08 uA.
      - None yet. M5 and MB still see equal drain voltages, which is what sets the plateau. The crossing at 1.08 V is run in the next issue.
-     - The plateau_current row at all 21 conditions, where attempt 8 gave PLATEAU8. Not built yet: the crossing run, unbuilt:run:crossings.
+     - The plateau_current row at all 21 conditions, where attempt 8 gave 9.75 to 10.18 uA. Not built yet: the crossing run, unbuilt:run:crossings.
    * - B6
      - high
      - The edge row fails at 125 C, 0.0767 %/ns at ff_bcs and 0.0549 %/ns at tt on the codes of attempt 5, and no code at ff_bcs holds both rows. The booster holds the plateau longer, but the fall from half the plateau to a tenth is unchanged, 32.6 against 32.8 ns at 27 C and 47.8 against 46.7 ns at 125 C.

@@ -1039,10 +1039,146 @@ Midway between the greatest low boundary, 0.3300 at tt, and the least high one, 
 
 The stacks halve the noise of attempt 6, to 11.54 to 12.69 pA/rtHz, still above the 10.74 of attempt 5. The droop row now holds at 20 of 21 conditions and misses at ff_bcs and 125 C (2.38 %). The peak ratio misses at seven conditions, worst 1.66 at fs and -40 C, because the target sits lower than the peak row wants at -40 C. The glitch row misses at ten conditions, worst 1.050 at tt and -40 C, so the smaller M6 does not cure it. In the probe waveforms of attempt 6 at tt and 27 C the current rose to 10.21 uA 6.5 ns into phase 2, after the VCM switch opened, and sank to 9.88 uA by 10 ns. The clamp row misses by 0.01 pC at both ss corners at -40 C, and the plateau current by 0.01 uA at ss_wcs and -40 C.
 
+Attempt 8, stacked reference and BOOST clamp
+--------------------------------------------
+
+The eighth attempt builds M2, M1 and M7 as stacks of two units in series as well, so that M8 copies M2 with the structure of its own stack. M2 and M1 are two high and ten wide (W/L of five units, 5 uA each) and M7 two high and four wide (2 uA). The charging source is eleven pmos units mirrored from two, 11 uA, so that the clamp keeps a designed margin now that M7 no longer runs a tenth above its share through its drain voltage. A stack of two pmos units from BOOST to VSS, with its gates on MIRROR, clamps BOOST about a pmos threshold above MIRROR, so that BOOST no longer runs up towards VDD while the top plate falls (design review B3). The commit is 1d5154e. Probe runs of the pulse bench on this schematic at ff_bcs and 125 C with code 9 drew 49.1 uA from the supplies, against 49.8 uA without the clamp, and on the noise bench at tt and 27 C the plateau noise was 11.63 pA/rtHz without the clamp.
+
+The trim window of attempt 8 is from ``make window`` on commit 1d5154e. The charging source of 11 uA raises the charging level and lengthens the pulse at every code, and at ss_wcs every code now holds the peak row at -40 C, from the ratio of code 0, 0.3302. The window at ss_bcs is 0.028 wide, wider than one step plus the drift. The edge row at 125 C holds at no code at ff_bcs (0.0518 %/ns at code 0) and ff_wcs (0.0723 %/ns at code 0), and at fs only up to 0.300.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low boundary
+     - high boundary
+     - window
+     - trim step
+     - drift
+     - wider than step plus drift
+   * - tt
+     - 0.3275
+     - 0.3185
+     - -0.0089
+     - 0.0076
+     - 0.0231
+     - no
+   * - ss_wcs
+     - 0.3302
+     - 0.3368
+     - 0.0066
+     - 0.0084
+     - 0.0178
+     - no
+   * - ff_bcs
+     - 0.3255
+     - none
+     - none
+     - 0.0067
+     - 0.0307
+     - no
+   * - ss_bcs
+     - 0.3090
+     - 0.3370
+     - 0.0279
+     - 0.0070
+     - 0.0184
+     - yes
+   * - ff_wcs
+     - 0.3260
+     - none
+     - none
+     - 0.0082
+     - 0.0291
+     - no
+   * - sf
+     - 0.3245
+     - 0.3302
+     - 0.0057
+     - 0.0077
+     - 0.0210
+     - no
+   * - fs
+     - 0.3265
+     - 0.2998
+     - -0.0267
+     - 0.0075
+     - 0.0261
+     - no
+
+Midway between the greatest low boundary, 0.3302 at ss_wcs, and the least high one, 0.2998 at fs, lies 0.315, below the ratio of code 0 at ss_wcs, where the trim search stops. The target is therefore 0.331, the nearest that every corner reaches. The sizing code asked for C of 35 MIM units on this schematic, which would bring the ratios of code 0 down, and that change waits for the next attempt. The trim search chose 5 at tt, 0 at ss_wcs, 10 at ff_bcs, 8 at ss_bcs, 2 at ff_wcs, 4 at sf and 5 at fs.
+The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at commit 6ebea93, which holds the schematic of commit 1d5154e with its trim table, in 10 min 36 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs, -40 C
+     - ff_wcs, 125 C
+     - worst of 21
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0056
+     - 0.0844
+     - 0.0844 at ff_wcs, 125 C
+   * - peak_current
+     - 1.6
+     - 1.50
+     - 1.37
+     - 1.59 at fs, -40 C
+   * - plateau_noise
+     - 6 pA/rtHz
+     - 11.91
+     - 10.75
+     - 12.01 at tt, -40 C
+   * - supply_current
+     - 50 uA
+     - 43.9
+     - 49.1
+     - 49.1 at ff_wcs, 125 C
+   * - plateau_current (project)
+     - 9.5 to 10.5 uA
+     - 10.13
+     - 9.84
+     - 9.75 at sf, 125 C to 10.18 at tt, -40 C
+   * - plateau_droop (project)
+     - 2 %
+     - 1.06
+     - 1.57
+     - 1.98 at sf, 125 C
+   * - steering_glitch (project)
+     - 1.03
+     - 1.006
+     - 1.019
+     - 1.050 at tt, -40 C
+   * - clamp_charge (project)
+     - at least 0.55 pC
+     - 0.982
+     - 1.772
+     - 0.982 at ss_bcs, -40 C
+   * - edge_residual (stretch)
+     - 0.5 %
+     - 0.80
+     - 12.75
+     - 12.75 at ff_wcs, 125 C
+   * - steering_peak_early
+     - 1.6
+     - 1.50
+     - not run
+     - 1.50 at ss_bcs, -40 C
+   * - steering_peak_late
+     - 1.6
+     - 1.50
+     - not run
+     - 1.50 at ss_bcs, -40 C
+
+Attempt 8 meets the peak row at every condition for the first time, worst 1.59 at fs and -40 C, and with it both steering rows (1.50). The plateau current runs from 9.75 to 10.18 uA and the droop stays at or below 1.98 %, so both rows of the flat plateau hold at all 21 conditions. The supply row holds with 0.9 uA to spare at ff_wcs and 125 C, and the clamp charge is at least 0.982 pC. The higher target costs the edge row, which now misses at five corners at 125 C, worst 0.0844 %/ns at ff_wcs, because the final fall is as slow as before the booster. The glitch row misses at eight conditions, worst 1.050 at tt and -40 C, where the current peaks at 10.77 uA 5 ns into phase 2, about 1 ns after the VCM switch opens, against 10.26 uA at 10 ns. The noise row misses at every condition, 10.75 to 12.01 pA/rtHz.
+
 Kept design
 -----------
 
-Attempt 5 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the supply, glitch and clamp rows at every condition, the edge row at 19 of 21 conditions and the peak row at the seven conditions at 125 C. Against attempt 4 it takes the steering glitch off the raw peak and brings the worst peak ratio from 2.10 to 1.71. What it leaves open is the growth of the pulse with temperature after the trim at 27 C and the droop of the plateau, which keep the trim window empty, and the noise row. The flat plateau and the fast tail are the next cures.
+Attempt 8 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the peak, supply, plateau current, droop, clamp and both steering rows at every condition. What it leaves open is the edge row at 125 C, the glitch row at eight conditions at -40 C and 27 C, and the noise row. The first follows from the slow final fall, which the booster does not speed up, and the next issue takes it up with the tail. For the noise, the three attempts show the price of the booster. The plateau follows whatever sets a1, so every device that sets it needs about the gate area of M5, and MB carries a fifth of the plateau current, so its chain reaches OUTP five times over. With MB no larger than M5, MB and M5 alone give 6.2 pA/rtHz. Units at a lower gm/Id met the noise row in a probe, but their slow fall leaves no room for C. The noise row therefore stays pending with the best figure of attempt 5, 10.74 pA/rtHz at worst, and that of the kept design, 12.01 pA/rtHz.
 
 Threshold sensitivities
 -----------------------
