@@ -1178,7 +1178,7 @@ Attempt 8 meets the peak row at every condition for the first time, worst 1.59 a
 Kept design
 -----------
 
-Attempt 8 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the peak, supply, plateau current, droop, clamp and both steering rows at every condition. What it leaves open is the edge row at 125 C, the glitch row at eight conditions at -40 C and 27 C, and the noise row. The first follows from the slow final fall, which the booster does not speed up, and the next issue takes it up with the tail. For the noise, the three attempts show the price of the booster. The plateau follows whatever sets a1, so every device that sets it needs about the gate area of M5, and MB carries a fifth of the plateau current, so its chain reaches OUTP five times over. With MB no larger than M5, MB and M5 alone give 6.2 pA/rtHz. Units at a lower gm/Id met the noise row in a probe, but their slow fall leaves no room for C. The noise row therefore stays pending with the best figure of attempt 5, 10.74 pA/rtHz at worst, and that of the kept design, 12.01 pA/rtHz.
+Attempt 8 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the peak, supply, plateau current, droop, clamp and both steering rows at every condition. Its plateau is set by MB and its load current, which M8 copies from M2 through BOOST_BIAS, and no longer by the match of M3 with M4. What it leaves open is the edge row at 125 C, the glitch row at eight conditions at -40 C and 27 C, and the noise row. The first follows from the slow final fall, which the booster does not speed up, and the next issue takes it up with the tail. For the noise, the three attempts show the price of the booster. The plateau follows whatever sets a1, so every device that sets it needs about the gate area of M5, and MB carries a fifth of the plateau current, so its chain reaches OUTP five times over. With MB no larger than M5, MB and M5 alone give 6.2 pA/rtHz. Units at a lower gm/Id met the noise row in a probe, but their slow fall leaves no room for C. The noise row therefore stays pending with the best figure of attempt 5, 10.74 pA/rtHz at worst, and that of the kept design, 12.01 pA/rtHz.
 
 Threshold sensitivities
 -----------------------
