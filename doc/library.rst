@@ -290,7 +290,7 @@ Sign-off
      - the first TOP unit of every MIM array placed as a unit without its Vmim, added by the patch
      - lvs
 
-The areas of the ringed instances, from the run that gave the match figures above, are given below.
+The areas of the ringed instances from ``signoff run signoff/lofts.toml`` in ``.ci/run`` at commit 011917a are given below.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ The areas of the ringed instances, from the run that gave the match figures abov
    * - lofts_pair_n2
      - 201 um2
    * - lofts_pair_n5
-     - 398 um2
+     - 727 um2
    * - lofts_pair_p2
      - 226 um2
    * - lofts_mim_4

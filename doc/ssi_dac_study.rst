@@ -1206,4 +1206,4 @@ On this machine with 8 cores, the run of attempt 1 took 2 min 14 s of wall time 
 
 The steering drivers add 30 transistors to each half, 60 to the 46 of attempt 4, and every transient of the benches takes about 13,000 steps, which the 100 ps step limit sets. A pulse run at tt and 27 C took 50 s against 24 s for the schematic of attempt 4, both run side by side on the loaded machine. With the drivers, ``.ci/run`` took 126 min 20 s of processor time at commit 6166ef3, past the 100 min that a machine of two cores allows for its 60 min.
 
-Two decks now take longer steps where the figure allows it. The jitter deck has a 1 ns step limit at its tight tolerances. On the schematic of attempt 5 at ff_wcs and 125 C it gave a charge step within 0.03 % of the 100 ps limit (1.00209 against 1.00175 fC) in 85 s against 181 s of processor time. The trim search and the room-temperature ratio of the trim window run ``benches/charge.sp``, the pulse deck with a 1 ns step limit at reltol 1e-4, which only writes the output current. At tt and 27 C it gave the charge within 0.002 % of the pulse bench (1.37960 against 1.37958 pC) in 8.1 s against 30.9 s, and the trim search on attempt 5 chose the same seven codes in 5 min 35 s of processor time against about 28 min. The pulse and steering benches keep the 100 ps limit, because the glitch and the peak are read from single points of the first nanoseconds.
+Two decks now take longer steps where the figure allows it. The jitter deck has a 1 ns step limit at its tight tolerances. On the schematic of attempt 5 at ff_wcs and 125 C it gave a charge step within 0.03 % of the 100 ps limit (1.00209 against 1.00175 fC) in 85 s against 181 s of processor time. The trim search and the room-temperature ratio of the trim window run ``benches/charge.sp``, the pulse deck with a 1 ns step limit at reltol 1e-4, which only writes the output current. At tt and 27 C it gave the charge within 0.002 % of the pulse bench (1.37960 against 1.37958 pC) in 8.1 s against 30.9 s, and the trim search on attempt 5 chose the same seven codes in 5 min 35 s of processor time against about 28 min. The pulse and steering benches keep the 100 ps limit, because the glitch and the peak are read from single points of the first nanoseconds. With both decks and the schematic of attempt 8, ``.ci/run`` at commit 011917a took 21 min 18 s of wall time and 97 min 36 s of processor time on this machine with 8 cores. That is within the 100 min, but with little to spare for the benches of the next issues.
