@@ -71,7 +71,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - low
      - Default tolerances moved the 1 ns charge step by 8 %.
      - The jitter bench runs at reltol 1e-5 and chgtol 1e-18.
-     - The tolerances of ``benches/jitter.sp``, and ``crosscheck-tolerance``, which reruns the jitter bench at default tolerances at ff_wcs and 125 C and wants the charge step within 2 %.
+     - The tolerances of ``benches/jitter.sp``, and ``crosscheck-tolerance``, which reruns the jitter bench at default tolerances at ff_wcs and 125 C and wants the charge step within 2 %. Since the steering drivers that case is a listed miss of ``tests/misses``, with 2.6 % on the kept design, and the bench keeps its tight tolerances.
    * - S1
      - high
      - Sign-off takes each corner's trim code from the corner name, which a chip cannot know. A chip with C 10 % low left at the middle code gives a peak ratio near 1.70.
