@@ -60,8 +60,8 @@ test crosscheck-charge {the pulse charge matches plateau times effective width} 
 
 # supply by hand: Iref0, the bias branch, the booster bias branch, the two booster loads and the
 # charging sources from VDD in phase 1, each from the W/L of its stacks, the clamp current that VREF
-# takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The budget leaves out the overshoot of both M5 into VCM at
-# the start of phase 1, while BOOST comes down from near VDD.
+# takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The budget leaves out the
+# overshoot of both M5 into VCM at the start of phase 1, while BOOST comes down from its clamp.
 test crosscheck-supply {the supply current matches its budget} -body {
     set ts [expr {1.0 / [dict get $inputs fs]}]
     set iref0 [dict get $inputs iref0]
