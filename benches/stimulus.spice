@@ -1,6 +1,6 @@
 * clocks and data of the DAC benches, with the steering drive's crossing moved by crossing
 * and the phase-end edge of the measured period, the last one, moved by shift
-.param shift=0 crossing=0
+.param shift=0 crossing=0 steer_n=0
 
 * the settling periods, counted pulses that stop before the measured one
 VPHI1S phi1s 0 pulse(0 {vdd} {nonoverlap} {edge} {edge} {ts/2-2*nonoverlap-edge} {ts} {periods})
@@ -19,5 +19,7 @@ VPHI2B phi2b phi2bs pulse(0 {-vdd} {(periods-0.5)*ts} {edge} {edge} {ts/2-edge+s
 * make-before-break: DP rises before DPB falls, and DPB rises before DP falls
 VDP dp dps pulse(0 {vdd} {(periods-0.5)*ts} {edge} {edge} {ts/2+shift} {ts} 1)
 VDPB dpb dpbs pulse(0 {-vdd} {(periods-0.5)*ts+edge+crossing} {edge} {edge} {ts/2-2*edge+shift} {ts} 1)
-VDN dn 0 0
-VDNB dnb 0 {vdd}
+
+* half N idles, or with steer_n=1 it follows half P, so that both halves pulse in the same period
+EDN dn 0 dp 0 {steer_n}
+EDNB dnb vdd dpb vdd {steer_n}

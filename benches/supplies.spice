@@ -4,7 +4,10 @@ VREF vref 0 0.35
 VCM vcm 0 0.6
 VOUTP outp 0 0.6
 VOUTN outn 0 0.6
-IREF vdd iref 5u
+
+* Iref0 of 5 uA, which the bias bench moves by iref_step
+.param iref_step=0
+IREF vdd iref {5u*(1+iref_step)}
 
 * trim code bits, which the deck gives as trim_bit0 to trim_bit3
 VT0 trim0 0 {vdd*trim_bit0}

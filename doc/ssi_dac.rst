@@ -64,7 +64,7 @@ Pins
 Benches
 -------
 
-The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal 5 uA source from VDD. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
+The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. Half N idles with DN low and DNB high, except in the halves bench, which sets steer_n to 1 so that DN and DNB follow DP and DPB through controlled sources of the testbench. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal source of 5 uA from VDD, which the bias bench moves by iref_step. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +81,12 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
    * - steering
      - peak_ratio_early, peak_ratio_late
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
+   * - halves
+     - dq_pct, charge_p_pc, charge_n_pc, clamp_pc
+     - One mismatch sample per run, with both halves pulsing into their own outputs in the measured period, in the steps of the charge deck (a 1 ns step limit at reltol 1e-4). dq_pct is the difference of the OUTP and OUTN charges of the measured period over their mean, in %. clamp_pc is the clamp charge of both halves, as in the pulse bench.
+   * - bias
+     - charge_to_peak, charge_sensitivity, peak_sensitivity, charge_pc
+     - Two runs with Iref0 moved 1 % down and 1 % up (bias_step of ``benches/timing.spice``), in the steps of the charge deck. charge_sensitivity is the change of the pulse charge between the two runs over their sum, divided by the step, and peak_sensitivity the same for the greatest OUTP current. charge_to_peak is the magnitude of their ratio, and charge_sensitivity keeps the sense. The bench fails when the peak does not rise with Iref0.
    * - noise
      - plateau_pa, static_ua, plateau_level_v, m1_pa, m3_pa, m5_pa, m4_pa, m2_pa, switch_pa, mb_pa, load_pa, bias_pa, m8_pa, m6_pa
      - The OUTP current noise density at 10 kHz on the static plateau of half P, from .noise. PHI2 and DP are held high and PHI1 low, and ideal sources hold both top plates at the charging level in place of C. static_ua is the OUTP current of the same operating point. The contributors are the noise at OUTP of M1, M3 and M5 of half P, of M4 and M2, of the steering switch XSO of half P, of the booster MB, its load ML and the cascode M6 of half P, and of the pmos diode MQ and M8 of the booster bias line, each the total of the device's noise sources. M1, M2, MB, M8, ML and MQ are stacks of units in series, and the figure of a stack is the root sum of squares of the totals of its units.
@@ -93,7 +99,7 @@ On the booster design, ``signoff sim signoff/ssi_dac.toml noise --schematic --co
 
 With M1, M2 and M7 two units high and the charging source at 11 uA, the same command at commit 790520d gave 11.63 pA/rtHz at a plateau level of 0.752 V and a static current of 10.36 uA. The contributors were 5.63 pA/rtHz each from MB and M8, 4.47 from M5, 4.40 from ML, 4.39 from MQ, 3.60 from M2, 0.20 from M6, 0.18 from M4, 0.08 from the switch, 0.011 from M3 and 0.007 from M1. The four units of ML gave 2.47 pA/rtHz from the top unit and 2.02 to 2.19 from the three below it.
 
-The project adds six rows of its own to the specification.
+The project adds seven rows of its own to the specification.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +134,13 @@ The project adds six rows of its own to the specification.
      - at least 0.55 pC
      - every corner at -40, 27 and 125 C
      - the charging source must refill C with margin (design review W1)
+   * - clamp_charge_mismatch
+     - halves.clamp_pc
+     - at least 0.55 pC in every sample
+     - the 30 samples of the halves row at tt, ss_bcs and ff_wcs and -40, 27 and 125 C
+     - a sample with a weak charging source is where the clamp stops first (design review W1)
 
-The sizing study gives the reasoning behind the limits of the last two rows.
+The sizing study gives the reasoning behind the limits of the glitch and clamp rows.
 
 Trim
 ----
@@ -139,6 +150,6 @@ The trim code of a chip is chosen at 27 C from two currents that can be measured
 Cross-checks
 ------------
 
-``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model. The supply current must lie within 20 % of its budget of Iref0, the bias branch of the charging sources (the W/L of M7 over that of M2, times Iref0), the bias branch of the booster loads (the W/L of M8 over that of M2, times Iref0), the two booster loads (the W/L of ML over that of MQ, times that branch, each), the charging sources in phase 1 (the W/L of MC over that of MP, times the first branch), the clamp current that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %. The noise of the booster load ML must lie within 10 % of a hand figure. ML is a stack of four units, and the drain noise density of each unit is its flicker density sfl at 1 Hz over f to the power ef plus its thermal density sid, all from the PSP operating point of that unit. Each unit's noise current reaches the top of the stack through the other units, which cascode the units below them and degenerate the units above them. The hand figure solves the small-signal stack, with the gm, gmb and gds of each unit, for the share of each unit's noise that leaves the top, and adds the shares in power. While the loop holds a1, the MB stack absorbs that current, so a1 moves by it over the transconductance of the MB stack, solved the same way from its two units. M5 turns that voltage into a current of gm5 times it, and the cascode M6 passes that current to OUTP nearly whole. The hand figure neglects the gate noise of the units of ML, the finite loop gain at 10 kHz, the drain conductance of the MB stack behind MBC, which moves a1 a little further, and the share of the M5 current that gds5 keeps from M6. A hand run of the noise deck at tt and 27 C before the stacks that printed the conductances put the last two near 3 % each, of opposite sign.
+``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model. The supply current must lie within 20 % of its budget of Iref0, the bias branch of the charging sources (the W/L of M7 over that of M2, times Iref0), the bias branch of the booster loads (the W/L of M8 over that of M2, times Iref0), the two booster loads (the W/L of ML over that of MQ, times that branch, each), the charging sources in phase 1 (the W/L of MC over that of MP, times the first branch), the clamp current that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The halves bench without mismatch must give the charge of each half and the clamp charge within 0.5 % of the pulse bench, whose steps are ten times shorter, and a difference of the halves below 0.01 %. The ratio of charge_sensitivity to peak_sensitivity of the bias bench must lie within 35 % of the figure that the bias argument of the SSI paper (section III.B) gives. A relative change d of Iref0 raises the plateau by d and shortens the pulse by d Tsat, so the charge changes by d times the plateau times half of Tlin, out of a charge of the plateau times Tsat plus half of Tlin, while the peak rises by d. Tsat and Tlin come from the sizing model. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %. The noise of the booster load ML must lie within 10 % of a hand figure. ML is a stack of four units, and the drain noise density of each unit is its flicker density sfl at 1 Hz over f to the power ef plus its thermal density sid, all from the PSP operating point of that unit. Each unit's noise current reaches the top of the stack through the other units, which cascode the units below them and degenerate the units above them. The hand figure solves the small-signal stack, with the gm, gmb and gds of each unit, for the share of each unit's noise that leaves the top, and adds the shares in power. While the loop holds a1, the MB stack absorbs that current, so a1 moves by it over the transconductance of the MB stack, solved the same way from its two units. M5 turns that voltage into a current of gm5 times it, and the cascode M6 passes that current to OUTP nearly whole. The hand figure neglects the gate noise of the units of ML, the finite loop gain at 10 kHz, the drain conductance of the MB stack behind MBC, which moves a1 a little further, and the share of the M5 current that gds5 keeps from M6. A hand run of the noise deck at tt and 27 C before the stacks that printed the conductances put the last two near 3 % each, of opposite sign.
 
 The run of ``tests/crosscheck.test`` at commit 790520d passed every case but the default tolerance case, a listed miss, in which the charge step moved by 2.6 %. The test prints only whether a case is within its limit. The same formulas applied by hand to the logs of that run give 4.49 pA/rtHz for ML against 4.40 pA/rtHz from .noise, a ratio of 0.981, and a supply current of 47.16 uA against a budget of 40.01 uA, a ratio of 1.179. The budget leaves out the overshoot of both M5 into VCM at the start of phase 1, while BOOST comes down from near VDD. In the waveform of the run at commit 2bc0ffe the VCM current peaked near 71 uA about 55 ns into phase 1, against about 20 uA on the plateau, and VCM gave 3.4 uA more on average than the budget held for it. Both runs were on the schematic before the clamp of BOOST, which now keeps BOOST about a pmos threshold above MIRROR during the fall and shortens the overshoot.

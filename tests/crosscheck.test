@@ -4,7 +4,7 @@ package require lofts
 source [file join $root dac sizing.tcl]
 namespace import tcltest::*
 
-# one bench on the schematic, through signoff, and the figures its measurement printed
+# one bench on the schematic without mismatch, through signoff, and the figures its measurement printed
 proc crosscheck_figures {bench {project ""} {corner tt} {temperature 27}} {
     if {$project eq ""} {
         set project $::root
@@ -14,7 +14,7 @@ proc crosscheck_figures {bench {project ""} {corner tt} {temperature 27}} {
     file delete -force $folder
 
     # a missed row makes signoff exit 1, so the run is judged by the figures it left
-    catch {exec signoff sim signoff/ssi_dac.toml $bench --schematic --corner $corner --at temp=$temperature 2>@1}
+    catch {exec signoff sim signoff/ssi_dac.toml $bench --schematic --corner $corner --at temp=$temperature --samples 0 2>@1}
     cd $::root
     set logs [glob -nocomplain [file join $folder spec $bench * command.log]]
     if {[llength $logs] != 1} {
@@ -35,6 +35,8 @@ proc crosscheck_figures {bench {project ""} {corner tt} {temperature 27}} {
 
 set pulse [crosscheck_figures pulse]
 set jitter [crosscheck_figures jitter]
+set halves [crosscheck_figures halves]
+set bias_bench [crosscheck_figures bias]
 
 # the sizing model at the same point
 set inputs $lofts::sizing::inputs
@@ -109,6 +111,33 @@ test crosscheck-clamp {the clamp charge of both halves matches twice the balance
     set hand [expr {2 * [top_plate_balance]}]
     set ratio [expr {[dict get $pulse clamp_pc] / $hand}]
     expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}
+} -result within
+
+# without mismatch both halves carry the pulse of the pulse bench, in steps of 1 ns in place of 100 ps
+test crosscheck-halves {each half of the halves bench carries the charge and clamp charge of the pulse bench} -body {
+    set ratios {}
+    foreach {name figure} {charge_p_pc charge_pc charge_n_pc charge_pc clamp_pc clamp_pc} {
+        set ratio [expr {[dict get $halves $name] / [dict get $pulse $figure]}]
+        if {abs($ratio - 1) > 0.005} {
+            lappend ratios "$name off by ratio $ratio"
+        }
+    }
+    if {abs([dict get $halves dq_pct]) > 0.01} {
+        lappend ratios "dq_pct [dict get $halves dq_pct] without mismatch"
+    }
+    expr {[llength $ratios] ? [join $ratios ", "] : "within"}
+} -result within
+
+# the bias argument of the SSI paper (section III.B): a relative change d of Iref0 raises the plateau
+# by d and shortens the pulse by d Tsat, which leaves a charge change of d times the plateau times half
+# of Tlin, out of a charge of the plateau times Tsat plus half of Tlin, while the peak rises by d
+test crosscheck-bias {the charge over peak sensitivity matches half of Tlin over the effective width} -body {
+    set tsat [dict get $model tsat]
+    set tlin [dict get $model tlin]
+    set hand [expr {($tlin / 2.0) / ($tsat + $tlin / 2.0)}]
+    set simulated [expr {[dict get $bias_bench charge_sensitivity] / [dict get $bias_bench peak_sensitivity]}]
+    set ratio [expr {$simulated / $hand}]
+    expr {abs($ratio - 1) < 0.35 ? "within" : "off by ratio $ratio"}
 } -result within
 
 # the jitter bench again at default tolerances, in a copy of the project, where the edge current is largest

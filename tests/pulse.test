@@ -187,6 +187,80 @@ test pulse-edge-garbled {a garbled charge fails} -body {
     lofts::edge_figures 1.997e-12 2.0OOe-12 2.002e-12 1e-9 3e-6
 } -returnCodes error -result {lofts: nominal '2.0OOe-12' is not a number}
 
+# charge of the halves
+
+# ideal pulses of the given currents into OUTP and OUTN over the measured phase 2, and a VREF
+# current over the phase 1 before it
+proc halves_table {timing current_p current_n {clamp -2.851e-6}} {
+    set table [clamped_table $timing $clamp]
+    set output [dict get $table iout]
+    dict set table ioutp [lmap value $output {expr {$value * $current_p / 10e-6}}]
+    dict set table ioutn [lmap value $output {expr {$value * $current_n / 10e-6}}]
+    return $table
+}
+
+test pulse-halves-equal {equal halves give no difference} -body {
+    rounded [lofts::halves_figures [halves_table $timing 10e-6 10e-6] $timing]
+} -result {dq_pct 0 charge_p_pc 1.953 charge_n_pc 1.953 clamp_pc 0.5511}
+
+test pulse-halves-p-larger {half P 1 % above half N gives +0.995 %} -body {
+    format %.4g [dict get [lofts::halves_figures [halves_table $timing 10.1e-6 10e-6] $timing] dq_pct]
+} -result 0.995
+
+test pulse-halves-n-larger {half N 1 % above half P gives -0.995 %} -body {
+    format %.4g [dict get [lofts::halves_figures [halves_table $timing 10e-6 10.1e-6] $timing] dq_pct]
+} -result -0.995
+
+test pulse-halves-clamp {2.84 uA into VREF returns 0.549 pC, just under 0.55 pC} -body {
+    format %.4g [dict get [lofts::halves_figures [halves_table $timing 10e-6 10e-6 -2.84e-6] $timing] clamp_pc]
+} -result 0.549
+
+test pulse-halves-negative {a half with a negative charge fails} -body {
+    lofts::halves_figures [halves_table $timing 10e-6 -10e-6] $timing
+} -returnCodes error -match glob -result {lofts: the pulse charge -1.95e-12 C is not positive}
+
+# Iref0 moved by the bias step
+
+# pulses of 10 uA at the low bias and of the given current at the high, with the end of the high one
+# moved by the given ns
+proc bias_figures {timing high {end_ns 0} {step 0.01}} {
+    set low [ideal_table $timing]
+    set table [ideal_table $timing $high]
+    set end [expr {[dict get $timing phase_end] + $end_ns * 1e-9}]
+    dict set table time [lreplace [dict get $table time] 3 4 $end $end]
+    rounded [lofts::bias_figures $low $table $step $timing]
+}
+
+test pulse-bias-fixed-width {a pulse whose width does not move changes its charge as its peak} -body {
+    bias_figures $timing 10.2e-6
+} -result {charge_to_peak 1 charge_sensitivity 0.9901 peak_sensitivity 0.9901 charge_pc 1.973}
+
+# 10.2 uA for 192.5125 ns against 10 uA for 195.3125 ns is 1.96363 against 1.95313 pC, a change
+# of 0.010505 over a sum of 3.91676 pC, or 0.2682 of the step of 0.01
+test pulse-bias-cancelled {a pulse that shortens as its current rises keeps most of its charge} -body {
+    bias_figures $timing 10.2e-6 -2.8
+} -result {charge_to_peak 0.2708 charge_sensitivity 0.2681 peak_sensitivity 0.9901 charge_pc 1.958}
+
+test pulse-bias-overcancelled {a charge that falls as the peak rises keeps its sense apart} -body {
+    bias_figures $timing 10.2e-6 -4.8
+} -result {charge_to_peak 0.2566 charge_sensitivity -0.254 peak_sensitivity 0.9901 charge_pc 1.948}
+
+test pulse-bias-peak-falls {a peak that falls as Iref0 rises fails} -body {
+    bias_figures $timing 9.8e-6
+} -returnCodes error -match glob -result {lofts: the peak does not rise with Iref0 (1e-05 A at the low bias, 9.8e-06 A at the high)}
+
+test pulse-bias-peak-still {a peak that does not move fails} -body {
+    bias_figures $timing 10e-6 -1
+} -returnCodes error -match glob -result {lofts: the peak does not rise with Iref0*}
+
+test pulse-bias-peak-barely {a peak that rises by a thousandth of the step passes} -body {
+    dict get [bias_figures $timing 10.0002e-6] peak_sensitivity
+} -result 0.001
+
+test pulse-bias-no-step {a bias step of zero fails} -body {
+    bias_figures $timing 10.2e-6 0 0
+} -returnCodes error -result {lofts: the bias step '0' must be a positive number}
+
 # reports of the benches from the waveforms in a folder
 
 proc write_table {folder file table names} {
@@ -299,6 +373,53 @@ test pulse-report-steering-missing {the steering report fails without its late r
 } -cleanup {
     removeDirectory report_steering_missing
 } -returnCodes error -match glob -result {lofts: cannot read waveform *steering_late.txt}
+
+test pulse-report-halves {the halves report of two ideal pulses} -setup {
+    set folder [makeDirectory report_halves]
+    write_table $folder halves.txt [halves_table $timing 10.1e-6 10e-6] {ioutp ioutn ivref}
+} -body {
+    rounded [lofts::bench_report halves $folder $timing]
+} -cleanup {
+    removeDirectory report_halves
+} -result {dq_pct 0.995 charge_p_pc 1.973 charge_n_pc 1.953 clamp_pc 0.5511}
+
+test pulse-report-halves-no-n {the halves report fails on a waveform without the OUTN current} -setup {
+    set folder [makeDirectory report_halves_no_n]
+    write_table $folder halves.txt [halves_table $timing 10e-6 10e-6] {ioutp ivref}
+} -body {
+    lofts::bench_report halves $folder $timing
+} -cleanup {
+    removeDirectory report_halves_no_n
+} -returnCodes error -match glob -result {lofts: *halves.txt has no column ioutn}
+
+test pulse-report-bias {the bias report of two ideal pulses} -setup {
+    set folder [makeDirectory report_bias]
+    write_table $folder bias_low.txt [ideal_table $timing] iout
+    write_table $folder bias_high.txt [ideal_table $timing 10.2e-6] iout
+} -body {
+    rounded [lofts::bench_report bias $folder $timing]
+} -cleanup {
+    removeDirectory report_bias
+} -result {charge_to_peak 1 charge_sensitivity 0.9901 peak_sensitivity 0.9901 charge_pc 1.973}
+
+test pulse-report-bias-garbled {the bias report fails on a garbled waveform} -setup {
+    set folder [makeDirectory report_bias_garbled]
+    write_table $folder bias_low.txt [ideal_table $timing] iout
+    file copy [file join $root tests cases table_garbled.txt] [file join $folder bias_high.txt]
+} -body {
+    lofts::bench_report bias $folder $timing
+} -cleanup {
+    removeDirectory report_bias_garbled
+} -returnCodes error -match glob -result {*'2.0000000Oe-06' is not a number}
+
+test pulse-report-bias-missing {the bias report fails without its high run} -setup {
+    set folder [makeDirectory report_bias_missing]
+    write_table $folder bias_low.txt [ideal_table $timing] iout
+} -body {
+    lofts::bench_report bias $folder $timing
+} -cleanup {
+    removeDirectory report_bias_missing
+} -returnCodes error -match glob -result {lofts: cannot read waveform *bias_high.txt}
 
 test pulse-report-unknown {an unknown bench fails} -body {
     lofts::bench_report noise [temporaryDirectory] $timing

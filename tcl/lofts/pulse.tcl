@@ -46,10 +46,7 @@ proc lofts::pulse_figures {table timing} {
     set to [dict get $timing window_end]
     set ts [dict get $timing ts]
 
-    set charge [lofts::integral $times $output $from $to]
-    if {$charge <= 0} {
-        error "lofts: the pulse charge [format %.3g $charge] C is not positive"
-    }
+    set charge [lofts::pulse_charge $times $output $timing]
     set peak [lofts::maximum $times $output $from $to]
     set edge_time [expr {[dict get $timing phase_end] - [dict get $timing edge]}]
     set edge_current [lofts::value_at $times $output $edge_time]
@@ -79,8 +76,7 @@ proc lofts::pulse_figures {table timing} {
     set move [expr {max([lofts::maximum $times $output $plateau_start $plateau_end] - $level, \
         $level - [lofts::minimum $times $output $plateau_start $plateau_end])}]
 
-    # the clamp pushes its current into VREF, against the sense of ivref
-    set clamp [expr {-[lofts::integral $times [dict get $table ivref] [expr {$start - $ts / 2.0}] $start]}]
+    set clamp [lofts::clamp_charge $times [dict get $table ivref] $timing]
 
     set supply 0.0
     foreach name {ivdd ivref ivcm} {
@@ -100,6 +96,63 @@ proc lofts::pulse_figures {table timing} {
         clamp_pc [expr {$clamp * 1e12}] \
         droop_pct [expr {100.0 * $move / $level}] \
         plateau_end_ns [expr {($plateau_end - $start) * 1e9}]]
+}
+
+# charge of the measured period
+proc lofts::pulse_charge {times values timing} {
+    set charge [lofts::integral $times $values [dict get $timing window_start] [dict get $timing window_end]]
+    if {$charge <= 0} {
+        error "lofts: the pulse charge [format %.3g $charge] C is not positive"
+    }
+    return $charge
+}
+
+# the clamps push their current into VREF, against the sense of ivref, in the phase 1 before the
+# measured phase 2
+proc lofts::clamp_charge {times ivref timing} {
+    set start [dict get $timing phase_start]
+    expr {-[lofts::integral $times $ivref [expr {$start - [dict get $timing ts] / 2.0}] $start]}
+}
+
+# charge of each half into its own output, and the clamp charge of both
+proc lofts::halves_figures {table timing} {
+    set times [dict get $table time]
+    foreach half {p n} {
+        set charge($half) [lofts::pulse_charge $times [dict get $table iout$half] $timing]
+    }
+    set mean [expr {($charge(p) + $charge(n)) / 2.0}]
+    return [dict create \
+        dq_pct [expr {100.0 * ($charge(p) - $charge(n)) / $mean}] \
+        charge_p_pc [expr {$charge(p) * 1e12}] \
+        charge_n_pc [expr {$charge(n) * 1e12}] \
+        clamp_pc [expr {[lofts::clamp_charge $times [dict get $table ivref] $timing] * 1e12}]]
+}
+
+# relative change of the charge over that of the peak, from runs with Iref0 moved down and up by
+# a relative step. The charge may move either way, and its sense is kept in charge_sensitivity.
+proc lofts::bias_figures {low high step timing} {
+    if {![string is double -strict $step] || $step <= 0} {
+        error "lofts: the bias step '$step' must be a positive number"
+    }
+    set from [dict get $timing window_start]
+    set to [dict get $timing window_end]
+    foreach run {low high} {
+        set table [set $run]
+        set times [dict get $table time]
+        set output [dict get $table iout]
+        set charge($run) [lofts::pulse_charge $times $output $timing]
+        set peak($run) [lofts::maximum $times $output $from $to]
+    }
+    set charge_change [expr {($charge(high) - $charge(low)) / ($charge(high) + $charge(low)) / $step}]
+    set peak_change [expr {($peak(high) - $peak(low)) / ($peak(high) + $peak(low)) / $step}]
+    if {$peak_change <= 0} {
+        error "lofts: the peak does not rise with Iref0 ([format %.3g $peak(low)] A at the low bias, [format %.3g $peak(high)] A at the high)"
+    }
+    return [dict create \
+        charge_to_peak [expr {abs($charge_change) / $peak_change}] \
+        charge_sensitivity $charge_change \
+        peak_sensitivity $peak_change \
+        charge_pc [expr {($charge(high) + $charge(low)) / 2.0 * 1e12}]]
 }
 
 # charge change for the phase-end edge moved early and late, the worse of the two
@@ -137,12 +190,18 @@ proc lofts::bench_report {bench folder timing} {
         }
         charge {
             set table [lofts::read_table [file join $folder charge.txt] iout]
-            set charge [lofts::integral [dict get $table time] [dict get $table iout] \
-                [dict get $timing window_start] [dict get $timing window_end]]
-            if {$charge <= 0} {
-                error "lofts: the pulse charge [format %.3g $charge] C is not positive"
-            }
+            set charge [lofts::pulse_charge [dict get $table time] [dict get $table iout] $timing]
             return [dict create charge_pc [expr {$charge * 1e12}]]
+        }
+        halves {
+            set table [lofts::read_table [file join $folder halves.txt] {ioutp ioutn ivref}]
+            return [lofts::halves_figures $table $timing]
+        }
+        bias {
+            foreach run {low high} {
+                set $run [lofts::read_table [file join $folder bias_$run.txt] iout]
+            }
+            return [lofts::bias_figures $low $high [dict get $timing bias_step] $timing]
         }
         jitter {
             set from [dict get $timing window_start]

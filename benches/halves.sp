@@ -1,0 +1,22 @@
+SSI DAC charge of both halves
+.include timing.spice
+.include supplies.spice
+.include stimulus.spice
+
+* the steps of the charge deck, with both halves pulsing into their own outputs. The top plates float
+* at the start, where PHI1 and PHI2 are both low, and in one mismatch sample at ss_bcs and -40 C no
+* operating point was found. A shunt of 1 Tohm from every node to ground gives one.
+.options method=gear reltol=1e-4 rshunt=1e12
+.csparam stop={(periods+0.3)*ts}
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam steer_n=1
+reset
+tran 10p $&stop 0 1n
+let ioutp = -i(voutp)
+let ioutn = -i(voutn)
+let ivref = -i(vref)
+wrdata halves.txt ioutp ioutn ivref
+.endc
+.end
