@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim window headroom driver guard-ring scale clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim window monte-carlo headroom driver guard-ring scale clean
 
 all: cells
 
@@ -46,13 +46,7 @@ sizing:
 	tclsh dac/sizing.tcl
 
 sensitivity:
-	rm -rf build/sim/sensitivity
-	mkdir -p build/sim/sensitivity
-	cp sim/sensitivity.sp dac/ssi_dac.spice dac/ssi_dac_params.spice benches/timing.spice benches/supplies.spice benches/stimulus.spice \
-		$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/sensitivity/
-	cd build/sim/sensitivity && PDK=ihp-sg13g2 ngspice -b sensitivity.sp > sensitivity.log 2>&1 || { cat sensitivity.log; exit 1; }
-	@! grep -i '^error' build/sim/sensitivity/sensitivity.log
-	tclsh sim/sensitivity.tcl build/sim/sensitivity
+	tclsh sim/sensitivity.tcl
 
 trim:
 	rm -rf build/trim
@@ -67,6 +61,11 @@ window:
 	mkdir -p build/window
 	tclsh dac/window.tcl jobs | xargs -P 5 -n 2 sh -c 'tclsh dac/window.tcl job $$1 $$2 > build/window/$$1_$$2.log 2>&1 || { cat build/window/$$1_$$2.log; exit 1; }' job
 	tclsh dac/window.tcl table
+
+# the halves row at every corner and temperature with 200 samples, 4,200 runs of the halves bench.
+# signoff prints each condition's spread and exits 1 where the row misses.
+monte-carlo:
+	signoff sim signoff/ssi_dac.toml halves --schematic --corner tt,ss_wcs,ff_bcs,ss_bcs,ff_wcs,sf,fs --samples 200
 
 headroom:
 	tclsh sim/headroom.tcl

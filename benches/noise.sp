@@ -65,6 +65,76 @@ print mls0_gm mls0_gmb mls0_gds mls0_sfl mls0_sid mls0_ef
 let m5_gm = @n.xdut.xp.xm5.nsg13_lv_nmos[gm]
 print m5_gm
 
+* drain noise of the other units that reach OUTP, and the conductances and current of the M1 stack,
+* which size the sources of the transient-noise cross-check
+let m1_gm = @n.xdut.xp.xm1.nsg13_lv_nmos[gm]
+let m1_gmb = @n.xdut.xp.xm1.nsg13_lv_nmos[gmb]
+let m1_gds = @n.xdut.xp.xm1.nsg13_lv_nmos[gds]
+let m1_ids = @n.xdut.xp.xm1.nsg13_lv_nmos[ids]
+let m1_sfl = @n.xdut.xp.xm1.nsg13_lv_nmos[sfl]
+let m1_sid = @n.xdut.xp.xm1.nsg13_lv_nmos[sid]
+let m1_ef = @n.xdut.xp.xm1.nsg13_lv_nmos[lp_ef]
+print m1_gm m1_gmb m1_gds m1_ids m1_sfl m1_sid m1_ef
+let m1s_gm = @n.xdut.xp.xm1s.nsg13_lv_nmos[gm]
+let m1s_gmb = @n.xdut.xp.xm1s.nsg13_lv_nmos[gmb]
+let m1s_gds = @n.xdut.xp.xm1s.nsg13_lv_nmos[gds]
+let m1s_sfl = @n.xdut.xp.xm1s.nsg13_lv_nmos[sfl]
+let m1s_sid = @n.xdut.xp.xm1s.nsg13_lv_nmos[sid]
+let m1s_ef = @n.xdut.xp.xm1s.nsg13_lv_nmos[lp_ef]
+print m1s_gm m1s_gmb m1s_gds m1s_sfl m1s_sid m1s_ef
+let m3_sfl = @n.xdut.xp.xm3.nsg13_lv_nmos[sfl]
+let m3_sid = @n.xdut.xp.xm3.nsg13_lv_nmos[sid]
+let m3_ef = @n.xdut.xp.xm3.nsg13_lv_nmos[lp_ef]
+let m5_sfl = @n.xdut.xp.xm5.nsg13_lv_nmos[sfl]
+let m5_sid = @n.xdut.xp.xm5.nsg13_lv_nmos[sid]
+let m5_ef = @n.xdut.xp.xm5.nsg13_lv_nmos[lp_ef]
+print m3_sfl m3_sid m3_ef m5_sfl m5_sid m5_ef
+let m6_sfl = @n.xdut.xp.xm6.nsg13_lv_nmos[sfl]
+let m6_sid = @n.xdut.xp.xm6.nsg13_lv_nmos[sid]
+let m6_ef = @n.xdut.xp.xm6.nsg13_lv_nmos[lp_ef]
+let so_sfl = @n.xdut.xp.xso.nsg13_lv_nmos[sfl]
+let so_sid = @n.xdut.xp.xso.nsg13_lv_nmos[sid]
+let so_ef = @n.xdut.xp.xso.nsg13_lv_nmos[lp_ef]
+print m6_sfl m6_sid m6_ef so_sfl so_sid so_ef
+let mb_sfl = @n.xdut.xp.xmb.nsg13_lv_nmos[sfl]
+let mb_sid = @n.xdut.xp.xmb.nsg13_lv_nmos[sid]
+let mb_ef = @n.xdut.xp.xmb.nsg13_lv_nmos[lp_ef]
+let mbs_sfl = @n.xdut.xp.xmbs.nsg13_lv_nmos[sfl]
+let mbs_sid = @n.xdut.xp.xmbs.nsg13_lv_nmos[sid]
+let mbs_ef = @n.xdut.xp.xmbs.nsg13_lv_nmos[lp_ef]
+print mb_sfl mb_sid mb_ef mbs_sfl mbs_sid mbs_ef
+let m4_sfl = @n.xdut.xm4.nsg13_lv_nmos[sfl]
+let m4_sid = @n.xdut.xm4.nsg13_lv_nmos[sid]
+let m4_ef = @n.xdut.xm4.nsg13_lv_nmos[lp_ef]
+let m2_sfl = @n.xdut.xm2.nsg13_lv_nmos[sfl]
+let m2_sid = @n.xdut.xm2.nsg13_lv_nmos[sid]
+let m2_ef = @n.xdut.xm2.nsg13_lv_nmos[lp_ef]
+let m2s_sfl = @n.xdut.xm2s.nsg13_lv_nmos[sfl]
+let m2s_sid = @n.xdut.xm2s.nsg13_lv_nmos[sid]
+let m2s_ef = @n.xdut.xm2s.nsg13_lv_nmos[lp_ef]
+print m4_sfl m4_sid m4_ef m2_sfl m2_sid m2_ef m2s_sfl m2s_sid m2s_ef
+let mq_sfl = @n.xdut.xmq.nsg13_lv_pmos[sfl]
+let mq_sid = @n.xdut.xmq.nsg13_lv_pmos[sid]
+let mq_ef = @n.xdut.xmq.nsg13_lv_pmos[lp_ef]
+let mqs2_sfl = @n.xdut.xmqs2.nsg13_lv_pmos[sfl]
+let mqs2_sid = @n.xdut.xmqs2.nsg13_lv_pmos[sid]
+let mqs2_ef = @n.xdut.xmqs2.nsg13_lv_pmos[lp_ef]
+print mq_sfl mq_sid mq_ef mqs2_sfl mqs2_sid mqs2_ef
+let mqs1_sfl = @n.xdut.xmqs1.nsg13_lv_pmos[sfl]
+let mqs1_sid = @n.xdut.xmqs1.nsg13_lv_pmos[sid]
+let mqs1_ef = @n.xdut.xmqs1.nsg13_lv_pmos[lp_ef]
+let mqs0_sfl = @n.xdut.xmqs0.nsg13_lv_pmos[sfl]
+let mqs0_sid = @n.xdut.xmqs0.nsg13_lv_pmos[sid]
+let mqs0_ef = @n.xdut.xmqs0.nsg13_lv_pmos[lp_ef]
+print mqs1_sfl mqs1_sid mqs1_ef mqs0_sfl mqs0_sid mqs0_ef
+let m8_sfl = @n.xdut.xm8.nsg13_lv_nmos[sfl]
+let m8_sid = @n.xdut.xm8.nsg13_lv_nmos[sid]
+let m8_ef = @n.xdut.xm8.nsg13_lv_nmos[lp_ef]
+let m8s_sfl = @n.xdut.xm8s.nsg13_lv_nmos[sfl]
+let m8s_sid = @n.xdut.xm8s.nsg13_lv_nmos[sid]
+let m8s_ef = @n.xdut.xm8s.nsg13_lv_nmos[lp_ef]
+print m8_sfl m8_sid m8_ef m8s_sfl m8s_sid m8s_ef
+
 * ngspice reports an input source without an AC value as a failed convergence
 alter @vref[acmag] = 1
 noise v(outp_current) vref lin 1 10k 10k 1

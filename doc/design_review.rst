@@ -21,7 +21,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - high
      - The matching budget left out M3 and the path by which M1 also lowers the plateau. 100 um2 devices give 2.9 to 3.2 % against the 3 % row.
      - A budget from charge sensitivities per mV measured at -40 C, aiming at 2.4 %, with M1 the largest.
-     - The sensitivity table of the sizing study (``make sensitivity``). Not built yet: the halves row.
+     - The sensitivity table of the kept design in the sizing study (``make sensitivity``), which covers every transistor and capacitor of half P at tt and -40 C and gives a sigma of 3.84 % for the difference of the halves, and the halves row on the schematic, whose 30 samples gave 3.89 % there. The row misses and stands in the pending list.
    * - R3
      - high
      - With complementary edges both steering switches are off for about 70 ps, and the raw output peak reaches 2.6 to 4.3 times the mean against 1.6.
@@ -46,7 +46,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - A Monte Carlo row without corners runs at the typical corner only.
      - The locked halves row names tt, ss_bcs and ff_wcs at three temperatures.
-     - The locked limits of the DAC. Not built yet: the halves bench and the characterisation run.
+     - The locked limits of the DAC and the halves bench, which runs its 30 fixed-seed samples at the nine conditions in CI. Not built yet: the characterisation run, unbuilt:run:monte_carlo.
    * - R8
      - medium
      - A library configuration with no bench row can never pass.
@@ -66,7 +66,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - low
      - The jitter figure and the residual current differ by a factor of about 140, and the static noise bench misses the duration noise of M1.
      - The jitter figure times Q is compared with the edge current times 1 ns, and the charge noise with the spectrum plus the duration term.
-     - ``crosscheck-edge`` in ``tests/crosscheck.test`` for the jitter bench. Not built yet: the transient-noise cross-check of the noise bench.
+     - ``crosscheck-edge`` in ``tests/crosscheck.test`` for the jitter bench, and the transient-noise cases of ``tests/trnoise.test`` for the noise bench at tt and 27 C. The transient plateau noise lies within 10 % in power of .noise (11.02 against 11.61 pA/rtHz), the charge noise of 40 pulses at 1.32 times the spectrum term plus the duration term in power, and the charge change that M1's noise alone makes follows the duration term with a slope of 0.963. With the booster M1 hardly reaches the plateau, so on the kept design the duration term holds 11 % of the charge noise power rather than about half.
    * - R12
      - low
      - Default tolerances moved the 1 ns charge step by 8 %.
@@ -86,7 +86,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - The charging source gives 2 Iref1 and M1 takes Iref1 in both phases, so the clamp conducts only through the slack of M1 leaving saturation late in phase 2. The margin is not designed.
      - The pulse bench prints the charge that the clamps return to VREF in each phase 1, and a project row holds it above a stated minimum at every condition.
-     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, where attempt 8 gave at least 0.982 pC (ss_bcs, -40 C) with a charging source of 11 uA, and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. Not built yet: the same figure in the Monte Carlo of the halves bench.
+     - The clamp_charge row (at least 0.55 pC, three sigma of the charging source, its bias branch and M1 for each half, from the sizing study) at all 21 conditions, where attempt 8 gave at least 0.982 pC (ss_bcs, -40 C) with a charging source of 11 uA, and ``crosscheck-clamp``, which compares the figure with the charge balance of the top plate. The clamp_charge_mismatch row holds the same figure of the halves bench at 0.55 pC in each of its 270 samples, where attempt 8 gave at least 0.828 pC (ss_bcs, -40 C).
    * - W2
      - high
      - A window narrower than one trim step plus the drift from 27 C cannot be hit. Near the hot end the edge figure moves about four times as fast as the pulse width.
@@ -96,12 +96,12 @@ Each finding of the design review of the plan is kept here with the case that sh
      - high
      - A booster on a1 loads the fall and adds its offset to the mismatch. An input sized for the mismatch budget takes the hot edge figure to about 0.08 %/ns.
      - The booster's input gate enters the a1 load of the sizing code and its offset the mismatch budget, and the study compares it with units at a lower gm/Id.
-     - The gate of MB in Tlin of the sizing code (``tests/sizing.test``), and the comparison with units of 2 um by 8 um in the sizing study, which met the noise row but drooped by 4.7 to 5.9 % and fell too slowly for C of more than 17 MIM units. The fall from half the plateau to a tenth took 33.5 ns against 32.8 ns without the booster at tt and 27 C, 25.7 against 26.8 ns at ss_bcs and -40 C and 51.0 against 53.3 ns at ff_wcs and 125 C (attempt 7 against attempt 5 at the trim codes of attempt 5). The plateau_droop row at all 21 conditions, where attempt 8 gave at most 1.98 % (sf, 125 C). Not built yet: the offset of MB in the sensitivity table of the kept design and the halves row.
+     - The gate of MB in Tlin of the sizing code (``tests/sizing.test``), and the comparison with units of 2 um by 8 um in the sizing study, which met the noise row but drooped by 4.7 to 5.9 % and fell too slowly for C of more than 17 MIM units. The fall from half the plateau to a tenth took 33.5 ns against 32.8 ns without the booster at tt and 27 C, 25.7 against 26.8 ns at ss_bcs and -40 C and 51.0 against 53.3 ns at ff_wcs and 125 C (attempt 7 against attempt 5 at the trim codes of attempt 5). The plateau_droop row at all 21 conditions, where attempt 8 gave at most 1.98 % (sf, 125 C). The sensitivity table of the kept design gives +1.110 and +0.881 % of charge per mV for the two units of MB, 1.38 % per half for one sigma, and the halves row on the schematic, which misses and stands in the pending list.
    * - W4
      - high
      - The drop of the 0.3/0.13 um clamp switch is part of the charging level and spreads it by about 6 mV per half, 4.3 % on the halves row.
      - The clamp switch is sized for a drop of a few mV at ss_bcs, -40 C and 1.08 V, and the clamp switch and the replica enter the mismatch budget.
-     - Not built yet: the resized clamp switch and the sensitivity table of the kept design, with its row in ``signoff/pending`` as unbuilt:case:clamp_switch_drop.
+     - The sensitivity table of the kept design, where the clamp switch moves the charge by 0.067 % per mV and, with its sigma of 19.75 mV, by 1.31 % per half for one sigma, and the clamp replica by 0.17 %. Not built yet: the resized clamp switch, with its row in ``signoff/pending`` as unbuilt:case:clamp_switch_drop.
    * - W5
      - medium
      - Opening M5's path in phase 1 costs a spike near 25 uA, and lowering a1 in phase 1 a slow start that loses about 5 % of the charge.
@@ -145,8 +145,8 @@ Each finding of the design review of the plan is kept here with the case that sh
    * - B2
      - high
      - The offset of MB reaches a1 one for one. One hundred mismatch samples of the static plateau gave a difference between the halves of 4.0 % for one sigma at tt and 27 C and 4.65 % at ss_bcs and -40 C, against 2.9 % before the booster, and MB against M5 alone gave 3.8 %. Twenty samples of the pulse charge gave 8.3 % at ss_bcs and -40 C.
-     - MB is a stack of two by four units in attempts 7 and 8, four times the gate area of the first booster. Not built yet: the sensitivity table of the kept design and the halves bench.
-     - Not built yet: the halves row, unbuilt:bench:halves in ``signoff/pending``.
+     - MB is a stack of two by four units in attempts 7 and 8, four times the gate area of the first booster.
+     - The halves row on the schematic, where attempt 8 gave abs(mean) + 3 sigma of 6.32 to 15.17 %. The row stands in ``signoff/pending``.
    * - B3
      - medium
      - BOOST ran up towards VDD at about 3 mV/ns through the fall and into phase 1, to 0.70 to 1.17 V. a1 then followed the recharging top plate 72 to 122 mV above its set point, both M5 drew up to 85 uA into VCM at ff_wcs and -40 C, and the gates of M6 and MBC kicked IREF by -56 and +46 mV at ss_bcs and -40 C. The overshoot cost about 2.75 uA of supply, and moving the start of phase 2 by 1 ns moved the charge by 0.099 %/ns against 0.056 %/ns before.

@@ -152,4 +152,6 @@ Cross-checks
 
 ``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model. The supply current must lie within 20 % of its budget of Iref0, the bias branch of the charging sources (the W/L of M7 over that of M2, times Iref0), the bias branch of the booster loads (the W/L of M8 over that of M2, times Iref0), the two booster loads (the W/L of ML over that of MQ, times that branch, each), the charging sources in phase 1 (the W/L of MC over that of MP, times the first branch), the clamp current that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The halves bench without mismatch must give the charge of each half and the clamp charge within 0.5 % of the pulse bench, whose steps are ten times shorter, and a difference of the halves below 0.01 %. The ratio of charge_sensitivity to peak_sensitivity of the bias bench must lie within 35 % of the figure that the bias argument of the SSI paper (section III.B) gives. A relative change d of Iref0 raises the plateau by d and shortens the pulse by d Tsat, so the charge changes by d times the plateau times half of Tlin, out of a charge of the plateau times Tsat plus half of Tlin, while the peak rises by d. Tsat and Tlin come from the sizing model. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %. The noise of the booster load ML must lie within 10 % of a hand figure. ML is a stack of four units, and the drain noise density of each unit is its flicker density sfl at 1 Hz over f to the power ef plus its thermal density sid, all from the PSP operating point of that unit. Each unit's noise current reaches the top of the stack through the other units, which cascode the units below them and degenerate the units above them. The hand figure solves the small-signal stack, with the gm, gmb and gds of each unit, for the share of each unit's noise that leaves the top, and adds the shares in power. While the loop holds a1, the MB stack absorbs that current, so a1 moves by it over the transconductance of the MB stack, solved the same way from its two units. M5 turns that voltage into a current of gm5 times it, and the cascode M6 passes that current to OUTP nearly whole. The hand figure neglects the gate noise of the units of ML, the finite loop gain at 10 kHz, the drain conductance of the MB stack behind MBC, which moves a1 a little further, and the share of the M5 current that gds5 keeps from M6. A hand run of the noise deck at tt and 27 C before the stacks that printed the conductances put the last two near 3 % each, of opposite sign.
 
+``tests/trnoise.test`` compares a transient-noise run of half P, with a white source across each unit that the noise bench reports, with .noise on the static plateau and with the spectrum and duration terms of the charge noise per pulse. ``tests/halves.test`` compares the spread of the first ten samples of the halves bench at tt and -40 C with the sigma that ``dac/sensitivity_table.txt`` gives. The sizing study gives both methods, their limits and their figures.
+
 The run of ``tests/crosscheck.test`` at commit 790520d passed every case but the default tolerance case, a listed miss, in which the charge step moved by 2.6 %. The test prints only whether a case is within its limit. The same formulas applied by hand to the logs of that run give 4.49 pA/rtHz for ML against 4.40 pA/rtHz from .noise, a ratio of 0.981, and a supply current of 47.16 uA against a budget of 40.01 uA, a ratio of 1.179. The budget leaves out the overshoot of both M5 into VCM at the start of phase 1, while BOOST comes down from near VDD. In the waveform of the run at commit 2bc0ffe the VCM current peaked near 71 uA about 55 ns into phase 1, against about 20 uA on the plateau, and VCM gave 3.4 uA more on average than the budget held for it. Both runs were on the schematic before the clamp of BOOST, which now keeps BOOST about a pmos threshold above MIRROR during the fall and shortens the overshoot.

@@ -1180,24 +1180,308 @@ Kept design
 
 Attempt 8 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the peak, supply, plateau current, droop, clamp and both steering rows at every condition. Its plateau is set by MB and its load current, which M8 copies from M2 through BOOST_BIAS, and no longer by the match of M3 with M4. What it leaves open is the edge row at 125 C, the glitch row at eight conditions at -40 C and 27 C, and the noise row. The first follows from the slow final fall, which the booster does not speed up, and the next issue takes it up with the tail. For the noise, the three attempts show the price of the booster. The plateau follows whatever sets a1, so every device that sets it needs about the gate area of M5, and MB carries a fifth of the plateau current, so its chain reaches OUTP five times over. With MB no larger than M5, MB and M5 alone give 6.2 pA/rtHz. Units at a lower gm/Id met the noise row in a probe, but their slow fall leaves no room for C. The noise row therefore stays pending with the best figure of attempt 5, 10.74 pA/rtHz at worst, and that of the kept design, 12.01 pA/rtHz.
 
+Halves and bias benches
+-----------------------
+
+The halves bench gives the difference of the pulse charges of the two halves in one mismatch sample. ``signoff run signoff/ssi_dac.toml`` on the files of commit 62c23cc ran its 30 fixed-seed samples at the nine conditions of the halves row, on the schematic of attempt 8. The row misses at every condition. The mean difference stays within 0.8 %, so the figure is set by the spread, which grows as the devices move towards weak inversion in the cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - mean of dq_pct
+     - sigma of dq_pct
+     - abs(mean) + 3 sigma
+     - least clamp charge
+   * - tt
+     - -40 C
+     - -0.42 %
+     - 3.89 %
+     - 12.08 %
+     - 1.058 pC
+   * - tt
+     - 27 C
+     - -0.32 %
+     - 3.13 %
+     - 9.70 %
+     - 1.209 pC
+   * - tt
+     - 125 C
+     - -0.21 %
+     - 2.34 %
+     - 7.24 %
+     - 1.457 pC
+   * - ss_bcs
+     - -40 C
+     - -0.80 %
+     - 4.79 %
+     - 15.17 %
+     - 0.828 pC
+   * - ss_bcs
+     - 27 C
+     - -0.57 %
+     - 3.82 %
+     - 12.03 %
+     - 0.998 pC
+   * - ss_bcs
+     - 125 C
+     - -0.36 %
+     - 2.81 %
+     - 8.78 %
+     - 1.238 pC
+   * - ff_wcs
+     - -40 C
+     - -0.25 %
+     - 3.50 %
+     - 10.77 %
+     - 1.255 pC
+   * - ff_wcs
+     - 27 C
+     - -0.20 %
+     - 2.85 %
+     - 8.75 %
+     - 1.403 pC
+   * - ff_wcs
+     - 125 C
+     - -0.12 %
+     - 2.07 %
+     - 6.32 %
+     - 1.675 pC
+
+The clamp_charge_mismatch row holds at every sample, with 0.828 pC at worst (ss_bcs, -40 C, sample 17) against 0.55 pC, so the charging source refills C with margin in every sample. Without mismatch the same bench gives 0.982 pC at that condition.
+
+In the first run of the bench, sample 6 at ss_bcs and -40 C found no operating point at the start of the transient. PHI1 and PHI2 are both low there, so the top plates float. The halves deck therefore sets rshunt to 1e12, which places 1 Tohm from every node to ground. At tt and 27 C without mismatch the deck gives the same charges to the fourth digit with and without it (1.348 pC for each half), and the sample then runs.
+
+The bias bench moves Iref0 by 1 % either way. In the same run the charge_to_peak figure ran from 0.062 (ff_bcs, -40 C) to 0.210 (ff_wcs, 125 C), so the stretch row holds at every condition on the schematic. The charge rises with Iref0 everywhere, by 0.058 to 0.181 of the relative change of Iref0, and the peak by 0.79 to 1.03 of it. The charge moves most at 125 C, where the turn-off swing of a1, and with it Tlin, is largest. The bias argument of the SSI paper (section III.B) predicts a charge sensitivity of half of Tlin over Tsat plus half of Tlin, 0.0845 with the times of the sizing model at tt and 27 C, and the bench gives 0.0874 for the ratio of the two sensitivities there (``crosscheck-bias``).
+
 Threshold sensitivities
 -----------------------
 
-``make sensitivity`` (``sim/sensitivity.sp``) shifts the threshold of one device of half P by 1 mV through its delvto and takes the change of the OUTP pulse charge, at tt and -40 C, at reltol 1e-5. The table is from attempt 1 and has not been repeated on the kept design.
+``make sensitivity`` runs ``sim/sensitivity.sp`` through ``sim/sensitivity.tcl`` on the kept design at tt and -40 C, with the trim code of tt (5) and both halves pulsing as in the halves bench. It shifts the delvto of one transistor instance at a time by 1 mV, or the scale of one MIM instance by 1 %, and takes the change of the pulse charge of OUTP and of OUTN. Each unit of a stack is an instance of its own with its own row, because the kit's mismatch model draws a shift for every instance. The deck covers all 62 transistors and 6 MIM instances of half P and the 13 shared transistors, so no device of the half is left out. After each alter it reads the step back from the instance, and the script fails unless the step arrived. A positive delvto weakens a device of either kind. The transients run at reltol 1e-5 and chgtol 1e-18 with the 1 ns step limit of the jitter deck. A hand run with both step limits gave -2.2131 % per mV for M5 with the 1 ns limit and with the 100 ps limit. On the work tree after commit fc12a5a, ``make sensitivity`` took 22 min 22 s on one core and wrote the table below into ``dac/sensitivity_table.txt``.
+
+The rows of half P that move the charge by more than 0.05 % per mV and the other devices that set the charge are these. The sigma is that of the instance in the kit's mismatch model, and the last column is the change of the charge for one sigma. For the MIM rows the change is per % of the capacitance and the sigma is in %.
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - charge change per mV
-   * - M1
-     - +4.17 %
+     - instance
+     - W/L (um), m
+     - change per mV
+     - sigma
+     - change per sigma
+   * - M1, upper unit
+     - XM1
+     - 2/2, 10
+     - +1.626 %
+     - 0.617 mV
+     - +1.003 %
+   * - M1, lower unit
+     - XM1S
+     - 2/2, 10
+     - +1.317 %
+     - 0.617 mV
+     - +0.812 %
    * - M3
-     - -1.71 %
+     - XM3
+     - 2/2, 5
+     - -0.007 %
+     - 0.872 mV
+     - -0.006 %
    * - M5
-     - -2.16 %
+     - XM5
+     - 2/2, 10
+     - -2.213 %
+     - 0.617 mV
+     - -1.365 %
+   * - M6
+     - XM6
+     - 2/2, 5
+     - -0.058 %
+     - 0.872 mV
+     - -0.051 %
+   * - MB, upper unit
+     - XMB
+     - 2/2, 4
+     - +1.110 %
+     - 0.975 mV
+     - +1.082 %
+   * - MB, lower unit
+     - XMBS
+     - 2/2, 4
+     - +0.881 %
+     - 0.975 mV
+     - +0.859 %
+   * - MBC
+     - XMBC
+     - 2/2, 1
+     - +0.029 %
+     - 1.950 mV
+     - +0.057 %
+   * - ML, top unit
+     - XML
+     - 2/2, 4
+     - -0.403 %
+     - 0.550 mV
+     - -0.221 %
+   * - ML, second unit
+     - XMLS2
+     - 2/2, 4
+     - -0.223 %
+     - 0.550 mV
+     - -0.122 %
+   * - ML, third unit
+     - XMLS1
+     - 2/2, 4
+     - -0.171 %
+     - 0.550 mV
+     - -0.094 %
+   * - ML, unit at VDD
+     - XMLS0
+     - 2/2, 4
+     - -0.143 %
+     - 0.550 mV
+     - -0.079 %
+   * - clamp of BOOST, upper unit
+     - XBC
+     - 2/2, 1
+     - +0.003 %
+     - 1.100 mV
+     - +0.003 %
+   * - clamp of BOOST, lower unit
+     - XBCS
+     - 2/2, 1
+     - +0.001 %
+     - 1.100 mV
+     - +0.001 %
+   * - clamp replica
+     - XMR
+     - 2/2, 5
+     - +0.195 %
+     - 0.872 mV
+     - +0.170 %
+   * - clamp switch
+     - XSR
+     - 0.3/0.13, 1
+     - +0.067 %
+     - 19.75 mV
+     - +1.314 %
+   * - charging source
+     - XMC
+     - 2/2, 11
+     - -0.553 %
+     - 0.332 mV
+     - -0.183 %
+   * - S1
+     - XS1
+     - 0.3/0.13, 1
+     - -0.003 %
+     - 11.14 mV
+     - -0.031 %
+   * - output switch
+     - XSO
+     - 0.3/0.13, 1
+     - -0.006 %
+     - 19.75 mV
+     - -0.120 %
+   * - VCM switch
+     - XSC
+     - 0.3/0.13, 1
+     - +0.005 %
+     - 19.75 mV
+     - +0.098 %
+   * - C, 37 units
+     - XC
+     - 4.5/4.5, 37
+     - +0.838 % per %
+     - 0.222 %
+     - +0.186 %
+   * - trim group of 4 units
+     - XT2
+     - 4.5/4.5, 4
+     - +0.091 % per %
+     - 0.222 %
+     - +0.020 %
+   * - trim group of 1 unit
+     - XT0
+     - 4.5/4.5, 1
+     - +0.023 % per %
+     - 0.222 %
+     - +0.005 %
 
-At 1 uA per 2 um by 2 um unit the devices run near weak inversion (gm/Id of 22.5 /V at -40 C), and the sensitivities are two to three times those that the design review found with 8 um by 8 um devices. With 40 um2 per device and 3.9 mV um for the threshold mismatch, the three devices of one half give 3.1 % of charge for one sigma, which is far over the halves row. The Monte Carlo work must size from these figures, with M1 again the largest.
+The other 42 transistors of half P are the 30 of the steering driver, the eight dummies of S1, of the clamp switch and of the steering pair, and the four trim switches. None of them moves the charge by more than 0.0015 % per mV (XNSO of the driver), and the 30 of the driver give 0.023 % per sigma together. The floating trim groups XT1 and XT3 and the compensation capacitor XCB give at most 0.003 % per sigma. Half P's own devices move the charge of OUTN by at most 0.043 % per mV (XM1).
+
+The 13 shared transistors move both charges alike, to the five decimals of the table, so they drop out of the difference to first order. The upper unit of M2 moves both charges by +0.0588 % per mV and its lower unit both by +0.0493 %. M8 moves both by -1.136 % per mV, the most of any shared device, and sets the common charge rather than the match.
+
+The sigma of a row follows the kit's mismatch model, 3.9 mV um / sqrt(W L m) for sg13_lv_nmos and 2.2 mV um / sqrt(W L m) for sg13_lv_pmos, with W and L in um and m the multiplier of the instance. The kit draws the scale of each cap_cmim instance with 1 % um / sqrt(W L) of its unit whatever its m, so C of 37 units varies by 0.222 % as a whole. The sigma per half is the root sum of squares of the change per sigma over the rows of half P, and the difference between the halves has sqrt(2) times that sigma. ``sim/sensitivity.tcl`` writes the rows and both sigmas into ``dac/sensitivity_table.txt``, and ``lofts::read_sensitivity_table`` fails on a table whose stated sigmas differ from those of its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sigma of the charge per half from the transistors
+     - 2.709 %
+   * - sigma of the charge per half from the MIM instances
+     - 0.187 %
+   * - sigma of the charge per half
+     - 2.715 %
+   * - sigma of dq_pct from the table
+     - 3.840 %
+   * - sample sigma of dq_pct, samples 1 to 10
+     - 2.030 %
+
+M5, the clamp switch XSR and the two units each of MB and M1 give most of the sigma. XSR moves the charge by only 0.067 % per mV, but its gate of 0.3 um by 0.13 um leaves it a sigma of 19.75 mV.
+
+The kit also draws a current factor (factuo) for each transistor instance, with 0.5 % um / sqrt(W L m) for sg13_lv_nmos and 0.33 % um / sqrt(W L m) for sg13_lv_pmos, and its W and L with 4 nm and 2 nm whatever its m. A hand run of the same deck on the same work tree, with factuo raised by 1 % in place of the delvto step on each of the 62 transistors of half P, gave 0.344 % per half from factuo, 0.315 % of it from XSR. Taken through the same sensitivities as changes of the current factor, the draws of W and L add about 0.434 % per half. Together they would raise the sigma per half from 2.715 % to 2.771 %, and the table leaves them out.
+
+The case halves-sigma of the test suite runs ``signoff sim signoff/ssi_dac.toml halves --schematic --corner tt --at temp=-40 --samples 10`` and compares the sample sigma of dq_pct with the sigma of dq_pct from the table. With ten samples, (n - 1) s^2 / sigma^2 follows chi-square with 9 degrees of freedom, so the sample sigma s lies within a factor of 1.8 of the sigma of a right table either way with a chance of 97 %, and a table that is off by 2 either way falls outside. On the work tree after commit 62c23cc, whose design files are those of the table's run, the ten samples gave 2.030 %, 0.53 times the table's figure and below 1/1.8, and the case is a listed miss. The same command with 30 samples gave 3.887 %, 1.01 times the table's figure, and samples 11 to 30 alone gave 4.539 %, so the first ten seeds draw a low spread. The case took 19.5 s on three cores.
+
+On attempt 1, before the booster and the stacks, the same method on the OUTP charge gave +4.17 % per mV for M1, -1.71 % for M3 and -2.16 % for M5. M3 no longer counts, because the booster holds a1 through its gate.
+
+Transient noise
+---------------
+
+The noise bench sees only the plateau of half P. A noise current in M1 also changes the charge that C has lost when M3 leaves saturation, and with it the end of the pulse (the SSI paper, section III.B, and design review R11). ``tests/trnoise.test`` measures both in transients at tt and 27 C on the schematic, with the kit header and trim code of the trim search, and compares them with .noise.
+
+Each of the 21 units whose noise the noise bench reports gets a current source from its drain to its source, in decks of their own. The noise deck prints the operating point of every unit, and the drain noise density of a unit at 10 kHz is its flicker density sfl over f to the power ef plus its thermal density sid. A source holds Gaussian values of deviation σ for a time T each, which is white with the one-sided density 2Tσ² well below 1/T, and σ is set so that this is the density of its unit at 10 kHz. The sources reach the nets inside the DAC by their hierarchical names, like the top-plate sources of the noise bench, and the plateau deck fails when the voltage across a source differs from the drain voltage of its unit by more than 1 mV. The sources are trrandom sources with seed 1. ngspice 45 fills the pool of its white trnoise values from the process id before it reads the seed, so those values change from run to run, while the Gaussian values of trrandom repeat for a given seed. The test keeps a case for each behaviour, and one in which a source into 1 ohm gives the density 2Tσ² within 30 %.
+
+White sources stand for the device noise at 10 kHz only while the transfer to OUTP stays flat. A hand run of the noise deck on the work tree after commit fc12a5a, with .noise from 1 kHz to 100 MHz, which took each unit's output noise over its drain density as its power gain, put the output density of the white sources within 0.14 % of its value at 10 kHz up to 100 kHz, 1.4 % lower at 316 kHz and 11 % lower at 1 MHz.
+
+The plateau deck ``sim/plateau_noise.sp`` has the set-up of the noise bench and runs 512 values of 2 us. The measurement code samples the OUTP current in the middle of each value and averages its one-sided periodogram, a plain DFT in ``tcl/lofts/spectrum.tcl``, over the 97 bins from 5.86 to 99.6 kHz. The mean of 97 bins spreads by 10 %, so the limit of trnoise-plateau lies three spreads from 1 and a factor of 2 far outside.
+
+The charge deck ``sim/charge_noise.sp`` has the steps of the charge deck of the trim search, gear at reltol 1e-4 with a 1 ns step limit, and holds each noise value for 10 ns. It runs 42 periods, and the charge of each of the last 40 is taken over the window of the benches. Two devices keep no source. M2 moves the gates of M1 and M8 together, so that the same noise shortens the pulse and raises its plateau, which a sum in power cannot describe. The steering switch would pass its source into OUTP while it is off, where its channel has no noise. A hand run of 40 pulses on the same work tree, with values held 5 ns, gave a spread of 8.08 fC with the source of the switch and 2.59 fC without it.
+
+The variance of the 40 charges is compared with the sum of two terms. The spectrum term is half the .noise density at OUTP of the 18 units with sources, times W, the integral of the square of the noiseless pulse over the static current of the noise bench. A charge q that M1 takes from C by a time t moves every later part of the pulse q / Iref1 earlier, so it changes the pulse charge by minus the integral of the noiseless current times the noise current of M1, over Iref1. For white noise the duration term is therefore half the density of the current out of the M1 stack, times W, times the square of the static current over Iref1. The stack density follows from the densities, gm, gmb and gds of its two units, as in the hand figure of the booster load, and Iref1 is the current of M1 in the noise bench. W takes the place of Tsat in the paper. For the duration term the exact weight is the current that is still to fall, the plateau current from the opening of S1 until the fall. W counts the time from the opening of S1 to 20 ns into phase 2 as 15.8 ns, where that weight gives 19.4 ns, so the duration term comes out 3 % short. The spectrum term takes the transfer as flat, though the pulse has part of its weight above 1 MHz, and the sources of M5 and M6 keep their size after the fall, where the devices carry almost no current. The variance of 40 values spreads by 23 %, so the limit of trnoise-charge lies two spreads from 1 and a factor of 2 three.
+
+The duration deck ``sim/duration_noise.sp`` runs the same steps with the sources of the two units of M1 alone over 10 periods and writes their currents. For each of the last 8 pulses the measurement code adds the two currents with the share of each unit at the drain of the stack and predicts the change of the charge by the same integral. trnoise-duration fits the measured changes against the predicted ones, both taken from their means, and its limits on the slope are a factor of 1.56 either way in the power of the duration term.
+
+The run of ``tests/trnoise.test`` on the work tree after commit 62c23cc gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - transient
+     - prediction
+     - limit
+   * - trnoise-plateau
+     - 11.02 pA/rtHz
+     - 11.61 pA/rtHz from .noise, a ratio of 0.901 in power
+     - ratio 0.7 to 1.3
+   * - trnoise-charge
+     - 3.18 fC over 40 pulses
+     - 2.78 fC, from a spectrum term of 2.63 fC and a duration term of 0.90 fC, a ratio of 1.32 in power
+     - ratio 1/1.6 to 1.6
+   * - trnoise-duration
+     - 0.80 fC over 8 pulses
+     - 0.82 fC from the recorded noise of M1, a slope of 0.963 at a correlation of 0.987
+     - slope 0.8 to 1.25
+
+The terms used a static current of 10.36 uA, an Iref1 of 5.00 uA, a W of 113.2 ns, 11.04 pA/rtHz at OUTP from the 18 units and 1.83 pA/rtHz out of the M1 stack. The duration term is there and has its predicted size, but on this design it holds 11 % of the charge noise power and not about half. The current out of the M1 stack reaches the charge with the gain of the static current over Iref1, 2.07, which gives 3.8 pA/rtHz against the 11.04 pA/rtHz of the plateau. The charge case alone therefore cannot tell the duration term from nothing, and the duration case measures it by itself. Hand runs on the work tree after commit fc12a5a gave ratios from 0.885 to 1.161 for the plateau deck with the seeds 2 to 9, and 1.008 on average over the seeds 1 to 9. The charge deck gave 1.257, 0.808 and 1.054 with the seeds 2 to 4.
+
+The run took 83 s of processor time, 58 s of it in the charge deck and 14 s in the duration deck. That is more than the minute the cross-check was meant to keep to, because each period of the pulse decks takes about 1.4 s at the 1 ns step limit, and with fewer pulses the limit of trnoise-charge would lie less than two spreads from 1.
 
 Run times
 ---------

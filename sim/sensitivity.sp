@@ -1,41 +1,79 @@
-pulse charge of half P per mV of threshold shift in M1, M3 and M5, tt and -40 C
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.temp -40
-.param vdd=1.2
-.include ssi_dac.spice
-.include timing.spice
-.include supplies.spice
-.include stimulus.spice
-.param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1
+pulse charge of both halves per mV of threshold shift and per % of capacitance of each device
+.include ../benches/timing.spice
+.include ../benches/supplies.spice
+.include ../benches/stimulus.spice
 
+* the steps of the jitter deck, with both halves pulsing as in the halves bench
 .options method=gear reltol=1e-5 chgtol=1e-18
 .csparam stop={(periods+0.3)*ts}
 .control
 set wr_singlescale
 set wr_vecnames
-set num_threads=1
+alterparam steer_n=1
+reset
 
-tran 10p $&stop 0 100p
-let iout = -i(voutp)
-wrdata sensitivity_nominal.txt iout
+* every transistor and capacitor of half P, then the shared transistors
+set nmos = ( xp.xm1 xp.xm1s xp.xm3 xp.xm5 xp.xm6 xp.xmb xp.xmbs xp.xmbc xp.xmr xp.xsr xp.xsra xp.xsrb
++ xp.xso xp.xsoa xp.xsob xp.xsc xp.xsca xp.xscb xp.xts0 xp.xts1 xp.xts2 xp.xts3
++ xp.xdrive.xno xp.xdrive.xnof xp.xdrive.xnoi xp.xdrive.xnos xp.xdrive.xnol
++ xp.xdrive.xnc xp.xdrive.xnco xp.xdrive.xnci xp.xdrive.xncs xp.xdrive.xncl
++ xp.xdrive.xnso xp.xdrive.xcon xp.xdrive.xnbo xp.xdrive.xnsc xp.xdrive.xcoff xp.xdrive.xnbc
++ xm4 xm2 xm2s xm7 xm7s xm8 xm8s xm9 )
+set pmos = ( xp.xmc xp.xs1 xp.xs1a xp.xs1b xp.xml xp.xmls2 xp.xmls1 xp.xmls0 xp.xbc xp.xbcs
++ xp.xdrive.xpo xp.xdrive.xpof xp.xdrive.xpoi xp.xdrive.xpos xp.xdrive.xpol
++ xp.xdrive.xpc xp.xdrive.xpco xp.xdrive.xpci xp.xdrive.xpcs xp.xdrive.xpcl
++ xp.xdrive.xpso xp.xdrive.xpbo xp.xdrive.xpsc xp.xdrive.xpbc
++ xmp xmq xmqs2 xmqs1 xmqs0 )
+set capacitors = ( xp.xc xp.xt0 xp.xt1 xp.xt2 xp.xt3 xp.xcb )
 
-alter @n.xdut.xp.xm1.nsg13_lv_nmos[delvto] = 1m
-tran 10p $&stop 0 100p
-let iout = -i(voutp)
-wrdata sensitivity_xm1.txt iout
-alter @n.xdut.xp.xm1.nsg13_lv_nmos[delvto] = 0
+tran 10p $&stop 0 1n
+let ioutp = -i(voutp)
+let ioutn = -i(voutn)
+wrdata sensitivity_nominal.txt ioutp ioutn
 
-alter @n.xdut.xp.xm3.nsg13_lv_nmos[delvto] = 1m
-tran 10p $&stop 0 100p
-let iout = -i(voutp)
-wrdata sensitivity_xm3.txt iout
-alter @n.xdut.xp.xm3.nsg13_lv_nmos[delvto] = 0
+* the instance's own delvto is read back after each alter, so that a shift that misses the
+* instance cannot pass as a device without effect
+foreach device $nmos
+  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 1m
+  let w = 1e6 * @n.xdut.{$device}.nsg13_lv_nmos[w]
+  let l = 1e6 * @n.xdut.{$device}.nsg13_lv_nmos[l]
+  let m = @n.xdut.{$device}.nsg13_lv_nmos[mult]
+  let shift = 1e3 * @n.xdut.{$device}.nsg13_lv_nmos[delvto]
+  echo device $device nmos delvto $&w $&l $&m $&shift
+  tran 10p $&stop 0 1n
+  let ioutp = -i(voutp)
+  let ioutn = -i(voutn)
+  wrdata sensitivity_{$device}.txt ioutp ioutn
+  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+end
 
-alter @n.xdut.xp.xm5.nsg13_lv_nmos[delvto] = 1m
-tran 10p $&stop 0 100p
-let iout = -i(voutp)
-wrdata sensitivity_xm5.txt iout
-alter @n.xdut.xp.xm5.nsg13_lv_nmos[delvto] = 0
+foreach device $pmos
+  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 1m
+  let w = 1e6 * @n.xdut.{$device}.nsg13_lv_pmos[w]
+  let l = 1e6 * @n.xdut.{$device}.nsg13_lv_pmos[l]
+  let m = @n.xdut.{$device}.nsg13_lv_pmos[mult]
+  let shift = 1e3 * @n.xdut.{$device}.nsg13_lv_pmos[delvto]
+  echo device $device pmos delvto $&w $&l $&m $&shift
+  tran 10p $&stop 0 1n
+  let ioutp = -i(voutp)
+  let ioutn = -i(voutn)
+  wrdata sensitivity_{$device}.txt ioutp ioutn
+  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
+end
+
+* the kit's capacitor takes its width and length in um
+foreach device $capacitors
+  alter @c.xdut.{$device}.c1[scale] = 1.01
+  let w = @c.xdut.{$device}.c1[w]
+  let l = @c.xdut.{$device}.c1[l]
+  let m = @c.xdut.{$device}.c1[m]
+  let shift = 100 * (@c.xdut.{$device}.c1[scale] - 1)
+  echo device $device cap scale $&w $&l $&m $&shift
+  tran 10p $&stop 0 1n
+  let ioutp = -i(voutp)
+  let ioutn = -i(voutn)
+  wrdata sensitivity_{$device}.txt ioutp ioutn
+  alter @c.xdut.{$device}.c1[scale] = 1
+end
 .endc
 .end

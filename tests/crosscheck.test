@@ -168,36 +168,6 @@ test crosscheck-tolerance {the 1 ns charge step barely moves at default toleranc
     expr {$change < 0.02 ? "within" : "moved by [format %.1f [expr {$change * 100}]] %"}
 } -result within
 
-# current out of the drain end of a stack of units in series, for a gate voltage vg and a noise
-# current in each unit from drain to source, with the drain end and the source rail held still. The
-# units go from the rail up, each as gm, gmb, gds and its noise current. Node voltages are taken from
-# the rail, downward for a pmos stack, so that one form serves both kinds, and each is carried up the
-# stack as a + b i.
-proc stack_current {units vg} {
-    set a 0.0
-    set b 0.0
-    foreach unit [lrange $units 0 end-1] {
-        lassign $unit gm gmb gds noise
-        set g [expr {$gm + $gmb + $gds}]
-        set a [expr {($g * $a - $gm * $vg - $noise) / $gds}]
-        set b [expr {(1 + $g * $b) / $gds}]
-    }
-    lassign [lindex $units end] gm gmb gds noise
-    set g [expr {$gm + $gmb + $gds}]
-    expr {($gm * $vg + $noise - $g * $a) / (1 + $g * $b)}
-}
-
-# one unit passes its own noise whole and has its own gm. Of two equal saturated units, with g the sum
-# of gm, gmb and gds, the lower one's noise passes as g / (g + gds), the upper one's only as
-# gds / (g + gds), and the pair has the gm of the lower one.
-test crosscheck-stack-hand {the stack current of one unit and of two equal units} -body {
-    set unit {1e-4 2e-5 1e-6}
-    list [stack_current [list [list {*}$unit 1.0]] 0] [stack_current [list [list {*}$unit 0.0]] 1] \
-        [format %.4f [stack_current [list [list {*}$unit 1.0] [list {*}$unit 0.0]] 0]] \
-        [format %.4f [stack_current [list [list {*}$unit 0.0] [list {*}$unit 1.0]] 0]] \
-        [format %.4g [stack_current [list [list {*}$unit 0.0] [list {*}$unit 0.0]] 1]]
-} -result {1.0 0.0001 0.9918 0.0082 0.0001}
-
 # noise by hand for the booster load ML of half P, a stack of four units. The drain noise density of
 # each unit is its flicker density sfl at 1 Hz over f to the power ef, plus its thermal density sid.
 # Each unit's noise reaches the top of the stack through the others, which cascode the units below
@@ -234,10 +204,10 @@ test crosscheck-noise {the booster load's noise matches the drain noise of its s
         }
         set unit [lindex $load $index]
         set density [expr {[dict get $op ${unit}_sfl] / pow($lofts::noise_frequency, [dict get $op ${unit}_ef]) + [dict get $op ${unit}_sid]}]
-        set power [expr {$power + [stack_current $units 0] ** 2 * $density}]
+        set power [expr {$power + [lofts::stack_current $units 0] ** 2 * $density}]
     }
     set units [lmap unit $booster {list [dict get $op ${unit}_gm] [dict get $op ${unit}_gmb] [dict get $op ${unit}_gds] 0.0}]
-    set transconductance [stack_current $units 1]
+    set transconductance [lofts::stack_current $units 1]
     set output [expr {[dict get $op m5_gm] * sqrt($power) / $transconductance}]
     set ratio [expr {[dict get $noise load_pa] * 1e-12 / $output}]
     expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}

@@ -648,6 +648,18 @@ test sizing-run-error-line {needs ngspice, a run that ends normally after an err
     lofts::run_ngspice [file join $sizing_cases sizing_error_line.sp] $sizing_scratch error.log 30
 } -returnCodes error -match glob -result {lofts: ngspice reported 'Error: RHS "v(nonode) * 2" invalid' on */sizing_error_line.sp, see */error.log}
 
+test sizing-errors-start {an error at the start of a line is found} -body {
+    lofts::ngspice_errors "Circuit: deck\nError: no such vector iout\nNo. of Data Rows : 0"
+} -result {{Error: no such vector iout}}
+
+test sizing-errors-after-progress {an error after a progress line and its carriage return is found} -body {
+    lofts::ngspice_errors "Reference value :  1.23000e-07\rError: RHS \"-i(voutp)\" invalid\n"
+} -result {{Error: RHS "-i(voutp)" invalid}}
+
+test sizing-errors-none {a log with warnings only gives no error} -body {
+    lofts::ngspice_errors "Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 1833\nErrors are counted: 0"
+} -result {}
+
 test sizing-run-op {needs ngspice, the op deck gives device data in the range of the kit} -body {
     set device [lofts::sizing::run_op [file join $sizing_scratch op] [sizing_inputs]]
     dict with device {}

@@ -45,9 +45,15 @@ proc lofts::run_ngspice {deck folder log seconds} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set errors [regexp -all -inline -line {^\s*Error\M.*$} $text]
+    set errors [lofts::ngspice_errors $text]
     if {[llength $errors] > 0} {
-        error "lofts: ngspice reported '[string trim [lindex $errors 0]]' on $deck, see $path"
+        error "lofts: ngspice reported '[lindex $errors 0]' on $deck, see $path"
     }
     return $text
+}
+
+# error messages of an ngspice log. Some come after a progress line that ends in a carriage return,
+# so they are looked for anywhere in a line.
+proc lofts::ngspice_errors {text} {
+    lmap error [regexp -all -inline -line {\mError\M[^\r]*} $text] {string trim $error}
 }

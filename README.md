@@ -24,15 +24,16 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make test` | the tcltest suite alone, on an existing build |
 | `make unit` | the operating-point run of the mirror units and the MIM unit (doc/library.rst) |
 | `make sizing` | the sizing code of the DAC, which rewrites dac/ssi_dac_params.spice and compares its times with ngspice (doc/ssi_dac_study.rst) |
-| `make sensitivity` | the charge change of the DAC per mV of threshold shift in M1, M3 and M5 |
+| `make sensitivity` | the charge change of both halves per mV of threshold shift of every transistor of half P and of the shared ones, and per % of every capacitor of half P, and the sigma of the charge difference between the halves that follows, into dac/sensitivity_table.txt (Sizing study of the SSI DAC, section Threshold sensitivities). It runs for about 22 minutes. |
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
 | `make guard-ring` | the guard-ring check on every ringed cell in build/gds |
 | `make window` | every trim code at every corner at -40, 27 and 125 C, and the window of trim targets that the peak and edge rows leave, into build/window/window_table.txt (Sizing study of the SSI DAC, section Trim window). It runs five jobs at a time for about an hour and a half and is not part of `make check`. |
+| `make monte-carlo` | the halves bench with 200 mismatch samples at every corner and at -40, 27 and 125 C, 4,200 runs that are not part of `make check` |
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
 | `make driver` | the edges and crossings of the steering driver of half P at every corner and temperature (doc/ssi_dac_study.rst) |
 | `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
 
-The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter, noise and match benches through `signoff sim`, and the whole suite takes about three minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
+The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter, noise and match benches and ten mismatch samples of the halves bench through `signoff sim`, and the whole suite takes about three minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
 ## Layout of the repository
 
