@@ -24,7 +24,7 @@ test sensitivity-missed-instance {a shift that did not reach its instance fails}
 
 test sensitivity-error-after-progress {an error that ngspice prints after a progress line fails} -body {
     shifted " Reference value :  1.26602e-06Error: pmos: no such variable.\n$sensitivity_log"
-} -returnCodes error -result {sensitivity: sensitivity.log: Reference value :  1.26602e-06Error: pmos: no such variable.}
+} -returnCodes error -result {sensitivity: sensitivity.log: Error: pmos: no such variable.}
 
 test sensitivity-short-line {a device line with a word missing fails} -body {
     shifted "device xp.xm5 nmos delvto 2 2 10\n$sensitivity_log"

@@ -656,6 +656,10 @@ test sizing-errors-after-progress {an error after a progress line and its carria
     lofts::ngspice_errors "Reference value :  1.23000e-07\rError: RHS \"-i(voutp)\" invalid\n"
 } -result {{Error: RHS "-i(voutp)" invalid}}
 
+test sizing-errors-after-digit {an error right after the last digit of a progress line is found} -body {
+    lofts::ngspice_errors " Reference value :  1.26602e-06Error: pmos: no such variable.\n"
+} -result {{Error: pmos: no such variable.}}
+
 test sizing-errors-none {a log with warnings only gives no error} -body {
     lofts::ngspice_errors "Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 1833\nErrors are counted: 0"
 } -result {}

@@ -52,8 +52,8 @@ proc lofts::run_ngspice {deck folder log seconds} {
     return $text
 }
 
-# error messages of an ngspice log. Some come after a progress line that ends in a carriage return,
-# so they are looked for anywhere in a line.
+# error messages of an ngspice log. Some follow a progress line on the same line, right after its
+# last digit, so they are looked for anywhere in a line.
 proc lofts::ngspice_errors {text} {
-    lmap error [regexp -all -inline -line {\mError\M[^\r]*} $text] {string trim $error}
+    lmap error [regexp -all -inline -line {Error\M[^\r]*} $text] {string trim $error}
 }
