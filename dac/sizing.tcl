@@ -27,7 +27,7 @@ namespace eval lofts::sizing {
 }
 
 proc lofts::sizing::number {value} {
-    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] && abs(double($value)) < 1e300}
+    lofts::finite_number $value
 }
 
 proc lofts::sizing::words {line} {

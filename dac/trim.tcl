@@ -92,7 +92,7 @@ proc lofts::trim::static_current {corner inputs folder} {
     variable root
     set run [lofts::write_bench_deck [file join $root benches static.sp] [file join $folder static.sp] [header $corner $inputs] 0]
     set text [lofts::run_ngspice $run $folder static.log 120]
-    if {![regexp -line {^static_ua = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+    if {![regexp -line {^static_ua = (\S+)$} $text -> value] || ![lofts::finite_number $value]} {
         error "trim: no static_ua in [file join $folder static.log]"
     }
     if {$value <= 0} {

@@ -16,10 +16,7 @@ namespace eval lofts::window {
 }
 
 proc lofts::window::number {text} {
-    if {![string is double -strict $text] || [catch {expr {abs($text) < 1e300}} finite] || !$finite} {
-        return 0
-    }
-    return 1
+    lofts::finite_number $text
 }
 
 # the max of one row of the locked limits, which must judge the given figure

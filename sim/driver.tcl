@@ -21,7 +21,7 @@ proc lofts::driver::figures {text} {
             error "driver: $name printed twice"
         }
         set value [lindex $lines 1]
-        if {![string is double -strict $value]} {
+        if {![lofts::finite_number $value]} {
             error "driver: $name '$value' is not a number"
         }
         dict set figures $name $value

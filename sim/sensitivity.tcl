@@ -25,7 +25,7 @@ proc lofts::sensitivity::devices {text path} {
         }
         lassign $words - device kind parameter w l m step
         foreach {name value} [list w $w l $l m $m step $step] {
-            if {![lofts::_plain_number $value]} {
+            if {![lofts::finite_number $value]} {
                 error "sensitivity: $path:$number: $name '$value' of $device is not a number"
             }
         }

@@ -353,7 +353,7 @@ test pulse-report-jitter-garbled {the jitter report fails on a garbled waveform}
     lofts::bench_report jitter $folder $timing
 } -cleanup {
     removeDirectory report_garbled
-} -returnCodes error -match glob -result {*'2.0000000Oe-06' is not a number}
+} -returnCodes error -match glob -result {*'2.0000000Oe-06' is not a finite number}
 
 test pulse-report-steering {the steering report gives both peak ratios} -setup {
     set folder [makeDirectory report_steering]
@@ -410,7 +410,7 @@ test pulse-report-bias-garbled {the bias report fails on a garbled waveform} -se
     lofts::bench_report bias $folder $timing
 } -cleanup {
     removeDirectory report_bias_garbled
-} -returnCodes error -match glob -result {*'2.0000000Oe-06' is not a number}
+} -returnCodes error -match glob -result {*'2.0000000Oe-06' is not a finite number}
 
 test pulse-report-bias-missing {the bias report fails without its high run} -setup {
     set folder [makeDirectory report_bias_missing]

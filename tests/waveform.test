@@ -59,7 +59,31 @@ test waveform-table-short-row {a short row fails} -body {
 
 test waveform-table-garbled {a garbled value fails} -body {
     lofts::read_table [case_path table_garbled.txt] iout
-} -returnCodes error -match glob -result {*:3: '2.0000000Oe-06' is not a number}
+} -returnCodes error -match glob -result {*:3: '2.0000000Oe-06' is not a finite number}
+
+test waveform-table-nan-time {a nan in the time column fails with its line} -body {
+    lofts::read_table [case_path table_nan_time.txt] iout
+} -returnCodes error -match glob -result {*table_nan_time.txt:4: 'nan' is not a finite number}
+
+test waveform-table-inf-current {an inf in the output current fails with its line} -body {
+    lofts::read_table [case_path table_inf_current.txt] iout
+} -returnCodes error -match glob -result {*table_inf_current.txt:3: 'inf' is not a finite number}
+
+test waveform-table-nan-unread {a nan in a column that is not asked for fails too} -body {
+    lofts::read_table [case_path table_nan_unread.txt] iout
+} -returnCodes error -match glob -result {*table_nan_unread.txt:4: '-nan' is not a finite number}
+
+test waveform-finite {plain finite numbers pass, and nan, inf, hexadecimal, padding and overflow fail} -body {
+    lmap text {1 -2.5e-3 .5 1e299 -1e-400 nan NaN inf -Inf Infinity 0x10 { 1} 1e300 1e400 {}} {lofts::finite_number $text}
+} -result {1 1 1 1 1 0 0 0 0 0 0 0 0 0 0}
+
+test waveform-params-nan {a parameter of nan fails} -body {
+    lofts::spice_number nan
+} -returnCodes error -result {lofts: 'nan' is not a number}
+
+test waveform-params-inf-suffix {an infinite mantissa with a suffix fails} -body {
+    lofts::spice_number infu
+} -returnCodes error -result {lofts: 'infu' is not a number}
 
 test waveform-table-backwards {time that runs backwards fails} -body {
     lofts::read_table [case_path table_backwards.txt] iout

@@ -15,16 +15,11 @@ namespace eval lofts {
     variable sensitivity_tolerance 0.0001
 }
 
-# a plain decimal number, which also keeps out nan and inf
-proc lofts::_plain_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # sigma of one instance's parameter, in mV for delvto and in % for the capacitor's scale
 proc lofts::parameter_sigma {kind parameter w l m} {
     variable mismatch
     foreach {name value} [list w $w l $l m $m] {
-        if {![lofts::_plain_number $value] || $value <= 0} {
+        if {![lofts::finite_number $value] || $value <= 0} {
             error "lofts: $name '$value' is not a positive number"
         }
     }
@@ -112,7 +107,7 @@ proc lofts::parse_sensitivity_table {text path half} {
             if {[dict exists $stated $name]} {
                 error "lofts: $path:$number: $name given twice"
             }
-            if {![lofts::_plain_number $value] || $value <= 0} {
+            if {![lofts::finite_number $value] || $value <= 0} {
                 error "lofts: $path:$number: $name '$value' is not a positive number"
             }
             dict set stated $name [list $value $number]
@@ -131,12 +126,12 @@ proc lofts::parse_sensitivity_table {text path half} {
             error "lofts: $path:$number: '[dict get $row device]' is not a device path"
         }
         foreach key {w l m} {
-            if {![lofts::_plain_number [dict get $row $key]] || [dict get $row $key] <= 0} {
+            if {![lofts::finite_number [dict get $row $key]] || [dict get $row $key] <= 0} {
                 error "lofts: $path:$number: $key '[dict get $row $key]' is not a positive number"
             }
         }
         foreach key {change_p change_n} {
-            if {![lofts::_plain_number [dict get $row $key]]} {
+            if {![lofts::finite_number [dict get $row $key]]} {
                 error "lofts: $path:$number: $key '[dict get $row $key]' is not a number"
             }
         }
@@ -208,7 +203,7 @@ proc lofts::sample_values {folder figure count} {
             error "lofts: $path:[lindex $found 3]: $figure printed twice"
         }
         lassign $found value number
-        if {![lofts::_plain_number $value]} {
+        if {![lofts::finite_number $value]} {
             error "lofts: $path:$number: $figure '$value' is not a number"
         }
         lappend values $value
@@ -221,7 +216,7 @@ proc lofts::sample_sigma {values} {
         error "lofts: a sample sigma needs at least two values, got [llength $values]"
     }
     foreach value $values {
-        if {![lofts::_plain_number $value]} {
+        if {![lofts::finite_number $value]} {
             error "lofts: sample value '$value' is not a number"
         }
     }
@@ -236,11 +231,11 @@ proc lofts::sample_sigma {values} {
 # whether a measured sigma lies within a factor of the expected one, either way
 proc lofts::sigma_agrees {measured expected factor} {
     foreach {name value} [list "measured sigma" $measured "expected sigma" $expected] {
-        if {![lofts::_plain_number $value] || $value <= 0} {
+        if {![lofts::finite_number $value] || $value <= 0} {
             error "lofts: $name '$value' is not a positive number"
         }
     }
-    if {![lofts::_plain_number $factor] || $factor <= 1} {
+    if {![lofts::finite_number $factor] || $factor <= 1} {
         error "lofts: the factor '$factor' is not a number above 1"
     }
     set ratio [expr {double($measured) / $expected}]

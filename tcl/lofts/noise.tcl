@@ -40,7 +40,7 @@ proc lofts::log_values {text path names} {
         if {[regexp -nocase {^[-+]?nan$} $value]} {
             error "lofts: $name is nan in $path"
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || abs(double($value)) >= 1e300} {
+        if {![lofts::finite_number $value]} {
             error "lofts: $name = '$value' in $path is not a number"
         }
         dict set values $name [expr {double($value)}]

@@ -131,7 +131,7 @@ proc lofts::halves_figures {table timing} {
 # relative change of the charge over that of the peak, from runs with Iref0 moved down and up by
 # a relative step. The charge may move either way, and its sense is kept in charge_sensitivity.
 proc lofts::bias_figures {low high step timing} {
-    if {![string is double -strict $step] || $step <= 0} {
+    if {![lofts::finite_number $step] || $step <= 0} {
         error "lofts: the bias step '$step' must be a positive number"
     }
     set from [dict get $timing window_start]
@@ -158,7 +158,7 @@ proc lofts::bias_figures {low high step timing} {
 # charge change for the phase-end edge moved early and late, the worse of the two
 proc lofts::edge_figures {early nominal late shift edge_current} {
     foreach {name value} [list early $early nominal $nominal late $late shift $shift edge_current $edge_current] {
-        if {![string is double -strict $value]} {
+        if {![lofts::finite_number $value]} {
             error "lofts: $name '$value' is not a number"
         }
     }

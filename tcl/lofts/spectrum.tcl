@@ -34,7 +34,7 @@ proc lofts::band_density {times values low high} {
         error "lofts: a record needs at least two times and as many values, not $count times and [llength $values] values"
     }
     foreach value [concat $times $values] {
-        if {![string is double -strict $value]} {
+        if {![lofts::finite_number $value]} {
             error "lofts: '$value' in the record is not a number"
         }
     }

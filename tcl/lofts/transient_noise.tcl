@@ -251,7 +251,7 @@ proc lofts::spread {values} {
         error "lofts: a spread needs at least 3 values, not $count"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![lofts::finite_number $value]} {
             error "lofts: '$value' is not a number"
         }
     }

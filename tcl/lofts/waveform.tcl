@@ -1,15 +1,21 @@
 namespace eval lofts {}
 
+# a plain decimal number that is finite. Tcl's string is double also takes nan, inf, hexadecimal
+# numbers, padding and values past the range of a double, which no table of ours may hold.
+proc lofts::finite_number {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs(double($text)) < 1e300}
+}
+
 # a number as SPICE writes it, with its scale suffix
 proc lofts::spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     set lower [string tolower $text]
-    if {[string is double -strict $lower]} {
+    if {[lofts::finite_number $lower]} {
         return [expr {double($lower)}]
     }
     foreach {suffix scale} $scales {
         if {[regexp "^(\[-+0-9.e\]+)${suffix}\[a-z\]*\$" $lower -> mantissa]
-                && [string is double -strict $mantissa]} {
+                && [lofts::finite_number $mantissa]} {
             return [expr {$mantissa * $scale}]
         }
     }
@@ -83,8 +89,8 @@ proc lofts::read_table {path names} {
             error "lofts: $path:$number: expected $width values, found [llength $values]"
         }
         foreach value $values {
-            if {![string is double -strict $value]} {
-                error "lofts: $path:$number: '$value' is not a number"
+            if {![lofts::finite_number $value]} {
+                error "lofts: $path:$number: '$value' is not a finite number"
             }
         }
         set time [lindex $values 0]
