@@ -64,7 +64,7 @@ Pins
 Benches
 -------
 
-The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. Half N idles with DN low and DNB high, except in the halves bench, which sets steer_n to 1 so that DN and DNB follow DP and DPB through controlled sources of the testbench. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal source of 5 uA from VDD, which the bias bench moves by iref_step. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms.
+The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``benches/stimulus.spice``. The clock period is 390.625 ns with phase 2 in its second half, clock edges of 100 ps and a non-overlap of 1 ns. DP rises with PHI2 and DPB falls one edge later, and at the phase end DPB rises one edge before DP falls. These are the logic levels at the inputs of the drivers, and the overlap at each steering pair comes from its driver. Half N idles with DN low and DNB high, except in the halves bench, which sets steer_n to 1 so that DN and DNB follow DP and DPB through controlled sources of the testbench. The outputs are held at 0.6 V by ideal sources, and IREF is an ideal source of 5 uA from VDD, which the bias bench moves by iref_step. Each run simulates three periods, and the figures come from the last one, taken from a quarter period before phase 2 to a quarter period after it ends. The clock sources of the settling periods are counted pulses, and the measured phase 2 and the phase 1 after it come from single pulses in series, so that the jitter bench moves the measured phase-end edge alone. signoff runs each bench as the command ``benches/run.tcl``, which puts the kit header and netlist that signoff gives in front of the deck, sets the trim code of the corner from ``dac/trim_table.txt``, runs ngspice, and prints the figures that the Tcl measurement code in ``tcl/lofts/pulse.tcl`` takes from the waveforms. The code refuses every value of a waveform that is not a plain finite number, nan and inf among them, with the file and line, whether or not a figure reads that column.
 
 .. list-table::
    :header-rows: 1
