@@ -9,9 +9,6 @@ set checks {
     {lofts_check_pswitch lofts_pswitch lofts_ntap_strip}
     {lofts_check_cmim_unit lofts_cmim_unit lofts_ptap_strip -gap 0.3}
 }
-set rings {
-    {lofts_ring_nswitch {cell lofts_nswitch kind p space 0.3}}
-}
 
 proc stream {name} {
     set path build/gds/$name.gds
@@ -34,7 +31,7 @@ proc save_built {name} {
     stream $name
 }
 
-proc build {leaves checks rings} {
+proc build {leaves checks} {
     lappend ::auto_path [file normalize tcl]
     package require lofts
     file mkdir build/mag build/gds
@@ -54,8 +51,8 @@ proc build {leaves checks rings} {
         save_built $name
     }
 
-    foreach ring $rings {
-        lassign $ring name parameters
+    set rings [lofts::read_rings cells/rings.tcl]
+    dict for {name parameters} $rings {
         lofts::guard_ring $name $parameters
         save_built $name
     }
@@ -74,10 +71,10 @@ proc build {leaves checks rings} {
         lofts::guard_ring $name [list cell $core kind [dict get $entry ring] join bottom]
         save_built $name
     }
-    puts "built [llength $leaves] leaf cells, [llength $checks] check cells, [llength $rings] ringed cells and [dict size $instances] tiled primitives"
+    puts "built [llength $leaves] leaf cells, [llength $checks] check cells, [dict size $rings] ringed cells and [dict size $instances] tiled primitives"
 }
 
-if {[catch {build $leaves $checks $rings} message]} {
+if {[catch {build $leaves $checks} message]} {
     puts stderr "cells: $message"
     exit 1
 }

@@ -4,18 +4,7 @@ namespace eval lofts {
 
 # the instance file, with unit counts named after the DAC's parameters resolved, its parameter file relative to root
 proc lofts::read_instances {path root} {
-    if {![file readable $path]} {
-        error "lofts: cannot read instances $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    # the file is read as a list, so comment lines are taken out first
-    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    if {[catch {dict size $text}]} {
-        error "lofts: $path is not a list of names and values"
-    }
+    set text [lofts::_read_dict $path instances]
     if {![dict exists $text params]} {
         error "lofts: $path names no parameter file"
     }
@@ -44,6 +33,48 @@ proc lofts::read_instances {path root} {
         dict set instances $name $entry
     }
     return $instances
+}
+
+# the ringed cells that are not tiled primitives, each with the parameters of lofts::guard_ring
+proc lofts::read_rings {path} {
+    set rings [lofts::_read_dict $path rings]
+    dict for {name parameters} $rings {
+        if {[catch {dict size $parameters}]} {
+            error "lofts: ring $name is not a list of names and values"
+        }
+        if {![dict exists $parameters cell]} {
+            error "lofts: ring $name has no cell"
+        }
+    }
+    return $rings
+}
+
+# every ringed cell that the project declares, by name
+# read_instances takes no entry without a ring, so every instance is ringed
+proc lofts::ringed_cells {instances_path rings_path root} {
+    set instances [dict keys [lofts::read_instances $instances_path $root]]
+    set rings [dict keys [lofts::read_rings $rings_path]]
+    foreach name $rings {
+        if {$name in $instances} {
+            error "lofts: $name is declared both in $instances_path and in $rings_path"
+        }
+    }
+    return [lsort [concat $instances $rings]]
+}
+
+# the file is read as a list, so comment lines are taken out first
+proc lofts::_read_dict {path what} {
+    if {![file readable $path]} {
+        error "lofts: cannot read $what $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $text}]} {
+        error "lofts: $path is not a list of names and values"
+    }
+    return $text
 }
 
 # a word ending in _units is a count from the parameter file
