@@ -2,6 +2,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python3
+INSTANCES ?= cells/instances.tcl
+RINGS ?= cells/rings.tcl
+GDS ?= build/gds
 
 .PHONY: all cells test check signoff unit sizing sensitivity trim window monte-carlo headroom driver guard-ring scale clean
 
@@ -73,9 +76,10 @@ headroom:
 driver:
 	tclsh sim/driver.tcl
 
+# the ringed cells are the ones that the instance file and the ring file declare, whatever their names
 guard-ring:
-	$(PYTHON_EXE) checks/guard_ring.py build/gds/lofts_ring_*.gds build/gds/lofts_pair_*.gds \
-		build/gds/lofts_mirror_*.gds build/gds/lofts_mim_*.gds
+	cells=$$(tclsh scripts/ringed.tcl $(INSTANCES) $(RINGS)) && \
+		$(PYTHON_EXE) checks/guard_ring.py --folder $(GDS) $$cells
 
 scale:
 	mkdir -p build
