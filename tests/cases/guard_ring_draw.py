@@ -2,11 +2,13 @@ import sys
 
 import klayout.db as db
 
-# one nmos, or a MIM, and a p+ ring of 0.3 um around it, with a gap in the diffusion, the metal or neither
+# one nmos, or a MIM, and a p+ ring of 0.3 um around it, with a gap in the diffusion, the metal or neither,
+# or with no right side
 variant, path = sys.argv[1], sys.argv[2]
+name = sys.argv[3] if len(sys.argv) > 3 else f"ring_{variant}"
 layout = db.Layout()
 layout.dbu = 0.001
-cell = layout.create_cell(f"ring_{variant}")
+cell = layout.create_cell(name)
 activ = layout.layer(1, 0)
 gatpoly = layout.layer(5, 0)
 metal1 = layout.layer(8, 0)
@@ -31,9 +33,11 @@ if variant not in ("none", "mim_none"):
         "left": (-1.3, -1.0, -1.0, 2.0),
         "right": (3.0, -1.0, 3.3, 2.0),
     }
-    for name, (x1, y1, x2, y2) in sides.items():
+    for side, (x1, y1, x2, y2) in sides.items():
+        if side == "right" and variant == "three_sides":
+            continue
         for layer in (activ, psd, metal1):
-            if name == "right" and ((variant in ("diffusion", "mim_diffusion") and layer == activ) or (variant == "metal" and layer == metal1)):
+            if side == "right" and ((variant in ("diffusion", "mim_diffusion") and layer == activ) or (variant == "metal" and layer == metal1)):
                 box(layer, x1, y1, x2, 0.4)
                 box(layer, x1, 0.7, x2, y2)
             else:

@@ -1,0 +1,1 @@
+params tests/cases/instances_params.spice

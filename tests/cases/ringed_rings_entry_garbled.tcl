@@ -1,0 +1,1 @@
+lofts_ring_nswitch {cell lofts_nswitch kind}

@@ -1,0 +1,1 @@
+lofts_ring_nswitch {kind p space 0.3}
