@@ -240,7 +240,34 @@ Guard-ring check
 
 ``checks/guard_ring.py`` reads a GDS with ``$PYTHON_EXE`` and KLayout's database and judges its one top cell. The devices are the gates, Activ under GatPoly, and the MIM capacitors. The tap diffusion is Activ in pSD outside the n-well for a substrate ring, and Activ outside pSD inside the n-well for a well ring. The cell passes when the merged tap diffusion, and the Metal1 that lies on it, each hold a hole that contains every device. A cell with no device, a file that cannot be read and a run without files fail. The check prints one line for each cell and exits with 1 when any fails.
 
-``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, each around a gate, a closed ring, a gap and no ring around a MIM, and two cells in both orders. ``make guard-ring`` runs the check on every ringed cell, ``lofts_ring_*``, ``lofts_pair_*``, ``lofts_mirror_*`` and ``lofts_mim_*`` in ``build/gds``, and ``make check`` runs it before the tests.
+``make guard-ring`` checks the ringed cells that the project declares, whatever their names. They are every instance of ``cells/instances.tcl``, each of which has a ring, and every cell of ``cells/rings.tcl``, which holds the ringed cells that are not tiled primitives, such as ``lofts_ring_nswitch``, and from which ``make`` builds them. ``scripts/ringed.tcl`` reads both files into one list and fails when a file cannot be read or is not a list of names and values, when a ring has no cell, or when a name stands in both. The check takes the folder ``build/gds`` and that list. It judges each listed cell in its GDS of the same name and fails a listed cell whose GDS is missing or whose top cell has another name. It then reads every other GDS of the folder, which must hold no ring. A cell holds a ring when its tap diffusion, found as above, stands beside the bounding box of its devices on each of the box's four sides, within the length of that side. A ring with a gap therefore counts, and a tap strip along one side, as in the check cells, does not. A ring that lacks a whole side is not seen. The make variables ``INSTANCES``, ``RINGS`` and ``GDS`` default to the two files and ``build/gds``, so that the tests can run the target on their own inputs. ``make check`` runs the target before the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - cell
+     - fails
+   * - ``guard ring closed: NAME``
+     - a listed cell whose ring is closed
+     - no
+   * - ``guard ring open: NAME: ...``
+     - a listed cell whose diffusion or strap is open
+     - yes
+   * - ``guard ring missing: NAME: ...``
+     - a listed cell without its GDS
+     - yes
+   * - ``guard ring unlisted: NAME: ...``
+     - a GDS that holds a ring but is not listed
+     - yes
+   * - ``guard ring none: NAME``
+     - a GDS that is not listed and holds no ring
+     - no
+   * - ``guard ring: ...``
+     - a GDS that cannot be read or has more than one top cell, a listed GDS whose top cell has another name, a missing folder or an empty list
+     - yes
+
+``tests/guardring.test`` draws its rings at test time with ``tests/cases/guard_ring_draw.py``: a closed ring, a gap in the diffusion, a gap in the metal alone and no ring, each around a gate, a closed ring, a gap and no ring around a MIM, and two cells in both orders. Its cases of ``make guard-ring`` take declaration files from ``tests/cases`` and a folder of drawn cells. They cover an open and a closed ring on an instance named lofts_h3_0, a listed cell without its GDS and one under another top cell, an unlisted closed ring, ring with a gap, ring around a MIM and ring of three sides, an unlisted garbled GDS, a missing folder, an empty list, a missing or garbled ring file, a garbled ring entry, a ring without its cell, a name in both files and a garbled instance file. ``guardring-build`` runs the target on the build and wants every declared cell closed and every other GDS without a ring.
 
 Match bench
 -----------

@@ -26,7 +26,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make sizing` | the sizing code of the DAC, which rewrites dac/ssi_dac_params.spice and compares its times with ngspice (doc/ssi_dac_study.rst) |
 | `make sensitivity` | the charge change of both halves per mV of threshold shift of every transistor of half P and of the shared ones, and per % of every capacitor of half P, and the sigma of the charge difference between the halves that follows, into dac/sensitivity_table.txt (Sizing study of the SSI DAC, section Threshold sensitivities). It runs for about 22 minutes. |
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
-| `make guard-ring` | the guard-ring check on every ringed cell in build/gds |
+| `make guard-ring` | the guard-ring check on every ringed cell that cells/instances.tcl and cells/rings.tcl declare, and on every other GDS in build/gds, which must hold no ring |
 | `make window` | every trim code at every corner at -40, 27 and 125 C, and the window of trim targets that the peak and edge rows leave, into build/window/window_table.txt (Sizing study of the SSI DAC, section Trim window). It runs five jobs at a time for about an hour and a half and is not part of `make check`. |
 | `make monte-carlo` | the halves bench with 200 mismatch samples at every corner and at -40, 27 and 125 C, 4,200 runs that are not part of `make check` |
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
@@ -39,7 +39,7 @@ The test suite ends with a line `N passed, N failed`. Its cross-checks run the p
 
 | folder | holds |
 | --- | --- |
-| cells | the instance file of the tiled primitives, instances.tcl |
+| cells | the instance file of the tiled primitives, instances.tcl, and the ring file of the other ringed cells, rings.tcl |
 | cells/mag | leaf cells, one Magic cell per file |
 | cells/spice | leaf and check-cell schematics, written apart from the layouts |
 | tcl/lofts | the Tcl package `lofts`: the tiling procedures, the netlister and the measurement code of the benches |
