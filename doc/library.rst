@@ -187,7 +187,7 @@ Cascode mirror
    * - branches
      - branch name, one word of letters, to ``{mirror N cascode N output N}``, the units of M1b, M3b and M5b, output 0 for none
 
-Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. A row whose units share one gate net, such as the cascode row on IREF, joins its gates with a Metal1 line just above the bars, crossing a dummy in the row on a short Metal2 jumper, so that no IREF track runs beside a branch track. In the pex netlist of lofts_mirror_dac from ``signoff run signoff/lofts.toml`` at the commit that added this line, a1P and a1N carry 296.6 fF and 298.1 fF of wiring capacitance, and couple to IREF by 1.3 fF and 5.7 fF. The procedure takes at most two branches, because a third would need a sixth track over the diffusion. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
+Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. A row whose units share one gate net, such as the cascode row on IREF, joins its gates with a Metal1 line just above the bars, crossing a dummy in the row on a short Metal2 jumper, so that no IREF track runs beside a branch track. In the pex netlist of lofts_mirror_dac from ``signoff run signoff/lofts.toml`` at the commit that added this line, a1P and a1N carry 296.6 fF and 298.1 fF of wiring capacitance, and couple to IREF by 1.3 fF and 5.7 fF. Two branches fill the five tracks over the diffusion of a cascode row, so a third has no room, and the procedure refuses it. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
 
 Interdigitated pair
 ~~~~~~~~~~~~~~~~~~~

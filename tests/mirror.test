@@ -137,9 +137,13 @@ test mirror-cascode-overfull {more cascode units than cells fail as centroid_gri
     lofts::cascode_mirror mirror [mirror_with reference {mirror 2 cascode 4}]
 } -returnCodes error -result {lofts: 6 units do not fit in 1 rows of 4}
 
-test mirror-tracks-past {six nets over the diffusion of a mirror row, one more than fits, fail} -body {
+test mirror-branches-three {three branches, one past two, fail} -body {
     lofts::cascode_mirror mirror [mirror_with columns 14 cascode_rows 3 cascode_columns 4 branches {
         P {mirror 2 cascode 2 output 2} N {mirror 2 cascode 2 output 2} Q {mirror 2 cascode 2 output 2}}]
+} -returnCodes error -result {lofts: a mirror takes at most two branches, not 3}
+
+test mirror-tracks-past {six nets over the diffusion of a row, one more than the unit has room for, fail} -body {
+    lofts::_mirror_spread {A1P DRAINP A1N DRAINN A1Q DRAINQ} [dict get $lofts::mirror_units lofts_nfet_unit]
 } -returnCodes error -result {lofts: 6 nets need a track over the diffusion of one row, which has room for 5}
 
 # plans of the DAC's mirror and of one wider in its mirror rows, made without Magic

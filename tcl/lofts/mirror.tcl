@@ -103,6 +103,9 @@ proc lofts::_mirror_plan {parameters} {
     if {[catch {dict size $branches}] || [dict size $branches] == 0 || [dict size $branches] * 2 != [llength $branches]} {
         error "lofts: branches '$branches' must be pairs of a branch name and its counts"
     }
+    if {[dict size $branches] > 2} {
+        error "lofts: a mirror takes at most two branches, not [dict size $branches]"
+    }
     set seen {}
     dict for {branch counts} $branches {
         if {![regexp {^[A-Za-z]+$} $branch]} {
