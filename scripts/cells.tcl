@@ -37,6 +37,9 @@ proc save_built {name} {
 proc build {leaves checks rings} {
     lappend ::auto_path [file normalize tcl]
     package require lofts
+
+    # a refused entry stops the build before any cell is drawn
+    set instances [lofts::read_instances cells/instances.tcl .]
     file mkdir build/mag build/gds
     set lofts::mag_path [list [file normalize cells/mag] [file normalize build/mag]]
     addpath cells/mag
@@ -60,18 +63,13 @@ proc build {leaves checks rings} {
         save_built $name
     }
 
-    # tiled primitives, each saved before its ring reads its ports
     # what each procedure placed is kept for the netlister's unit test
-    set instances [lofts::read_instances cells/instances.tcl .]
     file mkdir build/placed
     dict for {name entry} $instances {
-        set core ${name}_core
-        set placed [lofts::[dict get $entry primitive] $core [dict get $entry parameters]]
+        set placed [lofts::build_instance $name $entry build/mag]
         set handle [open build/placed/$name.tcl w]
         puts $handle [dict get $placed units]
         close $handle
-        save_mag $core
-        lofts::guard_ring $name [list cell $core kind [dict get $entry ring] join bottom]
         save_built $name
     }
     puts "built [llength $leaves] leaf cells, [llength $checks] check cells, [llength $rings] ringed cells and [dict size $instances] tiled primitives"

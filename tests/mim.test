@@ -107,9 +107,13 @@ test mim-group-name {a group name that is no net name fails} -body {
     array_of groups {C+ 8}
 } -returnCodes error -result {lofts: group name 'C+' is not a net name}
 
-test mim-nets-past {twelve bottom plate nets, one past the tracks of a row, fail} -body {
+test mim-nets-past {eleven groups and the unlisted VSS, one net past the tracks of a row, fail} -body {
     array_of rows 5 columns 5 groups {A 2 B 2 C 2 D 2 E 2 F 2 G 2 H 2 I 2 J 2 K 2}
-} -returnCodes error -result {lofts: 12 bottom plate nets need more than the 11 tracks of a row}
+} -returnCodes error -result {lofts: 12 bottom plate nets with VSS need more than the 11 tracks of a row}
+
+test mim-nets-listed {eleven groups, VSS one of them, fit the tracks of a row} -body {
+    lindex [lofts::_mim_layout {unit lofts_cmim_unit rows 5 columns 5 groups {A 2 B 2 C 2 D 2 E 2 F 2 G 2 H 2 I 2 J 2 VSS 2}}] 2
+} -result {A B C D E F G H I J VSS}
 
 test mim-nets-limit {eleven bottom plate nets with VSS fit the tracks of a row} -body {
     lindex [lofts::_mim_layout {unit lofts_cmim_unit rows 5 columns 5 groups {A 2 B 2 C 2 D 2 E 2 F 2 G 2 H 2 I 2 J 2}}] 2

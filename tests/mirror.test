@@ -38,11 +38,15 @@ test mirror-missing-key {a missing parameter fails} -body {
 
 test mirror-unit-unknown {a unit the mirror cannot route fails} -body {
     lofts::cascode_mirror mirror [mirror_with unit lofts_nokit_unit]
-} -returnCodes error -result {lofts: unknown unit 'lofts_nokit_unit'}
+} -returnCodes error -result {lofts: unknown mirror unit 'lofts_nokit_unit', not lofts_nfet_unit}
 
 test mirror-cascode-unit-unknown {a cascode unit the mirror cannot route fails} -body {
     lofts::cascode_mirror mirror [mirror_with cascode_unit lofts_nokit_unit]
-} -returnCodes error -result {lofts: unknown unit 'lofts_nokit_unit'}
+} -returnCodes error -result {lofts: unknown mirror unit 'lofts_nokit_unit', not lofts_nfet_unit}
+
+test mirror-unit-pfet {a pfet mirror, which the mirror cannot route, fails} -body {
+    lofts::cascode_mirror mirror [mirror_with unit lofts_pfet_unit]
+} -returnCodes error -result {lofts: unknown mirror unit 'lofts_pfet_unit', not lofts_nfet_unit}
 
 test mirror-unit-redrawn {a unit of another size than the routing expects fails} -setup {
     set lofts::mag_path [list [file join $mirror_root tests cases redrawn]]

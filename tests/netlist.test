@@ -66,6 +66,84 @@ test netlist-unknown-key {an unknown key of an instance fails} -body {
     instances instances_unknown_key
 } -returnCodes error -result {lofts: instance small_pair has an unknown key spacing}
 
+test netlist-wrong-ring {an nfet pair in an n ring stops the whole file} -body {
+    instances instances_nfet_n_ring
+} -returnCodes error -result {lofts: instance wrong_pair is refused: lofts_nfet_unit takes ring p, not ring n}
+
+# entries that the layout procedures refuse, given to the netlister alone
+
+proc refused {name} {
+    set handle [open [file join $::cases refused_entries.tcl] r]
+    set entries [read $handle]
+    close $handle
+    dict get $entries $name
+}
+
+# the netlister's message, that of the procedure that builds a whole entry, and with -procedure that of the primitive's own
+proc refusals {name args} {
+    set entry [refused $name]
+    set result {}
+    lappend result [expr {[catch {lofts::netlist $name $entry} message] ? $message : "written"}]
+    lappend result [expr {[catch {lofts::build_instance $name $entry [file join $::root build tests]} message] ? $message : "built"}]
+    if {$args eq "-procedure"} {
+        set procedure lofts::[dict get $entry primitive]
+        lappend result [expr {[catch {$procedure $name [dict get $entry parameters]} message] ? $message : "built"}]
+    }
+    return $result
+}
+
+test netlist-refused-nfet-ring {an nfet pair in an n ring is refused} -body {
+    refusals pair_nfet_n_ring
+} -result [lrepeat 2 {lofts: lofts_nfet_unit takes ring p, not ring n}]
+
+test netlist-refused-pfet-ring {a pfet pair in a p ring is refused} -body {
+    refusals pair_pfet_p_ring
+} -result [lrepeat 2 {lofts: lofts_pfet_unit takes ring n, not ring p}]
+
+test netlist-refused-mirror-ring {an nfet mirror in an n ring is refused} -body {
+    refusals mirror_n_ring
+} -result [lrepeat 2 {lofts: lofts_nfet_unit takes ring p, not ring n}]
+
+test netlist-refused-mim-ring {a MIM array in an n ring is refused} -body {
+    refusals mim_n_ring
+} -result [lrepeat 2 {lofts: lofts_cmim_unit takes ring p, not ring n}]
+
+test netlist-refused-mim-uncentred {a MIM array that cannot be centred is refused} -body {
+    refusals mim_uncentred -procedure
+} -result [lrepeat 3 {lofts: A with an odd unit count cannot be centred in 2 rows of 2, which needs an odd number of both}]
+
+test netlist-refused-three-branches {a mirror of three branches is refused} -body {
+    refusals mirror_three_branches -procedure
+} -result [lrepeat 3 {lofts: a mirror takes at most two branches, not 3}]
+
+test netlist-refused-twelve-nets {a MIM array of twelve bottom plate nets is refused} -body {
+    refusals mim_twelve_nets -procedure
+} -result [lrepeat 3 {lofts: 12 bottom plate nets with VSS need more than the 11 tracks of a row}]
+
+test netlist-refused-odd-mirror {odd counts in a mirror of 2 rows of 4 are refused} -body {
+    refusals mirror_odd_two_by_four -procedure
+} -result [lrepeat 3 {lofts: M2, M1P with an odd unit count cannot be centred in 2 rows of 4, which needs an odd number of both}]
+
+test netlist-refused-pfet-mirror {a pfet mirror is refused} -body {
+    refusals mirror_pfet -procedure
+} -result [lrepeat 3 {lofts: unknown mirror unit 'lofts_pfet_unit', not lofts_nfet_unit}]
+
+test netlist-refused-mim-split {a MIM array whose dummies split the top plates is refused} -body {
+    refusals mim_split -procedure
+} -result [lrepeat 3 {lofts: dummies split the units of 1 rows of 5, whose top plates join only edge to edge}]
+
+test netlist-refused-missing {an entry that the case file lacks fails} -body {
+    refused no_such_entry
+} -returnCodes error -result {key "no_such_entry" not known in dictionary}
+
+test netlist-no-ring {an entry without its ring fails} -body {
+    lofts::netlist small_pair {primitive interdigitated_pair parameters {unit lofts_nfet_unit units 2}}
+} -returnCodes error -result {lofts: instance small_pair has no ring}
+
+test netlist-entry-garbled {an entry that is not in pairs fails} -body {
+    lofts::netlist small_pair {primitive interdigitated_pair ring}
+} -returnCodes error -result {lofts: instance small_pair is not a list of names and values}
+
 # subcircuits, hand-worked
 
 test netlist-pair {a pair of two units each with its end dummies} -body {
@@ -108,7 +186,7 @@ test netlist-mirror-overfull {a mirror whose units overflow its grid fails} -bod
         unit lofts_nfet_unit rows 1 columns 3 cascode_rows 1 cascode_columns 4
         reference {mirror 2 cascode 2} branches {P {mirror 2 cascode 2 output 0}}}}
     lofts::netlist small_mirror $entry
-} -returnCodes error -result {lofts: the mirror's units do not fit its grids}
+} -returnCodes error -result {lofts: 4 units do not fit in 1 rows of 3}
 
 test netlist-mirror-branch-name {a branch name that is not a word of letters fails} -body {
     set entry {primitive cascode_mirror ring p parameters {
@@ -124,24 +202,24 @@ test netlist-mim {a 2 by 2 array has a ring of twelve dummies} -body {
 } -result {{.subckt small_array TOP BOT VSS} {{BOT {TOP BOT} lofts_cmim_unit} 4 {dummy {VSS VSS} lofts_cmim_unit} 12}}
 
 test netlist-mim-spare {spare inner cells of an array are dummies too} -body {
-    set entry {primitive mim_array ring p parameters {unit lofts_cmim_unit rows 3 columns 3 groups {VSS 5 TRIM 1}}}
+    set entry {primitive mim_array ring p parameters {unit lofts_cmim_unit rows 3 columns 3 groups {VSS 6 TRIM 1}}}
     tally [lofts::netlist small_array $entry]
-} -result {{TRIM {TOP TRIM} lofts_cmim_unit} 1 {VSS {TOP VSS} lofts_cmim_unit} 5 {dummy {VSS VSS} lofts_cmim_unit} 19}
+} -result {{TRIM {TOP TRIM} lofts_cmim_unit} 1 {VSS {TOP VSS} lofts_cmim_unit} 6 {dummy {VSS VSS} lofts_cmim_unit} 18}
 
 test netlist-mim-top-group {a group on TOP fails} -body {
     set entry {primitive mim_array ring p parameters {unit lofts_cmim_unit rows 2 columns 2 groups {TOP 4}}}
     lofts::netlist small_array $entry
-} -returnCodes error -result {lofts: group net 'TOP' is TOP, dummy or named twice}
+} -returnCodes error -result {lofts: a group cannot be named TOP}
 
 test netlist-zero {a zero unit count fails} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units 0}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: units '0' must be a whole number above 0}
+} -returnCodes error -result {lofts: pair units '0' must be a whole number above 0}
 
 test netlist-unknown-unit {an unknown unit fails} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nokit_unit units 2}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: unknown unit 'lofts_nokit_unit' for an interdigitated pair}
+} -returnCodes error -result {lofts: unknown pair unit 'lofts_nokit_unit', not lofts_nfet_unit or lofts_pfet_unit}
 
 test netlist-unknown-primitive {an unknown primitive fails} -body {
     lofts::netlist small {primitive spiral ring p parameters {}}
@@ -193,23 +271,23 @@ dict for {name entry} $built {
 test netlist-leading-zero {a count with a leading zero fails rather than reading as octal} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units 010}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: units '010' must be a whole number above 0}
+} -returnCodes error -result {lofts: pair units '010' must be a whole number above 0}
 
 test netlist-padded {a padded count fails} -body {
     set entry {primitive interdigitated_pair ring p parameters {unit lofts_nfet_unit units { 2}}}
     lofts::netlist small_pair $entry
-} -returnCodes error -result {lofts: units ' 2' must be a whole number above 0}
+} -returnCodes error -result {lofts: pair units ' 2' must be a whole number above 0}
 
 test netlist-reference-key {an unknown key of the mirror's reference fails} -body {
     set entry {primitive cascode_mirror ring p parameters {
         unit lofts_nfet_unit rows 1 columns 4 cascode_rows 1 cascode_columns 4
         reference {mirror 2 cascode 2 output 2} branches {P {mirror 2 cascode 2 output 0}}}}
     lofts::netlist small_mirror $entry
-} -returnCodes error -result {lofts: the reference of a cascode mirror has an unknown parameter output}
+} -returnCodes error -result {lofts: reference has an unknown count output}
 
 test netlist-branch-missing {a branch without its output count fails} -body {
     set entry {primitive cascode_mirror ring p parameters {
         unit lofts_nfet_unit rows 1 columns 4 cascode_rows 1 cascode_columns 4
         reference {mirror 2 cascode 2} branches {P {mirror 2 cascode 2}}}}
     lofts::netlist small_mirror $entry
-} -returnCodes error -result {lofts: branch P of a cascode mirror needs the parameter output}
+} -returnCodes error -result {lofts: branch P needs the output count}

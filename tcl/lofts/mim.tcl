@@ -8,7 +8,7 @@ namespace eval lofts {
 
 # a MIM array in a ring of dummy units, every group centred on the array's centre
 proc lofts::mim_array {name parameters} {
-    lassign [lofts::_mim_layout $parameters] unit grid nets
+    lassign [lofts::check_parameters mim_array $parameters] unit grid nets
     lofts::find_cell $unit
 
     set rows [llength $grid]
@@ -109,7 +109,7 @@ proc lofts::_mim_layout {parameters} {
     }
     set tracks [dict get $lofts::mim tracks]
     if {[llength $nets] > $tracks} {
-        error "lofts: [llength $nets] bottom plate nets need more than the $tracks tracks of a row"
+        error "lofts: [llength $nets] bottom plate nets with VSS need more than the $tracks tracks of a row"
     }
 
     set inner [lofts::centroid_grid $rows $columns $groups]

@@ -17,7 +17,17 @@ namespace eval lofts {
 # a common-centroid cascode mirror, its units in rows with a dummy at each end, routed on Metal1 to Metal3
 proc lofts::cascode_mirror {name parameters} {
     variable mirror_units
-    set plan [lofts::_mirror_plan $parameters]
+    set plan [lofts::check_parameters cascode_mirror $parameters]
+
+    # the drawn unit must still be the one described above
+    set unit [dict get $parameters unit]
+    set cascode_unit [expr {[dict exists $parameters cascode_unit] ? [dict get $parameters cascode_unit] : $unit}]
+    foreach value [lsort -unique [list $unit $cascode_unit]] {
+        set bbox [lofts::mag_bbox [lofts::find_cell $value]]
+        if {[lmap number $bbox {expr {round($number * 1000)}}] ne [dict get $mirror_units $value bbox]} {
+            error "lofts: $value spans $bbox um, not the drawing that the mirror routes"
+        }
+    }
     set left [expr {[dict get $plan left] - 70}]
     set right [expr {[dict get $plan right] + 70}]
 
@@ -71,7 +81,7 @@ proc lofts::cascode_mirror {name parameters} {
     return [dict create bbox [box values] units $units]
 }
 
-# parameters checked, grids placed and tracks chosen, all before any Magic command
+# parameters checked, grids placed and tracks chosen, without Magic or the unit's drawing
 proc lofts::_mirror_plan {parameters} {
     variable mirror_units
     if {[catch {dict size $parameters}]} {
@@ -92,7 +102,7 @@ proc lofts::_mirror_plan {parameters} {
     set cascode_unit [expr {[dict exists $parameters cascode_unit] ? [dict get $parameters cascode_unit] : $unit}]
     foreach value [list $unit $cascode_unit] {
         if {![dict exists $mirror_units $value]} {
-            error "lofts: unknown unit '$value'"
+            error "lofts: unknown mirror unit '$value', not [join [dict keys $mirror_units] { or }]"
         }
     }
     foreach key {rows columns cascode_rows cascode_columns} {
@@ -116,14 +126,6 @@ proc lofts::_mirror_plan {parameters} {
         }
         lappend seen [string toupper $branch]
         dict set branches $branch [lofts::_mirror_counts "branch $branch" $counts {mirror 1 cascode 1 output 0}]
-    }
-
-    # the drawn unit must still be the one described above
-    foreach value [lsort -unique [list $unit $cascode_unit]] {
-        set bbox [lofts::mag_bbox [lofts::find_cell $value]]
-        if {[lmap number $bbox {expr {round($number * 1000)}}] ne [dict get $mirror_units $value bbox]} {
-            error "lofts: $value spans $bbox um, not the drawing that the mirror routes"
-        }
     }
 
     set mirror_counts [list M2 [dict get $reference mirror]]

@@ -21,26 +21,15 @@ proc lofts::read_instances {path root} {
     }
     set params [lofts::read_params [file join $root [dict get $text params]]]
 
+    # an entry is resolved, then checked as the layout procedures and the netlister check it
     set instances [dict create]
     dict for {name entry} $text {
         if {$name eq "params"} continue
-        if {[catch {dict size $entry}]} {
-            error "lofts: instance $name is not a list of names and values"
-        }
-        foreach key [dict keys $entry] {
-            if {$key ni {primitive ring parameters}} {
-                error "lofts: instance $name has an unknown key $key"
-            }
-        }
-        foreach key {primitive ring parameters} {
-            if {![dict exists $entry $key]} {
-                error "lofts: instance $name has no $key"
-            }
-        }
-        if {[dict get $entry ring] ni {p n}} {
-            error "lofts: instance $name has ring '[dict get $entry ring]', not p or n"
-        }
+        lofts::_entry_shape $name $entry
         dict set entry parameters [lofts::_resolve $name [dict get $entry parameters] $params]
+        if {[catch {lofts::check_instance $name $entry} message]} {
+            error "lofts: instance $name is refused: [regsub {^lofts: } $message {}]"
+        }
         dict set instances $name $entry
     }
     return $instances
@@ -82,13 +71,14 @@ proc lofts::leaf_subckt {cell} {
 }
 
 # one ringed primitive as a subcircuit, from its instance entry alone
+# the entry passes the layout procedures' check first, whose plan is not read
 proc lofts::netlist {name entry} {
+    lofts::check_instance $name $entry
     set parameters [dict get $entry parameters]
     switch -- [dict get $entry primitive] {
         cascode_mirror {lassign [lofts::_mirror_devices $parameters] ports devices}
         interdigitated_pair {lassign [lofts::_pair_devices $parameters] ports devices}
         mim_array {lassign [lofts::_mim_devices $parameters] ports devices}
-        default {error "lofts: instance $name has an unknown primitive '[dict get $entry primitive]'"}
     }
     set ring [expr {[dict get $entry ring] eq "p" ? "VSS" : "VDD"}]
     if {$ring ni $ports} {
@@ -111,46 +101,22 @@ proc lofts::netlist {name entry} {
     return "[join $lines \n]\n"
 }
 
-proc lofts::_keys {what parameters required optional} {
-    foreach key [dict keys $parameters] {
-        if {$key ni [concat $required $optional]} {
-            error "lofts: $what has an unknown parameter $key"
-        }
-    }
-    foreach key $required {
-        if {![dict exists $parameters $key]} {
-            error "lofts: $what needs the parameter $key"
-        }
-    }
-}
-
 # devices as {label leaf nets}, ports in the order the subcircuit gives them
 proc lofts::_mirror_devices {parameters} {
-    lofts::_keys "a cascode mirror" $parameters \
-        {unit rows columns cascode_rows cascode_columns reference branches} {cascode_unit}
     set unit [dict get $parameters unit]
     set cascode_unit [expr {[dict exists $parameters cascode_unit] ? [dict get $parameters cascode_unit] : $unit}]
-    set rows [lofts::_count rows [dict get $parameters rows] 1]
-    set columns [lofts::_count columns [dict get $parameters columns] 1]
-    set cascode_rows [lofts::_count cascode_rows [dict get $parameters cascode_rows] 1]
-    set cascode_columns [lofts::_count cascode_columns [dict get $parameters cascode_columns] 1]
+    set rows [dict get $parameters rows]
+    set cascode_rows [dict get $parameters cascode_rows]
     set reference [dict get $parameters reference]
-    lofts::_keys "the reference of a cascode mirror" $reference {mirror cascode} {}
 
     set ports {IREF MIRROR VSS}
     set devices {}
-    set mirror_units [lofts::_count "reference mirror" [dict get $reference mirror] 1]
-    set cascode_units [lofts::_count "reference cascode" [dict get $reference cascode] 1]
+    set mirror_units [dict get $reference mirror]
+    set cascode_units [dict get $reference cascode]
     lappend devices {*}[lrepeat $mirror_units [list M2 $unit {MIRROR MIRROR VSS VSS}]]
     lappend devices {*}[lrepeat $cascode_units [list M4 $cascode_unit {IREF IREF MIRROR VSS}]]
     dict for {branch counts} [dict get $parameters branches] {
-        if {![regexp {^[A-Za-z]+$} $branch]} {
-            error "lofts: branch name '$branch' is not one word of letters"
-        }
-        lofts::_keys "branch $branch of a cascode mirror" $counts {mirror cascode output} {}
-        set mirror [lofts::_count "mirror of $branch" [dict get $counts mirror] 1]
-        set cascode [lofts::_count "cascode of $branch" [dict get $counts cascode] 1]
-        set output [lofts::_count "output of $branch" [dict get $counts output] 0]
+        dict with counts {}
         lappend ports TOP$branch A1$branch
         lappend devices {*}[lrepeat $mirror [list M1$branch $unit [list A1$branch MIRROR VSS VSS]]]
         lappend devices {*}[lrepeat $cascode [list M3$branch $cascode_unit [list TOP$branch IREF A1$branch VSS]]]
@@ -163,25 +129,17 @@ proc lofts::_mirror_devices {parameters} {
     }
 
     # the grids' spare cells and a dummy column at each end of every row
-    set dummies [expr {$rows * $columns - $mirror_units + 2 * $rows}]
-    set cascode_dummies [expr {$cascode_rows * $cascode_columns - $cascode_units + 2 * $cascode_rows}]
-    if {$dummies < 2 * $rows || $cascode_dummies < 2 * $cascode_rows} {
-        error "lofts: the mirror's units do not fit its grids"
-    }
+    set dummies [expr {$rows * [dict get $parameters columns] - $mirror_units + 2 * $rows}]
+    set cascode_dummies [expr {$cascode_rows * [dict get $parameters cascode_columns] - $cascode_units + 2 * $cascode_rows}]
     lappend devices {*}[lrepeat $dummies [list dummy $unit {VSS VSS VSS VSS}]]
     lappend devices {*}[lrepeat $cascode_dummies [list dummy $cascode_unit {VSS VSS VSS VSS}]]
     return [list $ports $devices]
 }
 
 proc lofts::_pair_devices {parameters} {
-    lofts::_keys "an interdigitated pair" $parameters {unit units} {}
     set unit [dict get $parameters unit]
-    set units [lofts::_count units [dict get $parameters units] 1]
-    switch -- $unit {
-        lofts_nfet_unit {set bulk VSS}
-        lofts_pfet_unit {set bulk VDD}
-        default {error "lofts: unknown unit '$unit' for an interdigitated pair"}
-    }
+    set units [dict get $parameters units]
+    set bulk [dict get $lofts::pair_bulk $unit]
     set devices [lrepeat $units [list A $unit [list DA G S $bulk]]]
     lappend devices {*}[lrepeat $units [list B $unit [list DB G S $bulk]]]
     lappend devices {*}[lrepeat 2 [list dummy $unit [list $bulk $bulk $bulk $bulk]]]
@@ -189,24 +147,13 @@ proc lofts::_pair_devices {parameters} {
 }
 
 proc lofts::_mim_devices {parameters} {
-    lofts::_keys "a MIM array" $parameters {unit rows columns groups} {}
     set unit [dict get $parameters unit]
-    set rows [lofts::_count rows [dict get $parameters rows] 1]
-    set columns [lofts::_count columns [dict get $parameters columns] 1]
-    set groups [dict get $parameters groups]
-    if {[llength $groups] == 0 || [llength $groups] % 2} {
-        error "lofts: groups '$groups' must be pairs of a net and a unit count"
-    }
-
     set ports {TOP}
     set devices {}
     set total 0
-    foreach {net count} $groups {
-        if {$net in {TOP dummy} || $net in $ports} {
-            error "lofts: group net '$net' is TOP, dummy or named twice"
-        }
+    foreach {net count} [dict get $parameters groups] {
         lappend ports $net
-        lappend devices {*}[lrepeat [lofts::_count "unit count of $net" $count 1] [list $net $unit [list TOP $net]]]
+        lappend devices {*}[lrepeat $count [list $net $unit [list TOP $net]]]
         incr total $count
     }
     if {"VSS" ni $ports} {
@@ -214,10 +161,9 @@ proc lofts::_mim_devices {parameters} {
     }
 
     # the inner array's spare cells and the ring of dummies around it
+    set rows [dict get $parameters rows]
+    set columns [dict get $parameters columns]
     set dummies [expr {$rows * $columns - $total + 2 * ($rows + $columns) + 4}]
-    if {$total > $rows * $columns} {
-        error "lofts: $total units do not fit in $rows rows of $columns"
-    }
     lappend devices {*}[lrepeat $dummies [list dummy $unit {VSS VSS}]]
     return [list $ports $devices]
 }

@@ -13,8 +13,8 @@ proc lofts::pair_order {units} {
     return $order
 }
 
-# a row of units in pair order, joined on a bulk rail and routed on Metal2 tracks
-proc lofts::interdigitated_pair {name parameters} {
+# the pair's parameters checked, with its unit, bulk and order
+proc lofts::_pair_plan {parameters} {
     variable pair_bulk
     if {[catch {dict size $parameters}]} {
         error "lofts: pair parameters '$parameters' are not a dict"
@@ -33,8 +33,13 @@ proc lofts::interdigitated_pair {name parameters} {
     if {![dict exists $pair_bulk $unit]} {
         error "lofts: unknown pair unit '$unit', not [join [dict keys $pair_bulk] { or }]"
     }
-    set bulk [dict get $pair_bulk $unit]
-    set order [lofts::pair_order [dict get $parameters units]]
+    return [dict create unit $unit bulk [dict get $pair_bulk $unit] order [lofts::pair_order [dict get $parameters units]]]
+}
+
+# a row of units in pair order, joined on a bulk rail and routed on Metal2 tracks
+proc lofts::interdigitated_pair {name parameters} {
+    set plan [lofts::check_parameters interdigitated_pair $parameters]
+    dict with plan {}
     set geometry [lofts::pair_geometry [lofts::find_cell $unit]]
 
     # neighbouring units stand the Activ space of the kit apart, Act.b

@@ -10,6 +10,7 @@ package ifneeded lofts 0.1 [list apply {{dir} {
     source [file join $dir ngspice.tcl]
     source [file join $dir trim.tcl]
     source [file join $dir pattern.tcl]
+    source [file join $dir instance.tcl]
     source [file join $dir netlist.tcl]
     source [file join $dir mirror.tcl]
     source [file join $dir mim.tcl]
