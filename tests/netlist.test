@@ -31,7 +31,7 @@ proc tally {text} {
 
 test netlist-resolve {a count named after a parameter takes its value} -body {
     dict get [instances instances_good] named_pair parameters units
-} -result 5
+} -result 6
 
 test netlist-comment {comment lines between and inside entries are left out} -body {
     set entries [instances instances_comment]
@@ -69,6 +69,10 @@ test netlist-unknown-key {an unknown key of an instance fails} -body {
 test netlist-wrong-ring {an nfet pair in an n ring stops the whole file} -body {
     instances instances_nfet_n_ring
 } -returnCodes error -result {lofts: instance wrong_pair is refused: lofts_nfet_unit takes ring p, not ring n}
+
+test netlist-odd-pair {a pair of 9 units stops the whole file} -body {
+    instances instances_odd_pair
+} -returnCodes error -result {lofts: instance odd_pair is refused: pair units '9' must be even, since an odd count cannot be centred in one row}
 
 # entries that the layout procedures refuse, given to the netlister alone
 
@@ -132,6 +136,10 @@ test netlist-refused-mim-split {a MIM array whose dummies split the top plates i
     refusals mim_split -procedure
 } -result [lrepeat 3 {lofts: dummies split the units of 1 rows of 5, whose top plates join only edge to edge}]
 
+test netlist-refused-odd-pair {a pair of 9 units is refused} -body {
+    refusals pair_odd -procedure
+} -result [lrepeat 3 {lofts: pair units '9' must be even, since an odd count cannot be centred in one row}]
+
 test netlist-refused-missing {an entry that the case file lacks fails} -body {
     refused no_such_entry
 } -returnCodes error -result {key "no_such_entry" not known in dictionary}
@@ -164,7 +172,7 @@ test netlist-pair-leaf {the leaf's own subcircuit comes first} -body {
 
 test netlist-pfet-pair {a pfet pair takes VDD as its bulk and ring} -body {
     tally [lofts::netlist named_pair [dict get [instances instances_good] named_pair]]
-} -result {{A {DA G S VDD} lofts_pfet_unit} 5 {B {DB G S VDD} lofts_pfet_unit} 5 {dummy {VDD VDD VDD VDD} lofts_pfet_unit} 2}
+} -result {{A {DA G S VDD} lofts_pfet_unit} 6 {B {DB G S VDD} lofts_pfet_unit} 6 {dummy {VDD VDD VDD VDD} lofts_pfet_unit} 2}
 
 test netlist-mirror {a mirror with one branch, its spare cells and dummy columns} -body {
     set entry {primitive cascode_mirror ring p parameters {

@@ -7,21 +7,32 @@ set lofts::mag_path [list [file join $root cells mag] [file join $root tests cas
 
 # placement order
 
-test pair-order-one {one unit each is A B between the dummies} -body {
-    lofts::pair_order 1
-} -result {dummy A B dummy}
-
 test pair-order-two {two units each are A B B A between the dummies} -body {
     lofts::pair_order 2
 } -result {dummy A B B A dummy}
 
-test pair-order-three {three units each cut A B B A A B B A after six} -body {
-    lofts::pair_order 3
-} -result {dummy A B B A A B dummy}
+test pair-order-four {four units each repeat A B B A twice} -body {
+    lofts::pair_order 4
+} -result {dummy A B B A A B B A dummy}
 
 test pair-order-dummies {the dummies stand only at both ends} -body {
-    lmap units {1 2 3 4} {lsearch -all [lofts::pair_order $units] dummy}
-} -result {{0 3} {0 5} {0 7} {0 9}}
+    lmap units {2 4 6 8} {lsearch -all [lofts::pair_order $units] dummy}
+} -result {{0 5} {0 9} {0 13} {0 17}}
+
+test pair-order-centred {A and B share their centroid at every even count up to 20} -body {
+    lsort -unique [lmap units {2 4 6 8 10 12 14 16 18 20} {
+        set order [list [lofts::pair_order $units]]
+        expr {[lofts::centroid $order A] eq [lofts::centroid $order B]}
+    }]
+} -result 1
+
+test pair-order-one {one unit each, which would stand A B, fails} -body {
+    lofts::pair_order 1
+} -returnCodes error -result {lofts: pair units '1' must be even, since an odd count cannot be centred in one row}
+
+test pair-order-three {three units each, one past two, fail} -body {
+    lofts::pair_order 3
+} -returnCodes error -result {lofts: pair units '3' must be even, since an odd count cannot be centred in one row}
 
 test pair-order-zero {zero units, just below one, fail} -body {
     lofts::pair_order 0
@@ -64,6 +75,15 @@ test pair-parameters-garbled {parameters that are no dict fail} -body {
 test pair-units-zero {zero units fail before Magic is needed} -body {
     lofts::interdigitated_pair pair {unit lofts_pfet_unit units 0}
 } -returnCodes error -result {lofts: pair units '0' must be a whole number above 0}
+
+# an odd pair ends on A B, 0.85 um between the centroids at 9 units and 0.70 um at 11
+test pair-units-nine {a pair of 9 units fails before Magic is needed} -body {
+    lofts::interdigitated_pair pair {unit lofts_nfet_unit units 9}
+} -returnCodes error -result {lofts: pair units '9' must be even, since an odd count cannot be centred in one row}
+
+test pair-units-eleven {a pfet pair of 11 units fails before Magic is needed} -body {
+    lofts::interdigitated_pair pair {unit lofts_pfet_unit units 11}
+} -returnCodes error -result {lofts: pair units '11' must be even, since an odd count cannot be centred in one row}
 
 # unit geometry
 
@@ -122,6 +142,17 @@ test pair-built-nfet-nets {A drains on DA, B drains on DB, the dummies wholly on
 test pair-built-pfet-nets {the pfet pair has its bulk and dummies on VDD} -body {
     lmap item [built lofts_test_pair_p units] {lindex $item 3}
 } -result {{D VDD G VDD S VDD B VDD} {D DA G G S S B VDD} {D DB G G S S B VDD} {D DB G G S S B VDD} {D DA G G S S B VDD} {D VDD G VDD S VDD B VDD}}
+
+test pair-built-centroids {A and B of the built nfet pair share their centroid} -body {
+    set sums {A 0.0 B 0.0}
+    foreach item [built lofts_test_pair_n units] {
+        lassign $item device x
+        if {$device ne "dummy"} {
+            dict set sums $device [expr {[dict get $sums $device] + $x}]
+        }
+    }
+    format %.3f [expr {[dict get $sums A] - [dict get $sums B]}]
+} -result 0.000
 
 test pair-built-bbox {the nfet pair spans six units, the B rail at the bottom} -body {
     built lofts_test_pair_n bbox

@@ -2,9 +2,13 @@ namespace eval lofts {
     variable pair_bulk {lofts_nfet_unit VSS lofts_pfet_unit VDD}
 }
 
-# end dummies around A B B A, repeated and cut to 2 * units
+# end dummies around A B B A, repeated units / 2 times
+# an odd count would end on A B and leave the centroid of B a pitch over units right of that of A
 proc lofts::pair_order {units} {
     lofts::_count "pair units" $units 1
+    if {$units % 2} {
+        error "lofts: pair units '$units' must be even, since an odd count cannot be centred in one row"
+    }
     set order [list dummy]
     for {set index 0} {$index < 2 * $units} {incr index} {
         lappend order [lindex {A B B A} [expr {$index % 4}]]

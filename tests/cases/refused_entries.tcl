@@ -77,3 +77,9 @@ mim_split {
     ring p
     parameters {unit lofts_cmim_unit rows 1 columns 5 groups {A 2}}
 }
+
+pair_odd {
+    primitive interdigitated_pair
+    ring p
+    parameters {unit lofts_nfet_unit units 9}
+}
