@@ -117,7 +117,7 @@ The strip row overhangs the leaf by 0.28 um on each side. ``make`` runs ``script
 Tiled primitives
 ----------------
 
-Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitives. Each signed-off instance is one entry of ``cells/instances.tcl``, which names its procedure, its guard ring and its parameters. A unit count may be written as a parameter name of ``dac/ssi_dac_params.spice``, such as ``m1_units``, so that the instances that the DAC uses follow its sizing. ``make`` runs each procedure in Magic into the core cell ``NAME_core``, saves the core in ``build/mag``, encloses it in its guard ring in the cell ``NAME`` and streams that cell to ``build/gds``. The netlister writes ``build/spice/NAME.spice`` from the same entry.
+Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitives. Each signed-off instance is one entry of ``cells/instances.tcl`` (section Instances). ``make`` runs each procedure in Magic into the core cell ``NAME_core``, saves the core in ``build/mag``, encloses it in its guard ring in the cell ``NAME`` and streams that cell to ``build/gds``. The netlister writes ``build/spice/NAME.spice`` from the same entry.
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +159,12 @@ Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitive
      - p
      - 26 units on VSS, the decoupling of one bias line of the DAC
 
-Every procedure takes its parameters as a dict and rejects an unknown or missing key, a count that is zero, negative, fractional, padded or written with a leading zero, an unknown unit and a pattern that cannot be centred, before any Magic command runs. It returns the bounding box and the placed units, each with its device, position and terminal nets. Units of a row stand 7.65 um apart, the 7.44 um of the unit's diffusion and the 0.21 um Activ space, because abutted units would bring their end contacts within 0.14 um.
+Every procedure takes its parameters as a dict and first passes them to ``lofts::check_parameters``, which rejects an unknown or missing key, a count that is zero, negative, fractional, padded or written with a leading zero, an unknown unit, a pattern that cannot be centred and the limits of the section Instances, and returns the plan that the procedure draws, all before any Magic command runs. The netlister calls the same check, so the two refuse the same parameters with the same message. A procedure returns the bounding box and the placed units, each with its device, position and terminal nets. Units of a row stand 7.65 um apart, the 7.44 um of the unit's diffusion and the 0.21 um Activ space, because abutted units would bring their end contacts within 0.14 um.
 
 Common-centroid grid
 ~~~~~~~~~~~~~~~~~~~~
 
-``lofts::centroid_grid rows columns counts`` fills a grid with device names so that every device's centroid is the centre of the grid. Cells pair up about the centre. A device with an odd count takes the centre cell or a triple of cells whose offsets sum to zero, and a second odd device takes the opposite triple, so odd counts need an odd number of rows and of columns. Spare pairs go to the far ends of the rows as dummies, and the others are dealt to the devices in proportion to their counts, so that each device spreads over the grid. The procedure checks every centroid on the finished grid. The mirror and the MIM array both place their devices with it.
+``lofts::centroid_grid rows columns counts`` fills a grid with device names so that every device's centroid is the centre of the grid. Cells pair up about the centre. A device with an odd count takes the centre cell or a triple of cells whose offsets sum to zero, and a second odd device takes the opposite triple, so odd counts need an odd number of rows and of columns. Only one device can hold the centre, so two devices of one unit each cannot be centred. The spare cells are dummies. Spare pairs go to the far ends of the rows, and the other pairs are dealt to the devices in proportion to their counts, so that each device spreads over the grid. An odd number of spares puts one spare in the centre. Where a device of one unit holds the centre instead, three spares take the triple opposite that of an odd device, near the centre, so such a grid needs at least three spares and one spare is never enough. The procedure checks every centroid on the finished grid. The mirror and the MIM array both place their devices with it.
 
 Cascode mirror
 ~~~~~~~~~~~~~~
@@ -179,9 +179,9 @@ Cascode mirror
    * - unit, cascode_unit
      - leaf cells of the mirror and cascode devices, lofts_nfet_unit, the cascode unit by default the mirror unit
    * - rows, columns
-     - grid of the mirror devices M2, M1b and M5b
+     - grid of the mirror devices M2, M1b and M5b, without the dummy at each end of a row
    * - cascode_rows, cascode_columns
-     - grid of the cascodes M4 and M3b, in rows of their own above the mirror rows
+     - grid of the cascodes M4 and M3b, in rows of their own above the mirror rows, without the end dummies
    * - reference
      - ``{mirror N cascode N}``, the units of M2 and M4
    * - branches
@@ -192,12 +192,12 @@ Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRR
 Interdigitated pair
 ~~~~~~~~~~~~~~~~~~~
 
-``lofts::interdigitated_pair`` places two devices A and B of ``units`` units each in one row, in the order that ``lofts::pair_order`` gives. An end dummy stands at each end, and between them A B B A repeats and is cut to 2 units, so that 2 units give dummy A B B A dummy and 3 units give dummy A B B A A B dummy. The unit is lofts_nfet_unit with VSS as its bulk, or lofts_pfet_unit with VDD. The ports are DA and DB, the drains, and G, S and the bulk, shared by both devices. Four Metal2 tracks, S, DB, DA and G, run the length of the row. The dummies are tied to the bulk in Metal1, and the bulk rail is the cell's bottom edge.
+``lofts::interdigitated_pair`` places two devices A and B of ``units`` units each in one row, in the order that ``lofts::pair_order`` gives. An end dummy stands at each end, and between them A B B A repeats ``units`` / 2 times, so that 2 units give dummy A B B A dummy and 4 units give dummy A B B A A B B A dummy. A and B then share their centroid. The procedure refuses an odd count rather than centring it with an added dummy, since every instance has an even one. An odd count would end on A B and leave the centroid of B a pitch over the count to the right of that of A, 0.85 um at 9 units. The unit is lofts_nfet_unit with VSS as its bulk, or lofts_pfet_unit with VDD. The ports are DA and DB, the drains, and G, S and the bulk, shared by both devices. Four Metal2 tracks, S, DB, DA and G, run the length of the row. The dummies are tied to the bulk in Metal1, and the bulk rail is the cell's bottom edge.
 
 MIM array
 ~~~~~~~~~
 
-``lofts::mim_array`` tiles lofts_cmim_unit in an inner array of ``rows`` by ``columns`` with a ring of dummy units around it. ``groups`` lists the bottom-plate nets with their unit counts, placed on the common-centroid grid, so that the trim groups sit centred inside the ring. Every top plate is on TOP, and a dummy has both plates on VSS. Units stand 6.34 um apart across and 8.1 um up, which keeps the 1.64 um TopMetal1 space between a TOP plate and the TopVia1 that takes a dummy's TopMetal1 down to its own bottom plate. The TOP plates join edge to edge in TopMetal1, so the procedure rejects a shape whose inner dummies would split them. Each bottom plate reaches its net's Metal3 track in the row through Via4 and Metal4, and a Metal2 strap for each net runs down the left edge, where the group ports are labelled. VSS comes down to a Metal1 strip along the bottom edge. An array takes at most 11 bottom-plate nets, VSS included. Each unit takes 51.4 um2 of the array, 2.5 times the 20.25 um2 of its MIM, because of the TopMetal1 space. The DAC's instances, lofts_mirror_dac, lofts_mim_dac for each half and lofts_mim_decouple for each bias line, add up to about 18,000 um2 in their rings, against the 20,000 um2 of the cell area row, before the switches, the clamp, the bias devices and the wiring between them.
+``lofts::mim_array`` tiles lofts_cmim_unit in an inner array of ``rows`` by ``columns`` with a ring of dummy units around it. ``groups`` lists the bottom-plate nets with their unit counts, placed on the common-centroid grid, so that the trim groups sit centred inside the ring. Every top plate is on TOP, and a dummy has both plates on VSS. Units stand 6.34 um apart across and 8.1 um up, which keeps the 1.64 um TopMetal1 space between a TOP plate and the TopVia1 that takes a dummy's TopMetal1 down to its own bottom plate. The TOP plates join edge to edge in TopMetal1, so the procedure rejects a shape whose inner dummies would split them. Each bottom plate reaches its net's Metal3 track in the row through Via4 and Metal4, and a Metal2 strap for each net runs down the left edge, where the group ports are labelled. VSS comes down to a Metal1 strip along the bottom edge. Each unit takes 51.4 um2 of the array, 2.5 times the 20.25 um2 of its MIM, because of the TopMetal1 space. The DAC's instances, lofts_mirror_dac, lofts_mim_dac for each half and lofts_mim_decouple for each bias line, add up to about 18,000 um2 in their rings, against the 20,000 um2 of the cell area row, before the switches, the clamp, the bias devices and the wiring between them.
 
 Guard rings
 ~~~~~~~~~~~
@@ -231,9 +231,98 @@ The bounding box comes from Magic, so the enclosed cell may be a tiled one, and 
 Netlister
 ---------
 
-``lofts::netlist`` writes the subcircuit of each ringed instance from its entry in ``cells/instances.tcl`` alone, and never reads what a layout procedure returns (design review R4). ``make`` runs it through ``scripts/netlist.tcl`` into ``build/spice``. Each unit is one X line of its leaf's subcircuit, which the netlister copies from ``cells/spice``, so that the device sizes come from the hand-written leaf schematics. Dummies are units with every pin on the bulk net, the grid's spare cells and the dummy columns of a mirror, the two end dummies of a pair, and the spare cells and the ring of a MIM array. The ring's net, VSS or VDD, is added to the ports where the primitive lacks it.
+``lofts::netlist`` writes the subcircuit of each ringed instance from its entry in ``cells/instances.tcl`` alone, and never reads what a layout procedure returns (design review R4). It first checks the entry with ``lofts::check_instance``, as ``make`` does before it draws (section Instances), and so refuses the entries that the procedures refuse, with their message. It discards the plan that the check returns. ``make`` runs it through ``scripts/netlist.tcl`` into ``build/spice``. Each unit is one X line of its leaf's subcircuit, which the netlister copies from ``cells/spice``, so that the device sizes come from the hand-written leaf schematics. Dummies are units with every pin on the bulk net, the grid's spare cells and the dummy columns of a mirror, the two end dummies of a pair, and the spare cells and the ring of a MIM array. The ring's net, VSS or VDD, is added to the ports where the primitive lacks it.
 
 ``make`` also writes what each procedure placed to ``build/placed``. The cases ``netlist-placed-NAME`` of ``tests/netlist.test`` compare, for every instance, the placed units by device and terminal nets with the netlister's devices, so that a placement that drops, adds or miswires a unit fails before LVS. A layout fault that the procedure does not report, such as a missing via, is left to lvs.
+
+Instances
+---------
+
+``cells/instances.tcl`` is read as a Tcl list of names and values once the lines that begin with ``#`` are taken out. The pair ``params`` names the parameter file of the DAC, ``dac/ssi_dac_params.spice``. Every other pair is the name of an instance, which is also its cell name, and its entry, a dict of three keys.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - value
+   * - primitive
+     - ``cascode_mirror``, ``interdigitated_pair`` or ``mim_array``
+   * - ring
+     - ``p`` or ``n``, the kind of the guard ring, which the unit sets
+   * - parameters
+     - the procedure's parameters as a dict, which the sections of the primitives give
+
+A unit count may be written as a name from the parameter file that ends in ``_units``, such as ``m1_units``, so that the instances that the DAC uses follow its sizing. The named value must be a whole number. An instance's name begins with ``lofts_mirror_``, ``lofts_pair_`` or ``lofts_mim_``, the prefixes by which ``make guard-ring`` finds the ringed cells.
+
+The ring is joined in Metal1 to the primitive's bottom rail, which carries the bulk of a transistor unit or the VSS of a MIM array, so the ring must carry the same net. An nfet pair in an n ring would pass drc and the guard-ring check and fail lvs with its ports shorted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - primitives
+     - ring
+   * - lofts_nfet_unit
+     - cascode mirror, interdigitated pair
+     - p, on VSS
+   * - lofts_pfet_unit
+     - interdigitated pair
+     - n, on VDD
+   * - lofts_cmim_unit
+     - MIM array
+     - p, on VSS
+
+``lofts::check_instance`` checks an entry's keys, its ring against its units and its parameters through ``lofts::check_parameters``. Besides the rules of the common-centroid grid, the parameters must keep these limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - limit
+   * - cascode mirror
+     - lofts_nfet_unit as both unit and cascode unit, and at most two branches
+   * - interdigitated pair
+     - an even count of units
+   * - MIM array
+     - at most 11 bottom-plate nets, which count VSS even where ``groups`` does not list it, and no inner dummies that split the TOP plates
+
+The reader of the instance file checks every entry before ``make`` draws any cell, so a refused entry stops the whole build with no cell and no schematic written. The message names the entry, as in ``lofts: instance lofts_pair_x is refused: lofts_nfet_unit takes ring p, not ring n``.
+
+A new instance also needs two places in ``signoff/lofts.toml``, its name in the ``cells`` list of ``[library]`` and a ``[[cell]]`` table that takes its schematic from the netlister. ``make test`` then compares its placed units with its netlist in the case ``netlist-placed-NAME``, and ``signoff run signoff/lofts.toml`` runs its drc, lvs and pex.
+
+Worked example
+~~~~~~~~~~~~~~
+
+A cascode mirror with one branch whose output device has one unit is added at the end of ``cells/instances.tcl``.
+
+.. code-block:: tcl
+
+   lofts_mirror_one {
+       primitive cascode_mirror
+       ring p
+       parameters {
+           unit lofts_nfet_unit
+           rows 1 columns 5 cascode_rows 1 cascode_columns 4
+           reference {mirror 2 cascode 2}
+           branches {P {mirror 2 cascode 2 output 1}}
+       }
+   }
+
+The unit is the nfet unit, so the ring is p. M2 and M1P of 2 units and M5P of 1 fill the five columns of the mirror row, and M4 and M3P of 2 units the four of the cascode row. M5P has an odd count and takes the centre, which needs the odd number of columns. With its end dummies the mirror row is dummy M2 M1P M5P M1P M2 dummy, seven units long. The two places in ``signoff/lofts.toml`` are these.
+
+.. code-block:: toml
+
+   [library]
+   cells = [
+       # the cells already listed
+       "lofts_mirror_one",
+   ]
+
+   [[cell]]
+   name = "lofts_mirror_one"
+   schematic = "build/spice/lofts_mirror_one.spice"
+
+``make cells`` then writes ``build/gds/lofts_mirror_one.gds`` and ``build/spice/lofts_mirror_one.spice``, whose subcircuit has the ports IREF MIRROR VSS TOPP A1P DRAINP, nine devices and four dummies. The example is not one of the library's instances. At the commit that added this section, it was added to copies of the two files in a scratch folder, where ``make cells`` built it and ``signoff run signoff/lofts.toml --only drc,lvs`` passed drc and lvs on every cell.
 
 Guard-ring check
 ----------------

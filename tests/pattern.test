@@ -25,6 +25,14 @@ test pattern-lone-odd {a lone odd device leaves its opposite triple to dummies} 
     lofts::centroid_grid 3 3 {A 3}
 } -result {{dummy A dummy} {dummy A dummy} {dummy A dummy}}
 
+test pattern-spare-centre {an odd number of spares puts one in the centre} -body {
+    lofts::centroid_grid 1 5 {A 2 B 2}
+} -result {{A B dummy B A}}
+
+test pattern-spare-triple {where a one-unit device holds the centre, three spares form a triple beside it} -body {
+    lofts::centroid_grid 1 7 {A 1 B 3}
+} -result {{dummy B B A dummy dummy B}}
+
 # the mirror and the capacitor array of the DAC
 
 proc centroids {grid counts} {
@@ -74,7 +82,7 @@ test pattern-too-many {more units than cells fail} -body {
     lofts::centroid_grid 1 4 {A 3 B 2}
 } -returnCodes error -result {lofts: 5 units do not fit in 1 rows of 4}
 
-test pattern-full-odd {an odd device with no room for its triple fails} -body {
+test pattern-full-odd {a one-unit device with exactly one spare leaves no room for the triple of the other odd device} -body {
     lofts::centroid_grid 1 5 {A 3 B 1}
 } -returnCodes error -result {lofts: no room to centre A in 1 rows of 5}
 
