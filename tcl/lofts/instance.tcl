@@ -55,7 +55,7 @@ proc lofts::_entry_shape {name entry} {
     }
 }
 
-# one entry drawn: its core saved in folder, where the ring reads the core's ports, then enclosed in its ring
+# one entry drawn, its core saved in folder for the ring to read its ports, then enclosed in its ring
 proc lofts::build_instance {name entry folder} {
     lofts::check_instance $name $entry
     set core ${name}_core
