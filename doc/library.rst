@@ -252,7 +252,7 @@ Instances
    * - parameters
      - the procedure's parameters as a dict, which the sections of the primitives give
 
-A unit count may be written as a name from the parameter file that ends in ``_units``, such as ``m1_units``, so that the instances that the DAC uses follow its sizing. The named value must be a whole number. An instance's name begins with ``lofts_mirror_``, ``lofts_pair_`` or ``lofts_mim_``, the prefixes by which ``make guard-ring`` finds the ringed cells.
+A unit count may be written as a name from the parameter file that ends in ``_units``, such as ``m1_units``, so that the instances that the DAC uses follow its sizing. The named value must be a whole number. Any cell name serves, because ``make guard-ring`` takes every instance of the file, whatever its name.
 
 The ring is joined in Metal1 to the primitive's bottom rail, which carries the bulk of a transistor unit or the VSS of a MIM array, so the ring must carry the same net. An nfet pair in an n ring would pass drc and the guard-ring check and fail lvs with its ports shorted.
 
