@@ -103,6 +103,17 @@ proc lofts::_scale {box scale} {
     return $result
 }
 
+# the whole text of a file that must be there
+proc lofts::read_text {path what} {
+    if {![file readable $path]} {
+        error "lofts: cannot read $what $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # bounding box of every rect, {x1 y1 x2 y2} in um
 proc lofts::mag_bbox {path} {
     set rects [dict get [lofts::mag_read $path] rects]

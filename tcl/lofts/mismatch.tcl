@@ -75,13 +75,7 @@ proc lofts::format_sensitivity_table {rows half comments} {
 }
 
 proc lofts::read_sensitivity_table {path half} {
-    if {![file readable $path]} {
-        error "lofts: cannot read sensitivity table $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [lofts::parse_sensitivity_table $text $path $half]
+    lofts::parse_sensitivity_table [lofts::read_text $path "sensitivity table"] $path $half
 }
 
 proc lofts::parse_sensitivity_table {text path half} {
@@ -182,12 +176,7 @@ proc lofts::sample_values {folder figure count} {
     set values {}
     foreach sample $expected {
         set path [file join [dict get $samples $sample] command.log]
-        if {![file readable $path]} {
-            error "lofts: cannot read $path"
-        }
-        set handle [open $path r]
-        set lines [split [read $handle] \n]
-        close $handle
+        set lines [split [lofts::read_text $path "sample log"] \n]
         set found {}
         set number 0
         foreach line $lines {

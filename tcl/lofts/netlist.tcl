@@ -53,13 +53,7 @@ proc lofts::ringed_cells {instances_path rings_path root} {
 
 # the file is read as a list, so comment lines are taken out first
 proc lofts::_read_dict {path what} {
-    if {![file readable $path]} {
-        error "lofts: cannot read $what $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    set text [join [lsearch -all -inline -not -regexp [split [lofts::read_text $path $what] \n] {^\s*#}] \n]
     if {[catch {dict size $text}]} {
         error "lofts: $path is not a list of names and values"
     }
