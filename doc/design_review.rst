@@ -46,7 +46,7 @@ Each finding of the design review of the plan is kept here with the case that sh
      - medium
      - A Monte Carlo row without corners runs at the typical corner only.
      - The locked halves row names tt, ss_bcs and ff_wcs at three temperatures.
-     - The locked limits of the DAC and the halves bench, which runs its 30 fixed-seed samples at the nine conditions in CI. Not built yet: the characterisation run, unbuilt:run:monte_carlo.
+     - The locked limits of the DAC and the halves bench, which runs its 30 fixed-seed samples at the nine conditions in CI, and ``make monte-carlo``, which runs 200 samples at all 21 conditions outside CI. The row misses at every condition, at worst 15.66 % at ss_wcs and -40 C with 200 samples, and stands in the pending list.
    * - R8
      - medium
      - A library configuration with no bench row can never pass.

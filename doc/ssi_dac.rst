@@ -83,7 +83,7 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
    * - halves
      - dq_pct, charge_p_pc, charge_n_pc, clamp_pc
-     - One mismatch sample per run, with both halves pulsing into their own outputs in the measured period, in the steps of the charge deck (a 1 ns step limit at reltol 1e-4). dq_pct is the difference of the OUTP and OUTN charges of the measured period over their mean, in %. clamp_pc is the clamp charge of both halves, as in the pulse bench.
+     - One mismatch sample per run, with both halves pulsing into their own outputs in the measured period, in the steps of the charge deck (a 1 ns step limit at reltol 1e-4). A shunt of 1 Tohm from every node to ground and an abstol of 0.1 pA carry the two samples of 4,200 through that found no solution without them. dq_pct is the difference of the OUTP and OUTN charges of the measured period over their mean, in %. clamp_pc is the clamp charge of both halves, as in the pulse bench.
    * - bias
      - charge_to_peak, charge_sensitivity, peak_sensitivity, charge_pc
      - Two runs with Iref0 moved 1 % down and 1 % up (bias_step of ``benches/timing.spice``), in the steps of the charge deck. charge_sensitivity is the change of the pulse charge between the two runs over their sum, divided by the step, and peak_sensitivity the same for the greatest OUTP current. charge_to_peak is the magnitude of their ratio, and charge_sensitivity keeps the sense. The bench fails when the peak does not rise with Iref0.

@@ -1255,6 +1255,149 @@ In the first run of the bench, sample 6 at ss_bcs and -40 C found no operating p
 
 The bias bench moves Iref0 by 1 % either way. In the same run the charge_to_peak figure ran from 0.062 (ff_bcs, -40 C) to 0.210 (ff_wcs, 125 C), so the stretch row holds at every condition on the schematic. The charge rises with Iref0 everywhere, by 0.058 to 0.181 of the relative change of Iref0, and the peak by 0.79 to 1.03 of it. The charge moves most at 125 C, where the turn-off swing of a1, and with it Tlin, is largest. The bias argument of the SSI paper (section III.B) predicts a charge sensitivity of half of Tlin over Tsat plus half of Tlin, 0.0845 with the times of the sizing model at tt and 27 C, and the bench gives 0.0874 for the ratio of the two sensitivities there (``crosscheck-bias``).
 
+Characterisation of the halves row
+----------------------------------
+
+``make monte-carlo`` runs the halves bench with 200 fixed-seed samples at every corner and at -40, 27 and 125 C, 4,200 runs outside CI. The run started on the files of commit f70c69e and took 59 min 54 s of wall time and 5 h 29 min of processor time on six cores. The commits made while it ran changed neither the DAC nor the halves deck, and its measurement code only in how it refuses a value that is not a finite number. One sample, number 84 at ss_bcs and 27 C, stopped on a time step too small for the node IREF at the phase-end edge. The halves deck now runs at an abstol of 0.1 pA in place of 1 pA, and the same command with ``--corner ss_bcs`` alone then ran all 600 samples of that corner in 8 min 32 s. Its figures stand in the table, and at the other corners those of the first run. At tt and 27 C without mismatch the tighter abstol leaves the charges of both halves at 1.348 pC, and the 30 samples of the halves row at ss_bcs give the same sigmas to the third digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - mean of dq_pct
+     - sigma of dq_pct
+     - abs(mean) + 3 sigma
+     - least clamp charge
+   * - tt
+     - -40 C
+     - 0.29 %
+     - 4.00 %
+     - 12.29 %
+     - 0.969 pC
+   * - tt
+     - 27 C
+     - 0.23 %
+     - 3.24 %
+     - 9.93 %
+     - 1.132 pC
+   * - tt
+     - 125 C
+     - 0.15 %
+     - 2.44 %
+     - 7.48 %
+     - 1.394 pC
+   * - ss_wcs
+     - -40 C
+     - 0.24 %
+     - 5.14 %
+     - 15.66 %
+     - 0.760 pC
+   * - ss_wcs
+     - 27 C
+     - 0.21 %
+     - 4.07 %
+     - 12.42 %
+     - 0.936 pC
+   * - ss_wcs
+     - 125 C
+     - 0.16 %
+     - 3.00 %
+     - 9.16 %
+     - 1.183 pC
+   * - ff_bcs
+     - -40 C
+     - 0.29 %
+     - 3.58 %
+     - 11.04 %
+     - 1.155 pC
+   * - ff_bcs
+     - 27 C
+     - 0.23 %
+     - 2.93 %
+     - 9.03 %
+     - 1.321 pC
+   * - ff_bcs
+     - 125 C
+     - 0.15 %
+     - 2.13 %
+     - 6.55 %
+     - 1.620 pC
+   * - ss_bcs
+     - -40 C
+     - 0.25 %
+     - 5.11 %
+     - 15.58 %
+     - 0.755 pC
+   * - ss_bcs
+     - 27 C
+     - 0.22 %
+     - 4.05 %
+     - 12.37 %
+     - 0.933 pC
+   * - ss_bcs
+     - 125 C
+     - 0.17 %
+     - 2.98 %
+     - 9.12 %
+     - 1.183 pC
+   * - ff_wcs
+     - -40 C
+     - 0.28 %
+     - 3.59 %
+     - 11.06 %
+     - 1.158 pC
+   * - ff_wcs
+     - 27 C
+     - 0.22 %
+     - 2.94 %
+     - 9.04 %
+     - 1.320 pC
+   * - ff_wcs
+     - 125 C
+     - 0.14 %
+     - 2.14 %
+     - 6.55 %
+     - 1.607 pC
+   * - sf
+     - -40 C
+     - 0.27 %
+     - 4.55 %
+     - 13.90 %
+     - 0.975 pC
+   * - sf
+     - 27 C
+     - 0.23 %
+     - 3.62 %
+     - 11.08 %
+     - 1.143 pC
+   * - sf
+     - 125 C
+     - 0.16 %
+     - 2.71 %
+     - 8.30 %
+     - 1.399 pC
+   * - fs
+     - -40 C
+     - 0.29 %
+     - 3.71 %
+     - 11.42 %
+     - 0.954 pC
+   * - fs
+     - 27 C
+     - 0.23 %
+     - 3.03 %
+     - 9.32 %
+     - 1.118 pC
+   * - fs
+     - 125 C
+     - 0.15 %
+     - 2.27 %
+     - 6.96 %
+     - 1.399 pC
+
+The mean difference lies within 0.3 % at every condition, so the spread sets the figure, and the row misses at every condition by a factor of 2.2 to 5.2. The spread is largest at the slow corners and -40 C, 5.14 % at ss_wcs and 5.11 % at ss_bcs, and smallest at the fast corners and 125 C. The capacitor and resistor corners hardly move it. The sensitivity table gives 3.84 % at tt and -40 C against 4.00 % from these 200 samples. The clamp charge stays above its limit of 0.55 pC in every one of the 4,200 samples, with 0.755 pC at worst (ss_bcs, -40 C).
+
 Threshold sensitivities
 -----------------------
 
@@ -1491,3 +1634,27 @@ On this machine with 8 cores, the run of attempt 1 took 2 min 14 s of wall time 
 The steering drivers add 30 transistors to each half, 60 to the 46 of attempt 4, and every transient of the benches takes about 13,000 steps, which the 100 ps step limit sets. A pulse run at tt and 27 C took 50 s against 24 s for the schematic of attempt 4, both run side by side on the loaded machine. With the drivers, ``.ci/run`` took 126 min 20 s of processor time at commit 6166ef3, past the 100 min that a machine of two cores allows for its 60 min.
 
 Two decks now take longer steps where the figure allows it. The jitter deck has a 1 ns step limit at its tight tolerances. On the schematic of attempt 5 at ff_wcs and 125 C it gave a charge step within 0.03 % of the 100 ps limit (1.00209 against 1.00175 fC) in 85 s against 181 s of processor time. The trim search and the room-temperature ratio of the trim window run ``benches/charge.sp``, the pulse deck with a 1 ns step limit at reltol 1e-4, which only writes the output current. At tt and 27 C it gave the charge within 0.002 % of the pulse bench (1.37960 against 1.37958 pC) in 8.1 s against 30.9 s, and the trim search on attempt 5 chose the same seven codes in 5 min 35 s of processor time against about 28 min. The pulse and steering benches keep the 100 ps limit, because the glitch and the peak are read from single points of the first nanoseconds. With both decks and the schematic of attempt 8, ``.ci/run`` at commit 011917a took 21 min 18 s of wall time and 97 min 36 s of processor time on this machine with 8 cores. That is within the 100 min, but with little to spare for the benches of the next issues.
+
+The halves and bias benches run in the steps of the charge deck. The runs of ``.ci/run`` below were all held to two cores with ``taskset -c 0,1`` on a fresh clone with an empty HOME and CI=true, so their processor times are those that a machine of two cores spends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - content
+     - wall time
+     - processor time
+   * - fc12a5a
+     - attempt 8 before the halves and bias benches
+     - 18 min 11 s
+     - 32 min 57 s
+   * - 58c810c
+     - with the halves and bias benches, the sensitivity test and the transient-noise cross-check
+     - 32 min 42 s
+     - 60 min 4 s
+   * - f8a5ffa
+     - the same with the repairs of the guard-ring check and of the instance checks
+     - 34 min 4 s
+     - 62 min 44 s
+
+In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI.

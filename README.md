@@ -33,7 +33,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make driver` | the edges and crossings of the steering driver of half P at every corner and temperature (doc/ssi_dac_study.rst) |
 | `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
 
-The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter, noise and match benches and ten mismatch samples of the halves bench through `signoff sim`, and the whole suite takes about three minutes. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
+The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter, noise, halves, bias and match benches and ten mismatch samples of the halves bench through `signoff sim`, and the transient-noise decks through ngspice, and the whole suite takes about five minutes on two cores. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
 ## Layout of the repository
 
