@@ -1656,5 +1656,9 @@ The halves and bias benches run in the steps of the charge deck. The runs of ``.
      - the same with the repairs of the guard-ring check and of the instance checks
      - 34 min 4 s
      - 62 min 44 s
+   * - 054ed28
+     - the same with the halves deck at an abstol of 0.1 pA
+     - 37 min 23 s
+     - 67 min 25 s
 
-In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI.
+In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. In the run at 054ed28 the same parts took 6 min 28 s, 1 min 31 s, 1 min 49 s and 27 min 32 s, so two runs of nearly the same files differ by about 10 % in wall time. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI.
