@@ -6,7 +6,7 @@ INSTANCES ?= cells/instances.tcl
 RINGS ?= cells/rings.tcl
 GDS ?= build/gds
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim window monte-carlo headroom driver guard-ring scale clean
+.PHONY: all cells test check signoff unit sizing model sensitivity trim window monte-carlo headroom driver guard-ring scale clean
 
 all: cells
 
@@ -47,6 +47,9 @@ unit:
 
 sizing:
 	tclsh dac/sizing.tcl
+
+model:
+	tclsh dac/model.tcl
 
 sensitivity:
 	tclsh sim/sensitivity.tcl

@@ -212,3 +212,99 @@ test crosscheck-noise {the booster load's noise matches the drain noise of its s
     set ratio [expr {[dict get $noise load_pa] * 1e-12 / $output}]
     expr {abs($ratio - 1) < 0.1 ? "within" : "off by ratio $ratio"}
 } -result within
+
+# the design model at the committed point, tt and 27 C with the code of the trim table, against the
+# benches of this file at the same point
+source [file join $root dac model.tcl]
+set model_point [lofts::model::point [lofts::sizing::read_params [file join $root dac ssi_dac_params.spice]] {}]
+set model_corners [lofts::trim::read_corners [file join $root signoff ssi_dac.limits.toml]]
+set model_code [lofts::trim_code [file join $root dac trim_table.txt] tt]
+set model_warm [lofts::model::device_data $model_point [lofts::trim::find_corner $model_corners tt] 27 1.2 \
+    [file join $root build crosscheck model_tt_27]]
+set model_row [lofts::model::condition $model_point $model_warm $model_code]
+
+proc model_ratio {predicted simulated tolerance} {
+    set ratio [expr {double($predicted) / $simulated}]
+    expr {abs($ratio - 1) < $tolerance ? "within" : "off by ratio $ratio"}
+}
+
+test crosscheck-model-plateau {the model's plateau matches the pulse bench within 5 %} -body {
+    model_ratio [dict get $model_row plateau_ua] [dict get $pulse plateau_ua] 0.05
+} -result within
+
+test crosscheck-model-charge {the model's pulse charge matches the pulse bench within 10 %} -body {
+    model_ratio [dict get $model_row charge_pc] [dict get $pulse charge_pc] 0.1
+} -result within
+
+# the glitch of the model's peak is the steering row's limit, so the model may lie above the bench
+test crosscheck-model-peak {the model's peak ratio matches the pulse bench within 8 %} -body {
+    model_ratio [dict get $model_row peak] [dict get $pulse peak_ratio] 0.08
+} -result within
+
+test crosscheck-model-supply {the model's supply current matches the pulse bench within 10 %} -body {
+    model_ratio [dict get $model_row supply_ua] [dict get $pulse supply_ua] 0.1
+} -result within
+
+test crosscheck-model-droop {the model's droop matches the pulse bench within a factor of 1.8} -body {
+    set ratio [expr {[dict get $model_row droop] / [dict get $pulse droop_pct]}]
+    expr {$ratio > 1 / 1.8 && $ratio < 1.8 ? "within" : "off by ratio $ratio"}
+} -result within
+
+# the fall: the time from the end of phase 1 to the output falling below half its plateau, in the
+# measured phase of the pulse bench, which a factor of 2 in the plateau or the fall moves far
+test crosscheck-model-fall {the model's time to half the plateau matches the pulse bench within 5 %} -body {
+    set timing [lofts::bench_timing [file join $root benches timing.spice]]
+    set logs [glob [file join $root build signoff ssi_dac.sim.pulse spec pulse * pulse.txt]]
+    set table [lofts::read_table [lindex $logs 0] {iout}]
+    set start [dict get $timing phase_start]
+    set level [expr {[dict get $pulse plateau_ua] * 1e-6}]
+    set half ""
+    foreach time [dict get $table time] current [dict get $table iout] {
+        if {$time > $start + 30e-9 && $time < $start + [dict get $timing ts] / 2 && $current < 0.5 * $level} {
+            set half [expr {($time - $start) * 1e9}]
+            break
+        }
+    }
+    if {$half eq ""} {
+        error "crosscheck: the output of the pulse bench never falls below half its plateau"
+    }
+    model_ratio [dict get $model_row half_ns] $half 0.05
+} -result within
+
+test crosscheck-model-noise {the model's plateau noise matches the noise bench within 20 %} -body {
+    if {![info exists noise]} {
+        set noise [crosscheck_figures noise]
+    }
+    model_ratio [dict get $model_row noise_pa] [dict get $noise plateau_pa] 0.2
+} -result within
+
+# the halves: the model's sigma of one half against the sensitivity table of make sensitivity, both at
+# tt and -40 C, which a factor of 2 in any device's share would move past 1.5
+test crosscheck-model-halves {the model's sigma of one half matches the sensitivity table within a factor of 1.5} -body {
+    set cold [lofts::model::device_data $model_point [lofts::trim::find_corner $model_corners tt] -40 1.2 \
+        [file join $root build crosscheck model_tt_-40]]
+    set predicted [dict get [lofts::model::condition $model_point $cold $model_code] half_pct]
+    set table [lofts::read_sensitivity_table [file join $root dac sensitivity_table.txt] xp]
+    set ratio [expr {$predicted / [dict get $table sigma_half_pct]}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5 ? "within" : "off by ratio $ratio"}
+} -result within
+
+# the headroom of the charging path at ss_bcs and -40 C and 1.2 V, against the static bench that make
+# headroom runs there
+test crosscheck-model-headroom {the model's charging headroom matches the static bench within 30 mV} -body {
+    set corner [lofts::trim::find_corner $model_corners ss_bcs]
+    set folder [file join $root build crosscheck model_headroom]
+    set data [lofts::model::device_data $model_point $corner -40 1.2 [file join $folder devices]]
+    set predicted [dict get [lofts::model::headroom $model_point $data 1.2] charging]
+    set inputs [dict replace $lofts::trim::inputs temperature -40]
+    set run [lofts::write_bench_deck [file join $root benches static.sp] [file join $folder static.sp] \
+        [lofts::trim::header $corner $inputs] 0]
+    set text [lofts::run_ngspice $run $folder static.log 120]
+    foreach figure {source_vsd source_vdsat} {
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> $figure]} {
+            error "crosscheck: no $figure in the static bench"
+        }
+    }
+    set simulated [expr {$source_vsd - $source_vdsat}]
+    expr {abs($predicted - $simulated) < 0.03 ? "within" : "off by [expr {$predicted - $simulated}] V"}
+} -result within
