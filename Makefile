@@ -6,7 +6,7 @@ INSTANCES ?= cells/instances.tcl
 RINGS ?= cells/rings.tcl
 GDS ?= build/gds
 
-.PHONY: all cells test check signoff unit sizing sensitivity trim window monte-carlo headroom driver guard-ring scale clean
+.PHONY: all cells test check signoff unit sizing sensitivity trim window monte-carlo headroom driver guard-ring scale extracted-time clean
 
 all: cells
 
@@ -85,3 +85,17 @@ scale:
 	mkdir -p build
 	$(MAGIC) scripts/scale.tcl < /dev/null > build/scale.log 2>&1 || { cat build/scale.log; exit 1; }
 	@grep '^scale ' build/scale.log
+
+# the jitter bench on the schematic and with half P on the extracted tiled primitives, from the pex
+# netlists of signoff run signoff/lofts.toml, one ngspice run at a time. The time of one deck moves a
+# lot between runs while other jobs share the machine, so the solver's iterations compare better.
+CORNER ?= tt
+TEMPERATURE ?= 27
+extracted-time:
+	rm -rf build/extracted/$(CORNER)_$(TEMPERATURE)
+	runs=$$(tclsh sim/extracted_half.tcl deck $(CORNER) $(TEMPERATURE) build/extracted/$(CORNER)_$(TEMPERATURE)) && \
+	for run in $$runs; do \
+		( cd $$run && /usr/bin/time -v -o time.txt timeout 3600 env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b jitter.sp > jitter.log 2>&1 ) \
+			|| { cat $$run/jitter.log; exit 1; }; \
+	done
+	tclsh sim/extracted_half.tcl report build/extracted/$(CORNER)_$(TEMPERATURE)

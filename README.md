@@ -32,6 +32,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make headroom` | the charging level and the headroom of its current source at ss_bcs, -40 C and ff_wcs, 125 C |
 | `make driver` | the edges and crossings of the steering driver of half P at every corner and temperature (doc/ssi_dac_study.rst) |
 | `make scale` | the generation time of the MIM array and the cascode mirror at several sizes (doc/library.rst) |
+| `make extracted-time` | the jitter bench at `CORNER` and `TEMPERATURE` (tt and 27 C unless given) three times, on the schematic, with the capacitor array of half P and the bias decoupling taken from the pex netlists of `signoff run signoff/lofts.toml`, and with the tiled mirror as well, one run at a time, and prints the wall time, the devices and the figures of each (`sim/extracted_half.tcl`). The tiled mirror is not yet the DAC's circuit, so its run gives a run time alone. |
 
 The test suite ends with a line `N passed, N failed`. Its cross-checks run the pulse, jitter, noise, halves, bias and match benches and ten mismatch samples of the halves bench through `signoff sim`, and the transient-noise decks through ngspice, and the whole suite takes about five minutes on two cores. A case that fails today stays in the suite and is listed in tests/misses, where it does not fail the run. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
