@@ -41,7 +41,7 @@ XPBC OFF_SENSED OFF_HIGH VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
 XNBC OFF_SENSED OFF_HIGH VSS VSS sg13_lv_nmos w={sense_nmos_w} l={switch_l} ng=1
 .ends
 
-.subckt ssi_dac_half TOP OUT VDD VSS VREF VCM BIAS_CASCODE MIRROR BOOST_BIAS PBIAS PHI1 PHI1B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
+.subckt ssi_dac_half TOP OUT VDD VSS VREF VCM BIAS_CASCODE MIRROR BOOST_BIAS PBIAS PHI1 PHI1B PHI2B D DB TRIM0 TRIM1 TRIM2 TRIM3 m5_units=10
 
 * charging current, gated to phase 1
 XMC SOURCE PBIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={charge_units}
@@ -84,6 +84,30 @@ XCB BOOST VSS cap_cmim w={cap_w} l={cap_l} m={compensation_units}
 XBC CLAMP_SERIES MIRROR BOOST VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clamp_units}
 XBCS VSS MIRROR CLAMP_SERIES VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clamp_units}
 
+* pull-down of a1 at the end of the plateau. MS runs at the current density of M5 against a load of
+* 0.8 of its plateau current, so SENSE rises once M5 has fallen below about 80 %, and the nor lets
+* it act in phase 2 only. XSD takes the load current above the trip point, because a load that
+* turned off would kick BOOST_BIAS by some 20 mV at each trip and release and move the next
+* plateau. MPD is driven through a MIM unit, because a pull-down held on would make a second
+* operating point with the top plate held, which .op finds on the static plateau.
+XMS SENSE A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={sense_units}
+XSL SENSE BOOST_BIAS SENSE_LOAD3 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
+XSLS3 SENSE_LOAD3 BOOST_BIAS SENSE_LOAD2 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
+XSLS2 SENSE_LOAD2 BOOST_BIAS SENSE_LOAD1 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
+XSLS1 SENSE_LOAD1 BOOST_BIAS SENSE_LOAD0 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
+XSLS0 SENSE_LOAD0 BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
+XSD VSS MIRROR SENSE VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XPSI SENSE_LOW SENSE VDD VDD sg13_lv_pmos w={switch_w} l={trip_pmos_l} ng=1
+XNSI SENSE_LOW SENSE VSS VSS sg13_lv_nmos w={trip_nmos_w} l={switch_l} ng=1
+XPTP TRIP_SERIES PHI2B VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XPTS TRIP SENSE_LOW TRIP_SERIES VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
+XNTP TRIP PHI2B VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XNTS TRIP SENSE_LOW VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+XCP TRIP PULL cap_cmim w={cap_w} l={cap_l} m={pulse_units}
+XPR PULL MIRROR RELEASE_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={release_units}
+XPRS RELEASE_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={release_units}
+XMPD A1 PULL VSS VSS sg13_lv_nmos w={pull_down_w} l={switch_l} ng=1
+
 * steering pair, make-before-break from its driver
 XDRIVE D DB STEER_OUT STEER_VCM VDD VSS ssi_dac_driver
 XSO DRAIN STEER_OUT OUT VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
@@ -105,7 +129,7 @@ XTS2 BOTTOM2 TRIM2 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=4
 XTS3 BOTTOM3 TRIM3 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=8
 .ends
 
-* PHI2 and PHI2B gate DP and DN in the quantizer latch and have no load here
+* PHI2 and PHI2B gate DP and DN in the quantizer latch, and PHI2B gates the pull-down of a1
 .subckt ssi_dac VDD VSS VREF VCM IREF PHI1 PHI1B PHI2 PHI2B DP DPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 OUTP OUTN
 
 * shared reference stack, Iref0 sunk into IREF. M2, M1 and M7 are stacks of two units in series, so
@@ -134,6 +158,6 @@ XMQS2 Q_SERIES2 BOOST_BIAS Q_SERIES1 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1
 XMQS1 Q_SERIES1 BOOST_BIAS Q_SERIES0 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
 XMQS0 Q_SERIES0 BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={q_units}
 
-XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
-XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
+XP TOPP OUTP VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B PHI2B DP DPB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5p_units}
+XN TOPN OUTN VDD VSS VREF VCM IREF MIRROR BOOST_BIAS PBIAS PHI1 PHI1B PHI2B DN DNB TRIM0 TRIM1 TRIM2 TRIM3 ssi_dac_half m5_units={m5n_units}
 .ends
