@@ -38,13 +38,15 @@ namespace eval lofts::model {
         switch 40.7
     }
 
-    # the CPU minutes of each bench of the CI run at 054ed28 (attempt 8), and the steps around them,
-    # which the CI time scales by the device count of the netlist
+    # the CPU minutes of each bench of the CI run at 054ed28 (attempt 8) and of the steps around
+    # them, and the MOS count of that schematic. A transient's time per iteration follows the MOS
+    # count of its netlist, and its iterations barely move with extraction (the study's timed
+    # jitter transient of one half).
     variable ci_minutes {
         halves 21.7 jitter 17.0 pulse 8.2 bias 2.8 steering 1.1 noise 0.4
     }
     variable ci_fixed_minutes 9.8
-    variable ci_devices 151
+    variable ci_devices 137
 }
 
 # the design point: the parameter file with the overrides of the point, its topology, which is the
@@ -744,8 +746,8 @@ proc lofts::model::area {point} {
     return $area
 }
 
-# MOS and MIM instances of the flattened DAC netlist
-proc lofts::model::netlist_devices {path top} {
+# MOS and MIM instances of the flattened DAC netlist, or its MOS instances alone
+proc lofts::model::netlist_devices {path top {kinds all}} {
     set subcircuits [dict create]
     set name ""
     foreach line [split [lofts::read_text $path netlist] \n] {
@@ -767,16 +769,18 @@ proc lofts::model::netlist_devices {path top} {
     if {![dict exists $subcircuits $top]} {
         error "model: no subcircuit $top in $path"
     }
-    count_devices $subcircuits $top $path
+    count_devices $subcircuits $top $path $kinds
 }
 
-proc lofts::model::count_devices {subcircuits name path} {
+proc lofts::model::count_devices {subcircuits name path kinds} {
     set total 0
     foreach model [dict get $subcircuits $name] {
         if {[dict exists $subcircuits $model]} {
-            incr total [count_devices $subcircuits $model $path]
-        } elseif {[string match sg13_lv_* $model] || $model eq "cap_cmim"} {
+            incr total [count_devices $subcircuits $model $path $kinds]
+        } elseif {[string match sg13_lv_* $model]} {
             incr total
+        } elseif {$model eq "cap_cmim"} {
+            incr total [expr {$kinds eq "all"}]
         } else {
             error "model: no model or subcircuit $model in $path"
         }
@@ -793,45 +797,41 @@ proc lofts::model::ci_time {devices} {
     expr {$ci_fixed_minutes + $benches * double($devices) / $ci_devices / 2}
 }
 
-# devices of the flattened netlist for a point, from the schematic's count and the stacks, booster
-# and pull-down that the point changes
+# MOS devices of the flattened netlist for a point, from the schematic's count and the stacks,
+# booster and pull-down that the point changes
 proc lofts::model::point_devices {point} {
     set params [lofts::sizing::read_params [file join $lofts::model::root dac ssi_dac_params.spice]]
     set committed [point $params {}]
-    set count [netlist_devices [file join $lofts::model::root dac ssi_dac.spice] ssi_dac]
-    foreach {name copies} {m2_units 1 m7_units 1 m1_units 2 m5p_units 2 booster_units 2 load_units 2 m8_units 1 q_units 1} {
+    set count [netlist_devices [file join $lofts::model::root dac ssi_dac.spice] ssi_dac mos]
+    foreach {name copies} {m2_units 1 m7_units 1 m1_units 2 m5p_units 2 booster_units 2 load_units 2 m8_units 1 q_units 1
+            m3_units 2 m4_units 1 replica_units 2 sense_units 2 sense_load_units 2} {
         set count [expr {$count + $copies * ([height $point $name] - [height $committed $name])}]
     }
     if {[dict get $committed booster] && ![dict get $point booster]} {
-        incr count -27
+        incr count -26
+    } elseif {![dict get $committed booster] && [dict get $point booster]} {
+        incr count 26
     }
-    if {[dict get $point pull_down] && ![dict get $committed pull_down]} {
-        incr count 16
+    if {[dict get $committed pull_down] && ![dict get $point pull_down]} {
+        incr count -34
+    } elseif {![dict get $committed pull_down] && [dict get $point pull_down]} {
+        incr count 34
     }
     return $count
 }
 
-# the figures of one condition at a given trim code
-proc lofts::model::condition {point data code {warm ""}} {
-    variable inputs
-    set nodes [plateau $point $data [capacitor_units $point $code]]
-    set shape [pulse $point $data $nodes]
-    set halves [halves $point $data $nodes]
-    set row [dict create code $code plateau_ua [expr {[dict get $shape plateau] * 1e6}] \
-        peak [expr {(1 + [dict get $inputs glitch]) * [dict get $shape plateau] * [dict get $inputs ts] / 2 / [dict get $shape charge]}] \
-        charge_pc [expr {[dict get $shape charge] * 1e12}] edge [dict get $shape edge_pct] fall [dict get $shape fall_pct] \
-        half_ns [expr {[dict get $shape half_time] * 1e9}] \
-        noise_pa [expr {[dict get [noise $point $data] total] * 1e12}] \
-        half_pct [dict get $halves half_pct] halves [halves_figure [dict get $halves half_pct]] \
-        droop [droop $point $data $nodes $shape] \
-        supply_ua [expr {[dict get [supply $point $data $nodes $shape] total] * 1e6}] \
-        ca1_ff [expr {[dict get $nodes ca1] * 1e15}] c_ff [expr {[dict get $nodes ctop] * 1e15}]]
-    if {[dict get $point half_trim_step] > 0 && $warm ne ""} {
-        set warm_nodes [plateau $point $warm [capacitor_units $point $code]]
-        dict set row trimmed [trimmed_figure [dict get $point half_trim_step] [dict get $halves devices] \
-            [dict get [halves $point $warm $warm_nodes] devices]]
+# MOS devices after extraction, where every unit of a stack is a device: the units of the model's
+# devices in both halves and the shared branches, the switches with their dummies, the trim switches
+# and the drivers. The dummy units of the tiled arrays are left out.
+proc lofts::model::extracted_devices {point} {
+    set devices [devices $point]
+    set count 0
+    dict for {name device} $devices {
+        set units [expr {[dict get $device count] * [dict get $device height]}]
+        set copies [expr {$name in {M2 M4 M7 MP M8 MQ} ? 1 : 2}]
+        incr count [expr {int($copies * $units)}]
     }
-    return $row
+    expr {$count + 2 * (3 + 6 + 15 + 30 + ([dict get $point pull_down] ? 6 : 0)) + 2 + 2 * 10}
 }
 
 # every figure of one point at the 21 conditions, the headroom at ss_bcs, -40 C and the low supply,
@@ -861,7 +861,7 @@ proc lofts::model::evaluate {point folder} {
     }
     set cold [device_data $point [lofts::trim::find_corner $corners ss_bcs] -40 [dict get $inputs low_vdd] [file join $folder ss_bcs_low]]
     dict create c_units [dict get $point c_units] rows $rows headroom [headroom $point $cold [dict get $inputs low_vdd]] area [area $point] \
-        ci_minutes [ci_time [point_devices $point]]
+        ci_minutes [ci_time [point_devices $point]] extracted_ci_minutes [ci_time [extracted_devices $point]]
 }
 
 # the worst of each figure over the rows, with the condition where it lies
@@ -933,6 +933,7 @@ proc lofts::model::summary {result limits} {
     set least [lindex [lsort -real [dict values $margins]] 0]
     dict set summary headroom_mv [expr {1000 * $least}]
     dict set summary ci_minutes [dict get $result ci_minutes]
+    dict set summary extracted_ci_minutes [dict get $result extracted_ci_minutes]
     dict set summary c_units [dict get $result c_units]
 
     set misses {}
@@ -961,14 +962,14 @@ proc lofts::model::summary {result limits} {
 # the map of every design, one line of worst figures each, with the rows that bind it
 proc lofts::model::map_lines {designs summaries} {
     set lines [list "* written by the design model (dac/model.tcl, make model), do not edit by hand" \
-        [format "%-28s %6s %6s %6s %7s %7s %6s %6s %7s %6s %6s %5s  %s" design edge peak noise halves trimmed droop supply area headroom ci_min c misses]]
+        [format "%-28s %6s %6s %6s %7s %7s %6s %6s %7s %6s %6s %6s %5s  %s" design edge peak noise halves trimmed droop supply area headroom ci_min ext_ci c misses]]
     dict for {name summary} $summaries {
         set trimmed [expr {[dict exists $summary trimmed] ? [format %.2f [lindex [dict get $summary trimmed] 0]] : "-"}]
-        lappend lines [format "%-28s %6.4f %6.3f %6.2f %7.2f %7s %6.2f %6.1f %7.0f %6.0f %6.1f %5d  %s" $name \
+        lappend lines [format "%-28s %6.4f %6.3f %6.2f %7.2f %7s %6.2f %6.1f %7.0f %6.0f %6.1f %6.1f %5d  %s" $name \
             [lindex [dict get $summary edge] 0] [lindex [dict get $summary peak] 0] [lindex [dict get $summary noise_pa] 0] \
             [lindex [dict get $summary halves] 0] $trimmed [lindex [dict get $summary droop] 0] \
             [lindex [dict get $summary supply_ua] 0] [dict get $summary area] [dict get $summary headroom_mv] \
-            [dict get $summary ci_minutes] [dict get $summary c_units] [expr {[llength [dict get $summary misses]] ? [join [dict get $summary misses] ,] : "none"}]]
+            [dict get $summary ci_minutes] [dict get $summary extracted_ci_minutes] [dict get $summary c_units] [expr {[llength [dict get $summary misses]] ? [join [dict get $summary misses] ,] : "none"}]]
     }
     return $lines
 }

@@ -50,11 +50,12 @@ XS1A SOURCE PHI1 SOURCE VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
 XS1B TOP PHI1 TOP VDD sg13_lv_pmos w={switch_w/2} l={switch_l} ng=1
 
 * clamp, a replica of M5 standing on VREF, which sets the charging level in phase 1
-* so that the swing of TOP follows VREF and not the gate voltage of M5
+* so that the swing of TOP follows VREF and not the gate voltage of M5. The clamp switch is wide,
+* because its source sits on VREF and at 1.08 V, ss and -40 C a narrow one no longer conducts.
 XMR TOP TOP CLAMP VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={replica_units}
-XSR CLAMP PHI1 VREF VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
-XSRA CLAMP PHI1B CLAMP VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
-XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={switch_w/2} l={switch_l} ng=1
+XSR CLAMP PHI1 VREF VSS sg13_lv_nmos w={clamp_switch_w} l={switch_l} ng=1
+XSRA CLAMP PHI1B CLAMP VSS sg13_lv_nmos w={clamp_switch_w/2} l={switch_l} ng=1
+XSRB VREF PHI1B VREF VSS sg13_lv_nmos w={clamp_switch_w/2} l={switch_l} ng=1
 
 * discharge branch and output device. The booster MB holds a1 through the gate of M3 while the
 * top plate falls, and lets go once M3 leaves saturation. M5 and MB stand on cascodes from IREF at

@@ -15,7 +15,7 @@ proc model_result {edge peak noise halves droop supply area headroom {plateau 10
     set row [dict create corner tt temp 27 edge $edge peak $peak noise_pa $noise halves $halves droop $droop \
         supply_ua $supply plateau_ua $plateau]
     dict create rows [list $row] area [dict create total $area] headroom [dict create charging $headroom] \
-        ci_minutes 30 c_units 40
+        ci_minutes 30 extracted_ci_minutes 60 c_units 40
 }
 set model_limits {edge 0.05 peak 1.6 noise_pa 6 halves 3 supply_ua 50 area 20000 droop 2}
 

@@ -24,6 +24,7 @@ Lofts is a Tcl library of layout primitives for IHP SG13G2 and the analog blocks
 | `make test` | the tcltest suite alone, on an existing build |
 | `make unit` | the operating-point run of the mirror units and the MIM unit (doc/library.rst) |
 | `make sizing` | the sizing code of the DAC, which rewrites dac/ssi_dac_params.spice and compares its times with ngspice (doc/ssi_dac_study.rst) |
+| `make model` | the design model of every binding row (dac/model.tcl) on each design point of dac/designs.tcl at the 21 conditions, two points at a time, into the map dac/model_map.txt and the figures of the kept point at every condition, dac/model_table.txt (Sizing study of the SSI DAC, section Design model). It runs for about five minutes and is not part of `make check`. |
 | `make sensitivity` | the charge change of both halves per mV of threshold shift of every transistor of half P and of the shared ones, and per % of every capacitor of half P, and the sigma of the charge difference between the halves that follows, into dac/sensitivity_table.txt (Sizing study of the SSI DAC, section Threshold sensitivities). It runs for about 22 minutes. |
 | `make trim` | the trim search of the DAC at every process and capacitor corner, into build/trim/trim_table.txt, which sign-off compares with dac/trim_table.txt |
 | `make guard-ring` | the guard-ring check on every ringed cell that cells/instances.tcl and cells/rings.tcl declare, and on every other GDS in build/gds, which must hold no ring |
