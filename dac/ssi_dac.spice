@@ -97,7 +97,7 @@ XSLS2 SENSE_LOAD2 BOOST_BIAS SENSE_LOAD1 VDD sg13_lv_pmos w={unit_w} l={unit_l} 
 XSLS1 SENSE_LOAD1 BOOST_BIAS SENSE_LOAD0 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
 XSLS0 SENSE_LOAD0 BOOST_BIAS VDD VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
 XSD VSS MIRROR SENSE VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
-XPSI SENSE_LOW SENSE VDD VDD sg13_lv_pmos w={switch_w} l={trip_pmos_l} ng=1
+XPSI SENSE_LOW SENSE VDD VDD sg13_lv_pmos w={trip_pmos_w} l={trip_pmos_l} ng=1
 XNSI SENSE_LOW SENSE VSS VSS sg13_lv_nmos w={trip_nmos_w} l={switch_l} ng=1
 XPTP TRIP_SERIES PHI2B VDD VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
 XPTS TRIP SENSE_LOW TRIP_SERIES VDD sg13_lv_pmos w={switch_w} l={switch_l} ng=1
