@@ -91,7 +91,8 @@ XBCS VSS MIRROR CLAMP_SERIES VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clam
 * turned off would kick BOOST_BIAS by some 20 mV at each trip and release and move the next
 * plateau. MPD is driven through a MIM unit, because a pull-down held on would make a second
 * operating point with the top plate held, which .op finds on the static plateau.
-XMS SENSE A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={sense_units}
+XMS SENSE A1 SENSE_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={sense_units}
+XMSS SENSE_SERIES A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={sense_units}
 XSL SENSE BOOST_BIAS SENSE_LOAD3 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
 XSLS3 SENSE_LOAD3 BOOST_BIAS SENSE_LOAD2 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
 XSLS2 SENSE_LOAD2 BOOST_BIAS SENSE_LOAD1 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}
@@ -108,6 +109,7 @@ XCP TRIP PULL cap_cmim w={cap_w} l={cap_l} m={pulse_units}
 XPR PULL MIRROR RELEASE_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={release_units}
 XPRS RELEASE_SERIES MIRROR VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={release_units}
 XMPD A1 PULL VSS VSS sg13_lv_nmos w={pull_down_w} l={switch_l} ng=1
+XMPB BOOST PULL VSS VSS sg13_lv_nmos w={pull_down_w} l={switch_l} ng=1
 
 * steering pair, make-before-break from its driver
 XDRIVE D DB STEER_OUT STEER_VCM VDD VSS ssi_dac_driver

@@ -6,4 +6,4 @@
 .param limit_pmos_l=1.5u limit_nmos_l=4u sense_pmos_w=1u sense_nmos_w=0.15u sense_nmos_l=1u delay_w=2u delay_l=3u
 .param cap_w=4.5u cap_l=4.5u c_units=42 trim0_units=1 trim1_units=2 trim2_units=4 trim3_units=8
 .param decouple_units=26
-.param sense_units=1 sense_load_units=2 trip_nmos_w=1u trip_pmos_w=0.15u trip_pmos_l=2u pull_down_w=1u pulse_units=1 release_units=1
+.param sense_units=1 sense_load_units=1 trip_nmos_w=1u trip_pmos_w=0.15u trip_pmos_l=2u pull_down_w=1u pulse_units=1 release_units=1
