@@ -51,12 +51,13 @@ lofts_mim_4 {
     parameters {unit lofts_cmim_unit rows 2 columns 2 groups {BOT 4}}
 }
 
+# the 42 units of C and 15 trim units of a half fill three rows of 19
 lofts_mim_dac {
     primitive mim_array
     ring p
     parameters {
         unit lofts_cmim_unit
-        rows 5 columns 11
+        rows 3 columns 19
         groups {VSS c_units BOTTOM0 trim0_units BOTTOM1 trim1_units BOTTOM2 trim2_units BOTTOM3 trim3_units}
     }
 }

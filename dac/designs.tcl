@@ -3,13 +3,13 @@
 # trim code meets the trim target at tt and 27 C.
 
 kept {
-    about "the committed schematic, attempt 9: the booster of attempt 8, the pull-down of a1 and a clamp switch of 2 um"
+    about "the committed schematic, attempt 11: the booster of attempt 8, the pull-down of a1 and BOOST, and a clamp switch of 2 um"
     overrides {}
 }
 
 attempt_8 {
     about "the one-transistor booster of 2 uA with a clamp switch of 0.3 um, without the pull-down"
-    overrides {pull_down 0 clamp_switch_w 0.3u}
+    overrides {pull_down 0 clamp_switch_w 0.3u c_units 37}
 }
 
 booster_for_noise {
@@ -37,7 +37,7 @@ larger_c_and_i1 {
 
 trim_each_half {
     about "attempt 8 with a trim of each half at 27 C in steps of 1 %"
-    overrides {pull_down 0 clamp_switch_w 0.3u half_trim_step 0.01}
+    overrides {pull_down 0 clamp_switch_w 0.3u c_units 37 half_trim_step 0.01}
 }
 
 lower_gm_id_pull_down {

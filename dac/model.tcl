@@ -7,7 +7,9 @@ namespace eval lofts::model {
 
     # the bench timing and pins that the model shares with the benches. The output turns on when
     # the steering driver has made, about 4 ns after phase 1 ends, and the phase ends 1 ns after
-    # half a period. A glitch at the steering row's limit is charged to the peak.
+    # half a period. A glitch at the steering row's limit is charged to the peak. The wiring of a1
+    # is that of lofts_mirror_dac in its pex netlist, and that of the top plate the 155 fF of
+    # lofts_mim_dac in the timed jitter transient of the extracted half.
     variable inputs {
         ts 390.625e-9
         plateau 10e-6
@@ -22,7 +24,7 @@ namespace eval lofts::model {
         driver_supply 0.4e-6
         pull_down_delay 3e-9
         a1_wiring 297e-15
-        top_wiring 60e-15
+        top_wiring 155e-15
         limits signoff/ssi_dac.limits.toml
     }
 
@@ -30,12 +32,12 @@ namespace eval lofts::model {
     variable temperatures {-40 27 125}
 
     # tiles of the floorplan in um2 each, with the ring and wiring of their instance: a transistor
-    # unit of lofts_mirror_dac (2929 um2 for 72 units), a MIM unit of lofts_mim_dac (4718 um2 for 55),
-    # and a switch or driver device at the pitch of a transistor unit, until the layout has them
+    # unit of lofts_mirror_dac (2929 um2 for 72 units), a MIM unit of lofts_mim_dac (4718 um2 for 55
+    # at commit 011917a), and a switch or driver device at the area of lofts_ring_nswitch
     variable tiles {
         transistor_unit 40.7
         mim_unit 85.8
-        switch 40.7
+        switch 7.4
     }
 
     # the CPU minutes of each bench of the CI run at 054ed28 (attempt 8) and of the steps around
@@ -53,7 +55,7 @@ namespace eval lofts::model {
 # parameter file's unless overridden, and the height of each stack in units, as the sizing code
 # counts them
 proc lofts::model::point {params overrides} {
-    set heights [dict merge {sense_units 1 sense_load_units 5} $lofts::sizing::stacks]
+    set heights $lofts::sizing::stacks
     if {[dict exists $overrides heights]} {
         set heights [dict merge $heights [dict get $overrides heights]]
         dict unset overrides heights
@@ -311,23 +313,13 @@ proc lofts::model::deck {point corner temperature vdd} {
             "print ${n}_id ${n}_vgs ${n}_vds ${n}_cgg ${n}_cgs ${n}_vdsat" "set ${n}_id = \"\$&${n}_id\""
     }
 
-    # output conductance of every copy from a drain 10 mV further from its source
-    foreach name $names {
-        set n [string tolower $name]
-        set sign [expr {[dict get $devices $name kind] in {pmos pswitch} ? "-" : "+"}]
-        lappend lines "let x = v(d_$n) $sign 0.01" "alter vd$n dc = \$&x"
-    }
-    lappend lines "op"
+    # output conductance of every copy from a drain 10 mV further from its source, and back
+    lappend lines {*}[drain_steps $devices 0.01] "op"
     foreach name $names {
         set n [string tolower $name]
         lappend lines "let ${n}_gds = abs(abs(i(vd$n)) - \$${n}_id) / 0.01" "print ${n}_gds"
     }
-    foreach name $names {
-        set n [string tolower $name]
-        set sign [expr {[dict get $devices $name kind] in {pmos pswitch} ? "+" : "-"}]
-        lappend lines "let x = v(d_$n) $sign 0.01" "alter vd$n dc = \$&x"
-    }
-    lappend lines "op"
+    lappend lines {*}[drain_steps $devices -0.01] "op"
 
     foreach name $names {
         set n [string tolower $name]
@@ -342,6 +334,17 @@ proc lofts::model::deck {point corner temperature vdd} {
         "dc vdm1 0 \$m1_top 0.005" "let m1_current = abs(i(vdm1))" "wrdata m1_curve.txt m1_current" \
         "ac lin 1 1meg 1meg" "let c_unit = mag(i(vunit)) / (2 * pi * 1e6)" "print c_unit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# control lines that move the drain of every copy away from its source by a step
+proc lofts::model::drain_steps {devices step} {
+    set lines {}
+    dict for {name device} $devices {
+        set n [string tolower $name]
+        set away [expr {[dict get $device kind] in {pmos pswitch} ? -$step : $step}]
+        lappend lines "let x = v(d_$n) + ($away)" "alter vd$n dc = \$&x"
+    }
+    return $lines
 }
 
 # name = value lines of the deck's log, each expected name exactly once
@@ -541,35 +544,43 @@ proc lofts::model::capacitor_units {point code} {
     return $units
 }
 
-# the fixed MIM units that put the ratio of the middle code nearest the target at tt and 27 C
-proc lofts::model::size_capacitor {point data} {
+# how far the ratio of a pulse with some MIM units of C lies from the trim target
+proc lofts::model::target_distance {point data units} {
     variable inputs
+    set nodes [plateau $point $data $units]
+    expr {abs([dict get [pulse $point $data $nodes] ratio] - [dict get $inputs target])}
+}
+
+# the candidate whose distance is least, the first of two that tie
+proc lofts::model::nearest {candidates distance} {
     set best ""
-    for {set units 4} {$units <= 200} {incr units} {
-        dict set point c_units $units
-        set nodes [plateau $point $data [capacitor_units $point 8]]
-        set distance [expr {abs([dict get [pulse $point $data $nodes] ratio] - [dict get $inputs target])}]
-        if {$best eq "" || $distance < $best} {
-            set best $distance
-            set chosen $units
+    foreach candidate $candidates {
+        set value [{*}$distance $candidate]
+        if {$best eq "" || $value < $best} {
+            set best $value
+            set chosen $candidate
         }
     }
     return $chosen
 }
 
+# the fixed MIM units that put the ratio of the middle code nearest the target at tt and 27 C
+proc lofts::model::size_capacitor {point data} {
+    set candidates {}
+    for {set units 4} {$units <= 200} {incr units} {
+        lappend candidates $units
+    }
+    nearest $candidates [list apply {{point data units} {
+        dict set point c_units $units
+        lofts::model::target_distance $point $data [lofts::model::capacitor_units $point 8]
+    }} $point $data]
+}
+
 # the code whose ratio lies nearest the target, as the trim search picks it at 27 C
 proc lofts::model::trim_code {point data} {
-    variable inputs
-    set best ""
-    foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        set nodes [plateau $point $data [capacitor_units $point $code]]
-        set distance [expr {abs([dict get [pulse $point $data $nodes] ratio] - [dict get $inputs target])}]
-        if {$best eq "" || $distance < $best} {
-            set best $distance
-            set chosen $code
-        }
-    }
-    return $chosen
+    nearest {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [list apply {{point data code} {
+        lofts::model::target_distance $point $data [lofts::model::capacitor_units $point $code]
+    }} $point $data]
 }
 
 # output noise at 10 kHz of every device that reaches OUTP, in A/rtHz, each device's drain noise
@@ -832,6 +843,29 @@ proc lofts::model::extracted_devices {point} {
         incr count [expr {int($copies * $units)}]
     }
     expr {$count + 2 * (3 + 6 + 15 + 30 + ([dict get $point pull_down] ? 6 : 0)) + 2 + 2 * 10}
+}
+
+# the figures of one condition at a given trim code
+proc lofts::model::condition {point data code {warm ""}} {
+    variable inputs
+    set nodes [plateau $point $data [capacitor_units $point $code]]
+    set shape [pulse $point $data $nodes]
+    set halves [halves $point $data $nodes]
+    set row [dict create code $code plateau_ua [expr {[dict get $shape plateau] * 1e6}] \
+        peak [expr {(1 + [dict get $inputs glitch]) * [dict get $shape plateau] * [dict get $inputs ts] / 2 / [dict get $shape charge]}] \
+        charge_pc [expr {[dict get $shape charge] * 1e12}] edge [dict get $shape edge_pct] fall [dict get $shape fall_pct] \
+        half_ns [expr {[dict get $shape half_time] * 1e9}] \
+        noise_pa [expr {[dict get [noise $point $data] total] * 1e12}] \
+        half_pct [dict get $halves half_pct] halves [halves_figure [dict get $halves half_pct]] \
+        droop [droop $point $data $nodes $shape] \
+        supply_ua [expr {[dict get [supply $point $data $nodes $shape] total] * 1e6}] \
+        ca1_ff [expr {[dict get $nodes ca1] * 1e15}] c_ff [expr {[dict get $nodes ctop] * 1e15}]]
+    if {[dict get $point half_trim_step] > 0 && $warm ne ""} {
+        set warm_nodes [plateau $point $warm [capacitor_units $point $code]]
+        dict set row trimmed [trimmed_figure [dict get $point half_trim_step] [dict get $halves devices] \
+            [dict get [halves $point $warm $warm_nodes] devices]]
+    }
+    return $row
 }
 
 # every figure of one point at the 21 conditions, the headroom at ss_bcs, -40 C and the low supply,

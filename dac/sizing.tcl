@@ -22,7 +22,7 @@ namespace eval lofts::sizing {
 
     # units in series in each stack of the schematic, every other count one unit high. The W/L of a
     # stack is that of its units in parallel over its height.
-    variable stacks {m1_units 2 m2_units 2 m7_units 2 m8_units 2 booster_units 2 load_units 4 q_units 4 clamp_units 2}
+    variable stacks {m1_units 2 m2_units 2 m7_units 2 m8_units 2 booster_units 2 load_units 4 q_units 4 clamp_units 2 sense_units 2 sense_load_units 5 release_units 2}
     variable header "* written by the sizing code (dac/sizing.tcl), do not edit by hand"
 }
 

@@ -85,12 +85,13 @@ XCB BOOST VSS cap_cmim w={cap_w} l={cap_l} m={compensation_units}
 XBC CLAMP_SERIES MIRROR BOOST VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clamp_units}
 XBCS VSS MIRROR CLAMP_SERIES VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={clamp_units}
 
-* pull-down of a1 at the end of the plateau. MS runs at the current density of M5 against a load of
-* 0.8 of its plateau current, so SENSE rises once M5 has fallen below about 80 %, and the nor lets
-* it act in phase 2 only. XSD takes the load current above the trip point, because a load that
-* turned off would kick BOOST_BIAS by some 20 mV at each trip and release and move the next
-* plateau. MPD is driven through a MIM unit, because a pull-down held on would make a second
-* operating point with the top plate held, which .op finds on the static plateau.
+* pull-down of a1 and BOOST at the end of the plateau. MS runs against a load of 0.8 of its plateau
+* current, so SENSE rises once M5 has fallen below 80 %, slowly, as only the difference of the two
+* currents charges it, and the nor lets it act in phase 2 only. XSD takes the load current above
+* the trip point, because a load that turned off would kick BOOST_BIAS by some 20 mV at each trip
+* and release and move the next plateau. MPD and MPB are driven through a MIM unit for some 40 ns,
+* because a pull-down held on would make a second operating point with the top plate held, which
+* .op finds on the static plateau. MPB turns M3 off, so that the top plate keeps its charge.
 XMS SENSE A1 SENSE_SERIES VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={sense_units}
 XMSS SENSE_SERIES A1 VSS VSS sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m={sense_units}
 XSL SENSE BOOST_BIAS SENSE_LOAD3 VDD sg13_lv_pmos w={unit_w} l={unit_l} ng=1 m={sense_load_units}

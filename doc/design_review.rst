@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row. The findings R1 to R12 and S1 to S2 concern the plan, W1 to W5 the change that closes the pulse window, D1 to D6 the steering drivers as first built, and B1 to B8 the booster of a1 as first built (attempt 6). Separate reviews worked the drivers and the booster on the schematic at the corners where each fault is worst.
+Each finding of the design review of the plan is kept here with the case that showed it, its severity, the change to the plan and what covers it now. Where the covering part is not built yet, the table names it, and ``signoff/pending`` holds its row. The findings R1 to R12 and S1 to S2 concern the plan, W1 to W5 the change that closes the pulse window, D1 to D6 the steering drivers as first built, B1 to B8 the booster of a1 as first built (attempt 6), N1 to N5 the change that makes the sizing code a model of every binding row, and R9-1 to R9-10 the pull-down of a1 as first built (attempt 9). Separate reviews worked the drivers, the booster and the pull-down on the schematic at the corners where each fault is worst.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,78 @@ Each finding of the design review of the plan is kept here with the case that sh
      - The op deck of the sizing code still had M3 on IREF and no booster, and its Tlin was off by 33 %.
      - The sizing code models the booster, M6, the stacks and the gate of MB in the load of a1, and checks the stack heights against the netlist.
      - ``tests/sizing.test``, and the predicted and simulated times of the sizing study.
+   * - N1
+     - high
+     - At C near 1.3 pF the halves row closes the timing window. An M5 with the gate area that its share of the halves row needs puts about 0.76 pF on a1, and the fall through it leaves no ratio where the cold peak row and the hot edge row both hold. Doubling C reopens the window and costs about 11 uA of supply.
+     - C and I1 are variables of the design model (``dac/model.tcl``), with their area and supply charged to them. No point of the map meets the halves, peak, edge and supply rows together, so the design step took a structural change, the pull-down of a1 once the output has fallen to 80 %, which takes the fall out of the window.
+     - The map of ``make model`` (``dac/model_map.txt``), crosscheck-model-charge, crosscheck-model-peak and crosscheck-model-fall, and the edge row at all 21 conditions, met on the schematic by attempts 9 to 11 (worst 0.0266 %/ns at ff_bcs and 125 C on attempt 11), against 0.0844 %/ns on attempt 8.
+   * - N2
+     - high
+     - The white noise of M5, of M2 through the 2:1 mirror and of a booster of 1 uA per half already takes more than half of the 36 (pA/rtHz)^2 that the noise row allows, and the flicker noise of the rest then needs gates of 1.3 to 1.7 pF on a1.
+     - The model carries the flicker and white noise of every device at its own current and the gain of the booster chain. Its map gives 7.6 pA/rtHz for the booster and its chain at 5 uA, at 53.7 uA of supply, and 4.1 pA/rtHz without the booster, where the droop and area rows then miss. The kept design keeps the booster at 2 uA, and the noise row stays pending.
+     - crosscheck-model-noise at tt and 27 C, and the noise row at all 21 conditions, which attempt 11 misses (Sizing study of the SSI DAC, section Attempts 9 to 11, pull-down of a1).
+   * - N3
+     - medium
+     - A lower gm/Id in M5 raises a1, and at ss_bcs, -40 C and 1.08 V each 0.1 V on a1 comes out of the swing, so the charging source, the clamp and the booster output run out of room where CI, at 1.2 V only, does not look.
+     - The model holds the margins of the charging path, the booster output and the IREF pin at ss_bcs, -40 C and 1.08 V. It found that the clamp switch of 0.3 um did not conduct there at all, and the clamp switch is now 2 um. The design step ran the pulse bench at 1.08 V on the kept design.
+     - crosscheck-model-headroom against the static bench at ss_bcs and -40 C, and the pulse bench at 1.08 V at ss_bcs and -40 C and at ff_wcs and 125 C on attempt 11 (the section on attempts 9 to 11).
+   * - N4
+     - medium
+     - The CI time on 2 cores of the extracted DAC is not known before the design is fixed, and a run time that follows the device count would take the transients alone to about 51 minutes.
+     - ``make extracted-time`` times the jitter bench of one half with its capacitor array and the bias decoupling from their pex netlists, and with the tiled mirror. The time per iteration follows the MOS count. The model gives the CI time on 2 cores of each point on the schematic and after extraction, and no trim search runs per mismatch sample.
+     - The timed transients and the CI times of the sizing study (section Run times), where the model predicts about 81 minutes of ``.ci/run`` on 2 cores for the extracted DAC of the kept design.
+   * - N5
+     - medium
+     - A trim of each half leaves 3.7 % of 3 sigma from 3 % steps alone, leaves about a fifth of the mismatch at -40 C and 125 C, and would trim away a fault that widens one half's M5 by 10 %.
+     - The model gives the halves row with a trim of each half in 1 % steps, from its step and the change of each device's share from 27 C. On attempt 8 it leaves 6.84 % against 14.82 %, still more than twice the row, so the design takes no trim of each half, needs no second set of trim pins, and the M5 fault stays on spec:half_charge_mismatch.
+     - The map of ``make model``, model-trimmed-step in ``tests/model.test``, and the halves row at its nine conditions.
+   * - R9-1
+     - high
+     - MPD held a1 at VSS while the gate of M3 stayed high, so M3 drained the top plate to about 10 mV in every period. The clamp charge fell to 0.263 pC at ss_bcs and -40 C (row 0.55 pC), and at 1.08 V the clamp did not settle before phase 2, the charge fell by 10 % and the peak ratio reached 1.604 to 1.624 at the slow corners and -40 C.
+     - Attempt 11 drives an nmos from BOOST to VSS from the same PULL, so M3 turns off with M5 and keeps the rest of the top plate.
+     - The clamp_charge and clamp_charge_mismatch rows at their conditions and the pulse bench at 1.08 V on attempt 11 (Sizing study of the SSI DAC, section Attempts 9 to 11, pull-down of a1).
+   * - R9-2
+     - high
+     - The supply reached 51.66 uA at ff_bcs and 125 C. The sense load draws 0.81 uA all the time, and once SENSE is parked a pmos threshold above MIRROR the trip inverter conducts 1.7 uA until a1 recovers in phase 1.
+     - Attempt 10 weakens the pmos of the trip inverter, and attempt 11 halves the sense current and keeps the top plate, which the charging source then need not refill.
+     - The supply row at all 21 conditions on attempts 10 and 11.
+   * - R9-3
+     - medium
+     - Phase 1 restarts a1 and the top plate from VSS, BOOST saturates, and at ff and 125 C the loop has not settled when phase 2 starts. The droop reached 2.23 % at ff_bcs and 125 C and the glitch 1.0305 at ff_wcs and 125 C.
+     - None yet. Keeping the top plate in attempt 11 does not cure the droop, which then sits at the end of the plateau.
+     - The plateau_droop and steering_glitch rows at all 21 conditions, which stand in ``signoff/pending``.
+   * - R9-4
+     - medium
+     - The trip comes 21 to 27 ns after the output passes 80 %, at 29 to 52 % of the plateau, because about 1 uA charges SENSE slowly, and MPD then stays on for 35 to 45 ns. A shift of 3 sigma in the single unit of MS moves the charge by -1.8 to +1.4 %, about 0.5 % per half for one sigma.
+     - MS is a stack of two units in attempt 11. A cascode or hysteresis on SENSE is not built.
+     - The halves row at its nine conditions and ``make sensitivity`` on the kept design, which gives the share of MS.
+   * - R9-5
+     - medium
+     - M1 draws Iref1 from TOP as soon as S1 opens, so ending phase 1 1 ns early moves the charge by -0.74 to -0.80 %/ns, in attempt 8 as well.
+     - None yet. The jitter row moves only the phase-end edge.
+     - ``signoff/pending`` as unbuilt:case:phase1_length.
+   * - R9-6
+     - medium
+     - The cascode M6 runs out of saturation at ss and sf and -40 C, by 82 mV at 1.2 V and 154 mV at 1.08 V, the static plateau moves from 9.97 to 10.48 uA between 1.08 V and 1.2 V, and M9 keeps only 9 mV of margin at ss, -40 C and 1.08 V.
+     - None yet. It is B5 at 1.08 V.
+     - ``signoff/pending`` as unbuilt:case:cascode_headroom, and the crossing runs.
+   * - R9-7
+     - low
+     - The loop through a1 has 38.9 degrees of phase margin at ss_bcs and -40 C with the top plate at 0.70 V, from a loop-gain run that breaks the loop at the gate of M3. The load of the pull-down on a1 costs 0.7 to 1.0 degrees.
+     - None yet. It is B4 with the pull-down.
+     - ``signoff/pending`` as unbuilt:case:booster_margin.
+   * - R9-8
+     - low
+     - At ff and 125 C M5 carries 0.35 to 0.42 uA with a1 at VSS, which sets the residual of the edge_residual stretch row near 4 % and most of the 0.03 %/ns of the edge row there.
+     - None yet, for example an M6 opened after the trip.
+     - The edge_residual stretch row, which signoff prints.
+   * - R9-9
+     - low
+     - PULL is driven to -0.37 to -0.39 V at every phase end, and to -0.53 V from a start-up with PULL high, which forward-biases the drain junction of XPR when hot.
+     - None yet, for example a reset of PULL in phase 1.
+     - ``signoff/pending`` as unbuilt:case:pull_node_below_ground.
+   * - R9-10
+     - low
+     - The Circuit section and the Pins table of the manual did not describe the pull-down, and the schematic's comments claimed a trip near 80 % and a pulse of a few ns.
+     - The manual describes the pull-down and the load on PHI2B, and the comments give the trip and the pulse as measured.
+     - The manual (SSI feedback DAC, sections Circuit and Pins).

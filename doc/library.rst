@@ -153,7 +153,7 @@ Magic Tcl procedures of the package ``lofts`` tile the leaf cells into primitive
    * - lofts_mim_dac
      - MIM array
      - p
-     - C of one DAC half, 37 units on VSS and trim groups of 1, 2, 4 and 8 units
+     - C of one DAC half, 42 units on VSS and trim groups of 1, 2, 4 and 8 units, in 3 rows of 19
    * - lofts_mim_decouple
      - MIM array
      - p

@@ -8,15 +8,19 @@ Circuit
 
 The schematic is ``dac/ssi_dac.spice``. Every size comes from ``dac/ssi_dac_params.spice``, which the sizing code writes and which the layout procedures will read.
 
-Both halves share the reference stack M2/M4. IREF sinks Iref0 of 5 uA into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 on its cascode M6, a booster of node a1, its charging circuit and a steering pair. M1 has the W/L of M2, so Iref1 equals Iref0, and M5 has twice the W/L of M2.
+Both halves share the reference stack M2/M4. IREF sinks Iref0 of 5 uA into the drain of the diode-connected cascode M4, and M2 below it is diode-connected too. Each half (subcircuit ``ssi_dac_half``) holds the top plate TOP of its capacitor, the discharge branch M1/M3, the output device M5 on its cascode M6, a booster of node a1, a pull-down of a1 and BOOST, its charging circuit and a steering pair. M1 has the W/L of M2, so Iref1 equals Iref0, and M5 has twice the W/L of M2.
 
-Several devices are stacks of 2 um by 2 um units in series, which act as longer devices with more gate area and less flicker noise. M2, M1, M7, M8, MB and the clamp of BOOST are two units high, and ML and MQ four high. A stack of k units in series with m in parallel has the W/L of m/k units, and ``dac/ssi_dac_params.spice`` gives m.
+Several devices are stacks of 2 um by 2 um units in series, which act as longer devices with more gate area and less flicker noise. M2, M1, M7, M8, MB, the clamp of BOOST, the sense device MS and the discharge XPR of the pull-down are two units high, ML and MQ four high and the load of MS five high. A stack of k units in series with m in parallel has the W/L of m/k units, and ``dac/ssi_dac_params.spice`` gives m.
 
 In phase 1 the pmos switch S1 connects a pmos current source to TOP. The source is mirrored from Iref0 through XM7 and XMP and gives 11 uA, 2.2 times Iref1. The clamp XMR, a diode-connected replica of M5 whose source reaches VREF through an nmos switch, takes what M1/M3 leave over. TOP therefore charges to VREF plus the gate voltage of a replica of M5, and the swing of TOP follows VREF rather than the process and temperature of M5. M1/M3 draw Iref1 throughout phase 1, so a1 already sits at its plateau voltage when phase 2 begins. In phase 2 S1 and the clamp switch open and C discharges through M3 and M1.
 
 The booster holds a1 while TOP falls. Its input MB has its gate on a1 and stands on the cascode MBC, and its load ML drives BOOST, the gate of M3. MB runs at the current density of M5, so the loop sets a1 where M5 carries five times the load current, 10 uA. The plateau is therefore set by MB and its load current, which M8 copies from M2. As TOP falls, the booster raises the gate of M3 by the few mV that the finite output resistance of M3 needs. Once TOP comes within the saturation voltage of M3 above a1, BOOST can no longer hold a1, a1 follows TOP down and M5 turns off. A MIM capacitor XCB on BOOST makes that node the dominant pole of the loop. Without it the loop through a1 rang for some 100 ns after each phase edge. A stack of two pmos units from BOOST to VSS with its gates on MIRROR clamps BOOST about a pmos threshold above MIRROR, so that BOOST does not run up towards VDD during the fall, from where it would let a1 overshoot when phase 1 recharges TOP. The cascodes M6 and MBC have their gates on IREF and run at the same current density, so M5 and MB see the same drain voltage, and the plateau does not follow the drop of the steering switch. That density is twice that of M4, so their drains sit a little below the drain of M2.
 
 The booster loads are fed from a bias line of their own, BOOST_BIAS. M8, cascoded by M9 at the density of M4, mirrors M2 into the pmos diode MQ, and each ML mirrors MQ. PBIAS, the bias of the charging sources, would not serve, because the charging switches kick it by about 50 mV at every phase edge.
+
+Each half ends its pulse with a pull-down of a1 and BOOST once the output has started to fall. The sense device MS, a stack of two units with its gate on a1, carries 0.5 uA on the plateau against a load of one pmos unit five high on BOOST_BIAS, which carries 0.4 uA. On the plateau MS wins and SENSE stays low. Once a1 has fallen so far that MS, and with it M5, carries less than about 80 % of its plateau current, SENSE rises, and a NOR gate with PHI2B, which lets SENSE act in phase 2 only, raises TRIP. TRIP reaches the gate PULL of two nmos devices through one MIM unit. MPD pulls a1 to VSS and MPB pulls BOOST to VSS, so that M5 turns off and M3 keeps the rest of the top plate, and both let go as the stack XPR, on MIRROR, discharges PULL. A pull-down held on by a level would give the static plateau a second operating point, with the top plate held and MPD against M3, which the operating point of the noise bench finds. The pmos XSD, with its gate on MIRROR, takes the load current once SENSE has risen, so that the load stays on and BOOST_BIAS is not kicked at each trip. SENSE rises slowly, so the pulse ends some 20 ns after the output has passed 80 %, at 30 to 50 % of the plateau on attempt 9, and PULL holds both pull-downs on for some 40 ns. The slow final fall through the capacitance of a1 no longer reaches the phase end. BOOST comes back up through its load in the next phase 1, where M5 dumps into VCM.
+
+The clamp switch XSR is 2 um wide. Its source sits on VREF, and at 1.08 V, ss and -40 C a switch of 0.3 um would not conduct the clamp current, which the design model shows (Sizing study of the SSI DAC, section Design model).
 
 The steering pair sends the M5 current to OUTP while DP is high, and to VCM otherwise. Half N does the same with DN and OUTN. Every switch has a dummy of half its width on each side, with source and drain shorted and the gate driven by the complement.
 
@@ -50,7 +54,7 @@ Pins
      - phase 1 and its complement, which drive S1, the clamp switch and their dummies
    * - PHI2, PHI2B
      - clock inputs
-     - phase 2 and its complement. They gate DP and DN in the quantizer latch and have no load in the DAC.
+     - phase 2 and its complement. They gate DP and DN in the quantizer latch. PHI2B also lets the pull-down of a1 and BOOST act in phase 2 only, and PHI2 has no load in the DAC.
    * - DP, DPB, DN, DNB
      - data inputs
      - return-to-zero steering data and complements as logic levels, which the DAC's own drivers turn into make-before-break gate drives. DPB and DNB time the start of the pulse and DP and DN its end, so all four must be gated by PHI2.
@@ -83,7 +87,7 @@ The benches share ``benches/timing.spice``, ``benches/supplies.spice`` and ``ben
      - The pulse bench with the DPB edges moved 50 ps earlier and later against DP.
    * - halves
      - dq_pct, charge_p_pc, charge_n_pc, clamp_pc
-     - One mismatch sample per run, with both halves pulsing into their own outputs in the measured period, in the steps of the charge deck (a 1 ns step limit at reltol 1e-4). A shunt of 1 Tohm from every node to ground and an abstol of 0.1 pA carry the two samples of 4,200 through that found no solution without them. dq_pct is the difference of the OUTP and OUTN charges of the measured period over their mean, in %. clamp_pc is the clamp charge of both halves, as in the pulse bench.
+     - One mismatch sample per run, with both halves pulsing into their own outputs in the measured period, in the steps of the charge deck (a 1 ns step limit at reltol 1e-4). The deck sets abstol to 0.1 pA and has no shunt to ground. With the pull-down of attempt 9, a shunt of 1 Tohm left sample 23 at tt and -40 C without an operating point, and hand runs of the decks of attempt 9 without the shunt gave that sample and sample 6 at ss_bcs and -40 C, which had needed the shunt before the pull-down, their operating points. dq_pct is the difference of the OUTP and OUTN charges of the measured period over their mean, in %. clamp_pc is the clamp charge of both halves, as in the pulse bench.
    * - bias
      - charge_to_peak, charge_sensitivity, peak_sensitivity, charge_pc
      - Two runs with Iref0 moved 1 % down and 1 % up (bias_step of ``benches/timing.spice``), in the steps of the charge deck. charge_sensitivity is the change of the pulse charge between the two runs over their sum, divided by the step, and peak_sensitivity the same for the greatest OUTP current. charge_to_peak is the magnitude of their ratio, and charge_sensitivity keeps the sense. The bench fails when the peak does not rise with Iref0.
@@ -151,6 +155,8 @@ Cross-checks
 ------------
 
 ``tests/crosscheck.test`` compares the bench figures at tt and 27 C with a second calculation. The charge step of the jitter bench must lie within 20 % of the edge current times 1 ns. The pulse charge must lie within 25 % of the plateau current times Tsat plus half of Tlin from the sizing model. The supply current must lie within 20 % of its budget of Iref0, the bias branch of the charging sources (the W/L of M7 over that of M2, times Iref0), the bias branch of the booster loads (the W/L of M8 over that of M2, times Iref0), the two booster loads (the W/L of ML over that of MQ, times that branch, each), the charging sources in phase 1 (the W/L of MC over that of MP, times the first branch), the clamp current that VREF takes back, the M5 plateau into VCM in phase 1 and the pulse of half N. The halves bench without mismatch must give the charge of each half and the clamp charge within 0.5 % of the pulse bench, whose steps are ten times shorter, and a difference of the halves below 0.01 %. The ratio of charge_sensitivity to peak_sensitivity of the bias bench must lie within 35 % of the figure that the bias argument of the SSI paper (section III.B) gives. A relative change d of Iref0 raises the plateau by d and shortens the pulse by d Tsat, so the charge changes by d times the plateau times half of Tlin, out of a charge of the plateau times Tsat plus half of Tlin, while the peak rises by d. Tsat and Tlin come from the sizing model. The jitter bench is also run at ff_wcs and 125 C with ngspice's default tolerances, and the charge step must move by less than 2 %. The noise of the booster load ML must lie within 10 % of a hand figure. ML is a stack of four units, and the drain noise density of each unit is its flicker density sfl at 1 Hz over f to the power ef plus its thermal density sid, all from the PSP operating point of that unit. Each unit's noise current reaches the top of the stack through the other units, which cascode the units below them and degenerate the units above them. The hand figure solves the small-signal stack, with the gm, gmb and gds of each unit, for the share of each unit's noise that leaves the top, and adds the shares in power. While the loop holds a1, the MB stack absorbs that current, so a1 moves by it over the transconductance of the MB stack, solved the same way from its two units. M5 turns that voltage into a current of gm5 times it, and the cascode M6 passes that current to OUTP nearly whole. The hand figure neglects the gate noise of the units of ML, the finite loop gain at 10 kHz, the drain conductance of the MB stack behind MBC, which moves a1 a little further, and the share of the M5 current that gds5 keeps from M6. A hand run of the noise deck at tt and 27 C before the stacks that printed the conductances put the last two near 3 % each, of opposite sign.
+
+The same file runs the design model (``dac/model.tcl``) at tt and 27 C with the code of the trim table and compares its plateau within 5 %, its pulse charge within 10 %, its peak ratio within 8 %, its supply within 10 %, its time from the end of phase 1 to half the plateau within 5 % and its droop within a factor of 1.8 with the pulse bench, and its noise within 20 % with the noise bench. It compares the model's sigma of one half at tt and -40 C with ``dac/sensitivity_table.txt`` within a factor of 1.5, and the model's headroom of the charging source at ss_bcs and -40 C with that of the static bench within 30 mV.
 
 ``tests/trnoise.test`` compares a transient-noise run of half P, with a white source across each unit that the noise bench reports, with .noise on the static plateau and with the spectrum and duration terms of the charge noise per pulse. ``tests/halves.test`` compares the spread of the first ten samples of the halves bench at tt and -40 C with the sigma that ``dac/sensitivity_table.txt`` gives. The sizing study gives both methods, their limits and their figures.
 

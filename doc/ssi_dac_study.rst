@@ -1175,10 +1175,10 @@ The figures are from ``signoff run signoff/ssi_dac.toml`` on the schematic at co
 
 Attempt 8 meets the peak row at every condition for the first time, worst 1.59 at fs and -40 C, and with it both steering rows (1.50). The plateau current runs from 9.75 to 10.18 uA and the droop stays at or below 1.98 %, so both rows of the flat plateau hold at all 21 conditions. The supply row holds with 0.9 uA to spare at ff_wcs and 125 C, and the clamp charge is at least 0.982 pC. The higher target costs the edge row, which now misses at five corners at 125 C, worst 0.0844 %/ns at ff_wcs, because the final fall is as slow as before the booster. The glitch row misses at eight conditions, worst 1.050 at tt and -40 C, where the current peaks at 10.77 uA 5 ns into phase 2, about 1 ns after the VCM switch opens, against 10.26 uA at 10 ns. The noise row misses at every condition, 10.75 to 12.01 pA/rtHz.
 
-Kept design
------------
+Design kept after attempt 8
+----------------------------
 
-Attempt 8 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It meets the peak, supply, plateau current, droop, clamp and both steering rows at every condition. Its plateau is set by MB and its load current, which M8 copies from M2 through BOOST_BIAS, and no longer by the match of M3 with M4. What it leaves open is the edge row at 125 C, the glitch row at eight conditions at -40 C and 27 C, and the noise row. The first follows from the slow final fall, which the booster does not speed up, and the next issue takes it up with the tail. For the noise, the three attempts show the price of the booster. The plateau follows whatever sets a1, so every device that sets it needs about the gate area of M5, and MB carries a fifth of the plateau current, so its chain reaches OUTP five times over. With MB no larger than M5, MB and M5 alone give 6.2 pA/rtHz. Units at a lower gm/Id met the noise row in a probe, but their slow fall leaves no room for C. The noise row therefore stays pending with the best figure of attempt 5, 10.74 pA/rtHz at worst, and that of the kept design, 12.01 pA/rtHz.
+Attempt 8 was the kept design until the design model of the section Design model. It meets the peak, supply, plateau current, droop, clamp and both steering rows at every condition. Its plateau is set by MB and its load current, which M8 copies from M2 through BOOST_BIAS, and no longer by the match of M3 with M4. What it leaves open is the edge row at 125 C, the glitch row at eight conditions at -40 C and 27 C, and the noise row. The first follows from the slow final fall, which the booster does not speed up, and the next issue takes it up with the tail. For the noise, the three attempts show the price of the booster. The plateau follows whatever sets a1, so every device that sets it needs about the gate area of M5, and MB carries a fifth of the plateau current, so its chain reaches OUTP five times over. With MB no larger than M5, MB and M5 alone give 6.2 pA/rtHz. Units at a lower gm/Id met the noise row in a probe, but their slow fall leaves no room for C. The noise row therefore stays pending with the best figure of attempt 5, 10.74 pA/rtHz at worst, and that of the kept design, 12.01 pA/rtHz.
 
 Halves and bias benches
 -----------------------
@@ -1662,3 +1662,322 @@ The halves and bias benches run in the steps of the charge deck. The runs of ``.
      - 67 min 25 s
 
 In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. In the run at 054ed28 the same parts took 6 min 28 s, 1 min 31 s, 1 min 49 s and 27 min 32 s, so two runs of nearly the same files differ by about 10 % in wall time. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI.
+
+``make extracted-time`` (``sim/extracted_half.tcl``) times the jitter bench of the DAC three ways, on the schematic, with the capacitor array of half P and the decoupling of both bias lines taken from the pex netlists of ``signoff run signoff/lofts.toml``, and with the tiled mirror as well. Every MOS of the DAC stays a schematic device in the second deck. The tiled mirror places M2 and M1 in parallel where the DAC stacks them, and ties the gates of M3 to IREF, so its deck is not the DAC's circuit and gives a run time alone. The runs below were made on attempt 8 at tt and 27 C with code 5, each on one core of the loaded machine, four times each, and the solver counts come from the ``rusage`` line of each log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - MOS
+     - MIM
+     - wiring capacitors
+     - equations
+     - iterations
+     - wall time
+     - ms per iteration, best run
+   * - schematic
+     - 137
+     - 14
+     - 0
+     - 551
+     - 26,148
+     - 44.4 to 69.3 s
+     - 1.70
+   * - capacitor array and decoupling extracted
+     - 137
+     - 206
+     - 17
+     - 743
+     - 26,591
+     - 54.2 to 80.0 s
+     - 2.04
+   * - with the tiled mirror
+     - 366
+     - 206
+     - 47
+     - 1,427
+     - 25,220
+     - 124.6 to 224.6 s
+     - 4.94
+
+The number of iterations barely moves, and the time per iteration follows the MOS count, about 12.4 us per MOS per iteration on the schematic and 12.7 us for the units that the tiled mirror adds. The design model therefore scales the CPU time of each bench by the MOS count of the netlist. With the extracted capacitor array the pulse charge was 10.9 % larger and the edge charge 2.7 times that of the schematic at the same code, from the capacitance of the array's wiring, about 155 fF against 1.31 pF, and deleting the 16 wiring capacitors of the pex netlist gave the schematic's figures back. The trim codes of ``dac/trim_table.txt`` will therefore move after extraction.
+
+Design model
+------------
+
+``dac/model.tcl`` predicts the worst figure of every binding row for a set of sizes, so that the sizes can be chosen against all rows at once. A design point is the committed ``dac/ssi_dac_params.spice`` with the overrides of one entry of ``dac/designs.tcl``, which may also change the height of a stack, remove the booster, add the pull-down of a1, add a trim for each half, or let the model choose the fixed MIM units of C so that the middle trim code meets the trim target at tt and 27 C. ``make model`` evaluates every design point at the 21 conditions, two points at a time, and writes the map ``dac/model_map.txt`` and the figures of the kept point at every condition, ``dac/model_table.txt``. Both files are generated and say so.
+
+The device data come from the kit. For each condition the model writes one ngspice deck in which every device of half P and of the shared branches runs alone at its own current, as the mirrors of the schematic set it, and in the form of the schematic, units of 2 um by 2 um with their multiplier and stacks of units in series. A diode-connected replica finds the gate voltage of each device, with its source on the node that it has in the DAC, and a copy of the device then runs with its gate, source and drain held by sources at the replica's voltages, so that no other device's noise reaches it. The deck prints the current, the gate capacitance and the saturation voltage of each copy, takes its drain conductance from a step of 10 mV on the drain, and its gm and drain noise at 10 kHz and 10 MHz from ``.noise``. It also sweeps the gate of M5 for its turn-off curve and the drain of M1 for its output curve, and gives the capacitance of one MIM unit from an AC run. The drain of M5 and MB sits where the source of their cascode lies, a little below the drain of M2. With the booster, the deck also finds the highest gate voltage of M3, where the clamp of BOOST takes the load current, and the drain voltage of M3 carrying I1 there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - how the model predicts it
+   * - plateau_noise
+     - The drain noise of each device over its gm, carried to OUTP by its gain. With the booster, MB and the gate of M5 see the same a1, the load ML and its diode MQ reach it over gm of MB, and M8 and M2 through MQ. Without it, M3, M4 and M1 set a1 and M2 reaches it through both M1 and the gate of M3, which cancel when M1 and M3 have the same gm. The white part is the drain noise at 10 MHz.
+   * - half_charge_mismatch
+     - The kit's threshold sigma of each device, 3.9 mV um for nmos and 2.2 mV um for pmos over the root of its gate area, times the charge change of the pulse model when that device's threshold moves by 1 mV. M5 moves its own turn-off curve, MB and ML move a1 with the booster and M3 without it, M1 moves I1, and the clamp replica and its switch move the charging level. The capacitor of each half adds the kit's MIM scale sigma. The row is 3 root 2 times one half's sigma. A trim of each half leaves its step over root 12 and the change of each device's share from 27 C.
+   * - edge_charge_per_ns, peak_current
+     - The pulse model: the top plate falls from the charging level at I1 over C until it reaches a1 plus the drain voltage of M3 that carries I1, at its saturation edge without the booster and in deep triode with it. a1 then falls at I1 over C plus the capacitance of a1, M1 following its output curve and M5 its turn-off curve, until the pull-down, where there is one, takes the current away 3 ns after it has fallen to the fraction of its load. The output counts from 5 ns after phase 1 ends, when the steering driver has made, to the phase end 196.3 ns after it. The edge figure is the charge of the last ns, the peak the plateau times the steering row's limit of 1.03. The trim code of each corner is the one whose ratio lies nearest the trim target at 27 C.
+   * - supply_current
+     - Iref0, the bias branches and the booster loads, each charging source in phase 1, both M5 all period less the pulse into OUTP, the clamp current, the drivers at 0.4 uA each and the load of the pull-down.
+   * - plateau_droop
+     - The move of the top plate between the two ends of the droop row, over the gain of M3 and of the booster, times gm over I of M5.
+   * - cell_area
+     - Every transistor unit at 40.7 um2, the share of one unit in lofts_mirror_dac, every MIM unit at 85.8 um2, its share in lofts_mim_dac, and every switch and driver device at the 7.4 um2 of lofts_ring_nswitch.
+   * - headroom
+     - At ss_bcs, -40 C and 1.08 V, the supply less the charging level, the drop of S1 and the saturation voltage of the charging source, the supply less the booster output and the saturation voltage of its load, and the supply less the IREF pin.
+   * - CI time
+     - The CPU minutes of each bench at commit 054ed28 scaled by the MOS count of the point, over two cores, with the 9.8 min of the steps around them. The extracted count takes every unit of a stack as a device and leaves out the dummy units of the tiled arrays.
+
+The model leaves out the glitch of the drivers, which it takes at the row's limit, the slow node of the booster in the fall, and the wiring of the layout except 297 fF on a1, the wiring of the tiled mirror in its pex netlist, and 155 fF on the top plate, the wiring of lofts_mim_dac in the timed transient of the extracted half (section Run times).
+
+The cross-checks of ``tests/crosscheck.test`` run the model at tt and 27 C with the code of the trim table and compare it with the benches of the same file, each within a tolerance that a factor of 2 or a swapped edge would break. On attempt 11 the model gave a plateau of 10.24 uA against 10.06 uA from the pulse bench, a charge of 1.382 against 1.338 pC, a peak ratio of 1.491 against 1.530, a supply of 44.06 against 43.58 uA, a time to half the plateau of 140.3 against 139.0 ns and a noise of 11.61 against 11.61 pA/rtHz from the noise bench. The charge and the time carry the 155 fF of wiring on the top plate, which the schematic lacks. Its droop of 0.014 % against 0.98 % is off by a factor of about 70, because the droop of the booster design does not come from the gain of M3 and the booster, and crosscheck-model-droop stays in the suite as a listed miss.
+
+Map of node a1
+--------------
+
+``make model`` on the work tree of commit 4bf0647, with 155 fF of wiring on the top plate, gave the map below, the worst figure of each row over the 21 conditions and the rows that each design point misses. The points are the entries of ``dac/designs.tcl``. edge is in %/ns, noise in pA/rtHz, halves in % (trimmed, where the point trims each half), droop in %, supply in uA, area in um2 and the headroom in mV, the least of the margins at ss_bcs, -40 C and 1.08 V. ci and ext ci are the predicted minutes of ``.ci/run`` on two cores on the schematic and after extraction, and C the fixed MIM units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - edge
+     - peak
+     - noise
+     - halves
+     - droop
+     - supply
+     - area
+     - headroom
+     - ci, ext ci
+     - C
+     - misses
+   * - attempt 8, a clamp switch of 0.3 um and no pull-down
+     - 0.0631
+     - 1.610
+     - 12.01
+     - 14.82
+     - 0.03
+     - 44.4
+     - 24,668
+     - -1955
+     - 35.8, 76.1
+     - 37
+     - edge, peak, noise, halves, area, headroom
+   * - booster and its chain at 5 uA, four units high
+     - 0.1631
+     - 1.648
+     - 7.60
+     - 4.10
+     - 0.06
+     - 53.7
+     - 36,936
+     - -110
+     - 41.8, 141.9
+     - 25
+     - edge, peak, noise, halves, supply, area, headroom
+   * - no booster, lower gm/Id
+     - 0.1539
+     - 1.616
+     - 4.11
+     - 2.98
+     - 2.26
+     - 36.7
+     - 30,596
+     - 59
+     - 36.3, 102.1
+     - 47
+     - edge, peak, droop, area
+   * - attempt 8 with I1 of 7.5 uA and a larger C
+     - 0.0410
+     - 1.631
+     - 12.01
+     - 29.74
+     - 0.03
+     - 49.4
+     - 27,434
+     - -4805
+     - 35.8, 81.7
+     - 46
+     - peak, noise, halves, area, headroom
+   * - attempt 8 with a trim of each half in 1 % steps
+     - 0.0631
+     - 1.610
+     - 12.01
+     - 6.84 trimmed, 14.82 untrimmed
+     - 0.03
+     - 44.4
+     - 24,668
+     - -1955
+     - 35.8, 76.1
+     - 37
+     - edge, peak, noise, halves, area, headroom
+   * - no booster, lower gm/Id, pull-down of a1
+     - 0.0000
+     - 1.905
+     - 4.11
+     - 3.24
+     - 2.79
+     - 42.6
+     - 37,100
+     - 59
+     - 43.1, 113.3
+     - 73
+     - peak, halves, droop, area
+   * - booster at 5 uA with the pull-down
+     - 0.0000
+     - 1.577
+     - 7.60
+     - 4.57
+     - 0.07
+     - 54.5
+     - 41,227
+     - -110
+     - 51.5, 151.6
+     - 40
+     - noise, halves, supply, area, headroom
+   * - kept, attempt 11: attempt 8 with the pull-down of a1 and BOOST and a clamp switch of 2 um
+     - 0.0000
+     - 1.576
+     - 12.01
+     - 9.91
+     - 0.02
+     - 45.0
+     - 26,185
+     - -8
+     - 42.1, 81.0
+     - 42
+     - noise, halves, area, headroom
+
+The map also flags the plateau row for every point with the booster, because the model's plateau runs up to 10.64 uA at ss and -40 C, where the benches give at most 10.24 uA (crosscheck-model-plateau holds it within 5 % at tt and 27 C). The table leaves that flag out.
+
+No point meets every binding row. The noise row and the halves row pull against the supply, the area and the fall. With the booster, MB carries a fifth of the plateau current at the density of M5, so the white and flicker noise of its load, its bias diode, M8 and M2 reach OUTP with the gain of M5 over MB. At 5 uA in MB and its chain the noise falls to 7.6 pA/rtHz at ff and 125 C, most of it white, but the supply rises to 53.7 uA. Without the booster, the cascode M3 and the diode M4 set a1, their noise is only their own, M2 cancels through M1 and the gate of M3, and the noise falls to 4.1 pA/rtHz with M5 at a lower gm/Id. The cascode then droops by 2.3 to 2.8 % at -40 C, because the intrinsic gain of an sg13_lv_nmos of 8 um stays near 60 to 86, and its small swing above the saturation voltage of M3 needs a C of 47 to 73 units, which takes the area to 31,000 to 37,000 um2. The halves row asks for four times the gate area of M5, MB or M3 and M1 of attempt 8, with the same cost in area and a capacitance of a1 of 3.0 to 4.0 pF in the model, against 0.94 pF in the kept point. A trim of each half in 1 % steps leaves 6.84 % of attempt 8's 14.82 %, still twice the row.
+
+The fall is the one conflict that a structural change removes. With a pull-down of a1 once the output has fallen to 80 %, the edge figure of every point drops to nothing in the model, whatever the capacitance of a1. The design therefore takes the pull-down (design review N1), and where no point meets the other rows it keeps the nearest one, attempt 8 with the pull-down and a clamp switch of 2 um. The points that meet the noise row miss the supply row by 4 uA or the droop row and the area by far more, while the kept point adds about 1 uA to the model's supply of attempt 8. The conflict that stays is the noise row at twice its limit and the halves row at three times, which need the booster chain at 5 uA or the cascode at a lower gm/Id, and in either case some 1.6 to 1.9 times the cell area row, where the kept point already stands at 26,185 um2 in the model before its wiring. The model also puts the charging path of the kept point 8 mV short of its saturation voltage at ss_bcs, -40 C and 1.08 V, from the drop of S1, where the crossing run of the next section found the rows met.
+
+Attempts 9 to 11, pull-down of a1
+---------------------------------
+
+Attempt 9 (commit 4530729) adds the pull-down of a1 to attempt 8, as the map chose, widens the clamp switch to 2 um (design review W4), and takes C to 42 fixed units, where the model put the middle code of tt on the trim target. The trim search then chose codes from 2 at ff_wcs to 14 at ss_bcs. ``signoff run signoff/ssi_dac.toml`` on its schematic gave the worst figures below over the 21 conditions, with the model's prediction of the same point beside them, from ``make model`` on the work tree of that commit, when the model still held 60 fF of wiring on the top plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - attempt 9
+     - model
+     - attempt 8
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0303 at ff_bcs, 125 C, met at all 21
+     - 0.0000
+     - 0.0844, five misses
+   * - peak_current
+     - 1.6
+     - 1.581 at tt, -40 C
+     - 1.594
+     - 1.59
+   * - plateau_noise
+     - 6 pA/rtHz
+     - 12.01 at tt, -40 C
+     - 12.01
+     - 12.01
+   * - half_charge_mismatch
+     - 3 %
+     - 12.35 % at ss_bcs, -40 C, from 269 of 270 samples
+     - 9.96
+     - 15.17
+   * - supply_current
+     - 50 uA
+     - 51.66 at ff_bcs, 125 C, two misses
+     - 45.9
+     - 49.1
+   * - plateau_current
+     - 9.5 to 10.5 uA
+     - 9.78 to 10.24
+     - 9.57 to 10.64
+     - 9.75 to 10.18
+   * - plateau_droop
+     - 2 %
+     - 2.23 at ff_bcs, 125 C, one miss
+     - 0.02
+     - 1.98
+   * - steering_glitch
+     - 1.03
+     - 1.050 at tt, -40 C
+     - not predicted
+     - 1.050
+   * - clamp_charge
+     - 0.55 pC
+     - 0.258 at ss_wcs, -40 C, four misses
+     - not predicted
+     - 0.982
+
+The pull-down met the edge row at every condition, and the clamp switch took the halves row at ss_bcs and -40 C from 15.17 to 12.35 %. Sample 23 at tt and -40 C found no operating point in the halves deck with its shunt of 1 Tohm, so the halves row gave no figure, and the table takes the other 269 samples. Three rows that attempt 8 met now missed. The design review of the pull-down (design review R9-1 to R9-10) found why. MPD held a1 at VSS while the gate of M3 stayed high, so M3 drained the top plate to about 10 mV in every period and the clamp had little of phase 1 left (R9-1). Once SENSE was parked by XSD, the trip inverter drew 1.7 uA until a1 recovered in phase 1 (R9-2). Phase 1 then restarted a1 and the top plate from VSS, and at ff and 125 C the booster loop had not settled when phase 2 began (R9-3). The model missed the supply and the droop, because it holds neither the refill of a drained top plate nor the settling of the loop. The trip came 21 to 27 ns after the output passed 80 %, at 29 to 52 % of the plateau, because the difference of two currents near 1 uA charges SENSE slowly (R9-4).
+
+Attempt 10 (commit 214c305) weakens the pmos of the trip inverter to 0.15 um by 2 um and drops the shunt of the halves deck. Its pulse, jitter and noise runs at the 21 conditions gave an edge figure of at most 0.0313 %/ns, a peak of at most 1.563, a supply of at most 50.62 uA at ff_wcs and 125 C, a droop of at most 2.27 % at ff_bcs and 125 C and a clamp charge of at least 0.257 pC at ss_wcs and -40 C. The run was stopped before the halves, bias and steering benches to free the cores for attempt 11, so those rows have no figure for attempt 10.
+
+Attempt 11 (commit 4bf0647) drives a second nmos from BOOST to VSS from PULL, as the review proposed for R9-1, so that M3 turns off with M5 and the top plate keeps what is left of its charge. It also halves the sense current, with MS a stack of two units and its load one unit wide. The trim search chose codes from 1 at ff_wcs to 12 at ss_bcs.
+``signoff run signoff/ssi_dac.toml`` on its schematic gave the worst figures below, with the prediction of ``make model`` for the kept point beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - attempt 11
+     - model
+   * - edge_charge_per_ns
+     - 0.05 %/ns
+     - 0.0266 at ff_bcs, 125 C, met at all 21
+     - 0.0000
+   * - peak_current
+     - 1.6
+     - 1.587 at tt, -40 C
+     - 1.576
+   * - plateau_noise
+     - 6 pA/rtHz
+     - 12.01 at tt, -40 C, 10.75 at ff_bcs and ff_wcs, 125 C
+     - 12.01
+   * - half_charge_mismatch
+     - 3 %
+     - 9.72 % at ff_wcs, -40 C, 6.02 % at ff_wcs, 125 C
+     - 9.91
+   * - supply_current
+     - 50 uA
+     - 47.56 at ff_bcs, 125 C
+     - 45.0
+   * - plateau_current
+     - 9.5 to 10.5 uA
+     - 9.84 to 10.26
+     - 9.57 to 10.64
+   * - plateau_droop
+     - 2 %
+     - 2.67 at ff_wcs, 125 C, six misses, all at 125 C
+     - 0.02
+   * - steering_glitch
+     - 1.03
+     - 1.048 at tt, -40 C, six misses, five at -40 C and one at 27 C
+     - not predicted
+   * - clamp_charge
+     - 0.55 pC
+     - 1.696 at ss_bcs, -40 C
+     - not predicted
+   * - clamp_charge_mismatch
+     - 0.55 pC in every sample
+     - 1.568 at ss_bcs, -40 C
+     - not predicted
+
+The halves row ran all 270 samples without the shunt. Keeping the top plate brought the clamp charge back above 1.5 pC at every condition and the supply under 48 uA, and the weaker trip inverter and the smaller sense current took another 1 uA off at ff and 125 C. What remains of the pull-down's cost is the droop at 125 C. The output falls by about 2.7 % from 20 ns to 90 ns into phase 2 at ff_wcs and 125 C (10.06 to 9.78 uA), because BOOST, taken to VSS in each phase 2, comes back through its load of 2 uA into XCB in phase 1, and at 125 C the loop is still settling when the next phase 2 begins (design review R9-3). The model predicts the droop only from the gain of M3 and the booster, so it misses this, as it missed the droop of 1.98 % of attempt 8.
+
+The pulse bench at 1.08 V ran once at each crossing. At ss_bcs and -40 C it gave a peak of 1.486, a supply of 39.1 uA, a plateau of 9.57 uA, a droop of 1.98 %, a glitch of 0.965 and a clamp charge of 1.236 pC, with a pulse charge of 1.264 pC against 1.332 pC at 1.2 V. At ff_wcs and 125 C it gave a peak of 1.472, a supply of 45.8 uA, a plateau of 9.83 uA, a droop of 2.60 %, a glitch of 1.006 and a clamp charge of 2.098 pC. Every row of the pulse bench held at ss_bcs and -40 C, and the droop missed at ff_wcs and 125 C as it does at 1.2 V. In the model's device run at ss_bcs, -40 C and 1.08 V the clamp switch of 2 um drops 13.3 mV, where the switch of 0.3 um could not carry the clamp current at all.
+
+Kept design
+-----------
+
+Attempt 11 is the design that the schematic, ``dac/ssi_dac_params.spice`` and ``dac/trim_table.txt`` now hold. It is the point of the map nearest to all rows. It meets the edge, peak, supply, plateau current, clamp and both steering peak rows at every condition and the clamp row in every sample, and it misses the noise row at every condition (12.01 pA/rtHz at worst), the halves row at all nine conditions (9.72 % at worst), the droop row at six conditions at 125 C (2.67 % at worst) and the glitch row at six conditions (1.048 at worst). Against attempt 8 it closes the edge row, which missed at five conditions, and takes the halves row from 15.17 to 9.72 %, and it opens the droop row at 125 C. The map shows what the noise and halves rows would cost, the booster chain at 5 uA and 4 uA more supply than the supply row allows, or no booster and about 1.6 times the cell area row with a droop past its row, so both stay pending with their figures, and the layout issues take the design as it stands.

@@ -2,8 +2,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sim extracted_half.tcl]
 namespace import tcltest::*
 
-set schematic [split [lofts::read_text [file join $root dac ssi_dac.spice] schematic] \n]
-set params [lofts::read_params [file join $root dac ssi_dac_params.spice]]
+# the schematic and parameters of attempt 8, which the made-up cells below match
+set schematic [split [lofts::read_text [file join $root tests cases extracted_schematic.spice] schematic] \n]
+set params [lofts::read_params [file join $root tests cases extracted_params.spice]]
 set pex [makeDirectory extracted_pex]
 
 # a made-up extracted cell, units as {count nets}, and dummies on VSS

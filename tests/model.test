@@ -129,3 +129,18 @@ test model-pulse-pull-down {a pull-down at half the plateau removes the current 
 test model-pulse-no-swing {a charging level under a1 and the saturation voltage of M3 fails} -body {
     lofts::model::pulse {pull_down 0} [model_line_data] [dict replace $model_nodes vchg 0.55]
 } -returnCodes error -result {model: the charging level 0.550 V is not above a1 plus the saturation voltage of M3, 0.600 V}
+
+test model-nearest-orders {the least of two unequal distances is chosen in both orders} -body {
+    list [lofts::model::nearest {a b} {dict get {a 0.2 b 0.1}}] [lofts::model::nearest {b a} {dict get {a 0.2 b 0.1}}]
+} -result {b b}
+
+# the area of one laid-out array against the model's tile times the units that the model charges
+# for it, which a factor of 2 in the tile would move far past 25 %
+test model-area-decouple {the model's area of a decoupling array lies within 25 % of lofts_mim_decouple} -body {
+    set params [lofts::sizing::read_params [file join $root dac ssi_dac_params.spice]]
+    lassign [lofts::mag_bbox [file join $root build mag lofts_mim_decouple.mag]] left bottom right top
+    set drawn [expr {($right - $left) * ($top - $bottom)}]
+    set predicted [expr {[dict get $params decouple_units] * [dict get $lofts::model::tiles mim_unit]}]
+    set ratio [expr {$predicted / $drawn}]
+    expr {abs($ratio - 1) < 0.25 ? "within" : "off by ratio $ratio"}
+} -result within
