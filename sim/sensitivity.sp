@@ -18,13 +18,15 @@ set nmos = ( xp.xm1 xp.xm1s xp.xm3 xp.xm5 xp.xm6 xp.xmb xp.xmbs xp.xmbc xp.xmr x
 + xp.xdrive.xno xp.xdrive.xnof xp.xdrive.xnoi xp.xdrive.xnos xp.xdrive.xnol
 + xp.xdrive.xnc xp.xdrive.xnco xp.xdrive.xnci xp.xdrive.xncs xp.xdrive.xncl
 + xp.xdrive.xnso xp.xdrive.xcon xp.xdrive.xnbo xp.xdrive.xnsc xp.xdrive.xcoff xp.xdrive.xnbc
++ xp.xms xp.xmss xp.xnsi xp.xntp xp.xnts xp.xpr xp.xprs xp.xmpd xp.xmpb
 + xm4 xm2 xm2s xm7 xm7s xm8 xm8s xm9 )
 set pmos = ( xp.xmc xp.xs1 xp.xs1a xp.xs1b xp.xml xp.xmls2 xp.xmls1 xp.xmls0 xp.xbc xp.xbcs
 + xp.xdrive.xpo xp.xdrive.xpof xp.xdrive.xpoi xp.xdrive.xpos xp.xdrive.xpol
 + xp.xdrive.xpc xp.xdrive.xpco xp.xdrive.xpci xp.xdrive.xpcs xp.xdrive.xpcl
 + xp.xdrive.xpso xp.xdrive.xpbo xp.xdrive.xpsc xp.xdrive.xpbc
++ xp.xsl xp.xsls3 xp.xsls2 xp.xsls1 xp.xsls0 xp.xsd xp.xpsi xp.xptp xp.xpts
 + xmp xmq xmqs2 xmqs1 xmqs0 )
-set capacitors = ( xp.xc xp.xt0 xp.xt1 xp.xt2 xp.xt3 xp.xcb )
+set capacitors = ( xp.xc xp.xt0 xp.xt1 xp.xt2 xp.xt3 xp.xcb xp.xcp )
 
 tran 10p $&stop 0 1n
 let ioutp = -i(voutp)
