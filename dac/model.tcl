@@ -818,15 +818,13 @@ proc lofts::model::point_devices {point} {
             m3_units 2 m4_units 1 replica_units 2 sense_units 2 sense_load_units 2} {
         set count [expr {$count + $copies * ([height $point $name] - [height $committed $name])}]
     }
-    if {[dict get $committed booster] && ![dict get $point booster]} {
-        incr count -26
-    } elseif {![dict get $committed booster] && [dict get $point booster]} {
-        incr count 26
+    # the booster has nine MOS in each half and seven in its bias line, the pull-down eighteen in
+    # each half
+    if {[dict get $committed booster] != [dict get $point booster]} {
+        incr count [expr {([dict get $point booster] ? 1 : -1) * 25}]
     }
-    if {[dict get $committed pull_down] && ![dict get $point pull_down]} {
-        incr count -34
-    } elseif {![dict get $committed pull_down] && [dict get $point pull_down]} {
-        incr count 34
+    if {[dict get $committed pull_down] != [dict get $point pull_down]} {
+        incr count [expr {([dict get $point pull_down] ? 1 : -1) * 36}]
     }
     return $count
 }
