@@ -28,11 +28,11 @@ signoff:
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# the test suite runs on one core, so the trim search shares the time with it
 check:
 	$(MAKE) cells
 	$(MAKE) guard-ring
-	$(MAKE) test
-	$(MAKE) trim
+	$(MAKE) -j2 test trim
 	$(MAKE) signoff
 
 clean:

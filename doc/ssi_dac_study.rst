@@ -1251,7 +1251,7 @@ The halves bench gives the difference of the pulse charges of the two halves in 
 
 The clamp_charge_mismatch row holds at every sample, with 0.828 pC at worst (ss_bcs, -40 C, sample 17) against 0.55 pC, so the charging source refills C with margin in every sample. Without mismatch the same bench gives 0.982 pC at that condition.
 
-In the first run of the bench, sample 6 at ss_bcs and -40 C found no operating point at the start of the transient. PHI1 and PHI2 are both low there, so the top plates float. The halves deck therefore sets rshunt to 1e12, which places 1 Tohm from every node to ground. At tt and 27 C without mismatch the deck gives the same charges to the fourth digit with and without it (1.348 pC for each half), and the sample then runs.
+In the first run of the bench, sample 6 at ss_bcs and -40 C found no operating point at the start of the transient. PHI1 and PHI2 are both low there, so the top plates float. The halves deck therefore sets rshunt to 1e12, which places 1 Tohm from every node to ground. At tt and 27 C without mismatch the deck gives the same charges to the fourth digit with and without it (1.348 pC for each half), and the sample then runs. Attempt 10 drops the shunt again, because with the pull-down it left sample 23 at tt and -40 C without an operating point (section Attempts 9 to 11, pull-down of a1).
 
 The bias bench moves Iref0 by 1 % either way. In the same run the charge_to_peak figure ran from 0.062 (ff_bcs, -40 C) to 0.210 (ff_wcs, 125 C), so the stretch row holds at every condition on the schematic. The charge rises with Iref0 everywhere, by 0.058 to 0.181 of the relative change of Iref0, and the peak by 0.79 to 1.03 of it. The charge moves most at 125 C, where the turn-off swing of a1, and with it Tlin, is largest. The bias argument of the SSI paper (section III.B) predicts a charge sensitivity of half of Tlin over Tsat plus half of Tlin, 0.0845 with the times of the sizing model at tt and 27 C, and the bench gives 0.0874 for the ratio of the two sensitivities there (``crosscheck-bias``).
 
@@ -1583,6 +1583,8 @@ The case halves-sigma of the test suite runs ``signoff sim signoff/ssi_dac.toml 
 
 On attempt 1, before the booster and the stacks, the same method on the OUTP charge gave +4.17 % per mV for M1, -1.71 % for M3 and -2.16 % for M5. M3 no longer counts, because the booster holds a1 through its gate.
 
+On the kept design, attempt 11, the deck also shifts the eighteen transistors and the MIM unit of the pull-down. ``make sensitivity`` at commit 1a1baa9 took 48 min 54 s on one core of the loaded machine at tt and -40 C with code 6, and gave a sigma of 2.350 % for one half and 3.323 % for the difference, 9.97 % on the halves row against its 3 %. For one sigma, M5 moves the charge of its half by 1.339 %, the two units of MB by 1.143 and 0.910 %, the two units of M1 by 0.891 and 0.728 %, the top unit of ML by 0.233 %, the two units of the sense device MS by 0.205 and 0.158 %, the clamp replica by 0.197 % and the fixed units of C by 0.183 %. The clamp switch of 2 um now takes 0.048 %, against 1.31 % at 0.3 um. The design model gave 2.304 % for one half at the same condition (crosscheck-model-halves).
+
 Transient noise
 ---------------
 
@@ -1660,8 +1662,12 @@ The halves and bias benches run in the steps of the charge deck. The runs of ``.
      - the same with the halves deck at an abstol of 0.1 pA
      - 37 min 23 s
      - 67 min 25 s
+   * - 1a1baa9
+     - attempt 11, with the pull-down of a1 and BOOST, and the design model's cross-checks
+     - 51 min 47 s
+     - 94 min 56 s
 
-In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. In the run at 054ed28 the same parts took 6 min 28 s, 1 min 31 s, 1 min 49 s and 27 min 32 s, so two runs of nearly the same files differ by about 10 % in wall time. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI.
+In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. In the run at 054ed28 the same parts took 6 min 28 s, 1 min 31 s, 1 min 49 s and 27 min 32 s, so two runs of nearly the same files differ by about 10 % in wall time. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI. In the run at 1a1baa9 the test suite took 7 min 48 s, the trim search and the sign-off of the library 5 min 29 s together, and the sign-off of the DAC 38 min 30 s. From the times of its run folders, the 21 jitter runs took 13.0 min of wall time on the two cores, the pulse and noise runs 5.8 min, the 270 runs of the halves bench 17.0 min, and the bias and steering runs 2.8 min. The jitter and halves runs cost about half as much again as on attempt 8, because the pull-down's one-shot gives the solver fast edges in every period. That puts ``.ci/run`` past the 45 minutes that leave room for the Monte Carlo, though within its 60. The design model predicted 42.1 min for the schematic of attempt 11, from the MOS count alone, and so missed the cost of the edges. From this commit ``make check`` runs the trim search beside the test suite, which runs on one core.
 
 ``make extracted-time`` (``sim/extracted_half.tcl``) times the jitter bench of the DAC three ways, on the schematic, with the capacitor array of half P and the decoupling of both bias lines taken from the pex netlists of ``signoff run signoff/lofts.toml``, and with the tiled mirror as well. Every MOS of the DAC stays a schematic device in the second deck. The tiled mirror places M2 and M1 in parallel where the DAC stacks them, and ties the gates of M3 to IREF, so its deck is not the DAC's circuit and gives a run time alone. The runs below were made on attempt 8 at tt and 27 C with code 5, each on one core of the loaded machine, four times each, and the solver counts come from the ``rusage`` line of each log.
 
@@ -1739,7 +1745,7 @@ The cross-checks of ``tests/crosscheck.test`` run the model at tt and 27 C with 
 Map of node a1
 --------------
 
-``make model`` on the work tree of commit 4bf0647, with 155 fF of wiring on the top plate, gave the map below, the worst figure of each row over the 21 conditions and the rows that each design point misses. The points are the entries of ``dac/designs.tcl``. edge is in %/ns, noise in pA/rtHz, halves in % (trimmed, where the point trims each half), droop in %, supply in uA, area in um2 and the headroom in mV, the least of the margins at ss_bcs, -40 C and 1.08 V. ci and ext ci are the predicted minutes of ``.ci/run`` on two cores on the schematic and after extraction, and C the fixed MIM units.
+``make model`` at commit b1a643c, with 155 fF of wiring on the top plate, gave the map below, the worst figure of each row over the 21 conditions and the rows that each design point misses. The points are the entries of ``dac/designs.tcl``. edge is in %/ns, noise in pA/rtHz, halves in % (trimmed, where the point trims each half), droop in %, supply in uA, area in um2 and the headroom in mV, the least of the margins at ss_bcs, -40 C and 1.08 V. ci and ext ci are the predicted minutes of ``.ci/run`` on two cores on the schematic and after extraction, and C the fixed MIM units.
 
 .. list-table::
    :header-rows: 1
@@ -1765,7 +1771,7 @@ Map of node a1
      - 44.4
      - 24,668
      - -1955
-     - 35.8, 76.1
+     - 35.4, 76.1
      - 37
      - edge, peak, noise, halves, area, headroom
    * - booster and its chain at 5 uA, four units high
@@ -1777,7 +1783,7 @@ Map of node a1
      - 53.7
      - 36,936
      - -110
-     - 41.8, 141.9
+     - 41.4, 141.9
      - 25
      - edge, peak, noise, halves, supply, area, headroom
    * - no booster, lower gm/Id
@@ -1789,7 +1795,7 @@ Map of node a1
      - 36.7
      - 30,596
      - 59
-     - 36.3, 102.1
+     - 36.1, 102.1
      - 47
      - edge, peak, droop, area
    * - attempt 8 with I1 of 7.5 uA and a larger C
@@ -1801,7 +1807,7 @@ Map of node a1
      - 49.4
      - 27,434
      - -4805
-     - 35.8, 81.7
+     - 35.4, 81.7
      - 46
      - peak, noise, halves, area, headroom
    * - attempt 8 with a trim of each half in 1 % steps
@@ -1813,7 +1819,7 @@ Map of node a1
      - 44.4
      - 24,668
      - -1955
-     - 35.8, 76.1
+     - 35.4, 76.1
      - 37
      - edge, peak, noise, halves, area, headroom
    * - no booster, lower gm/Id, pull-down of a1
@@ -1825,7 +1831,7 @@ Map of node a1
      - 42.6
      - 37,100
      - 59
-     - 43.1, 113.3
+     - 43.2, 113.3
      - 73
      - peak, halves, droop, area
    * - booster at 5 uA with the pull-down
