@@ -3,11 +3,10 @@ SSI DAC charge of both halves
 .include supplies.spice
 .include stimulus.spice
 
-* the steps of the charge deck, with both halves pulsing into their own outputs. The top plates float
-* at the start, where PHI1 and PHI2 are both low, and in one mismatch sample at ss_bcs and -40 C no
-* operating point was found. A shunt of 1 Tohm from every node to ground gives one. One sample of
-* 4,200 at ss_bcs and 27 C stopped on a time step too small for IREF at the phase-end edge, and a
-* current tolerance of 0.1 pA in place of 1 pA carries it through.
+* the steps of the charge deck, with both halves pulsing into their own outputs. One sample of 4,200
+* at ss_bcs and 27 C stopped on a time step too small for IREF at the phase-end edge, and a current
+* tolerance of 0.1 pA in place of 1 pA carries it through. The deck has no shunt to ground, which
+* with the pull-down of a1 left one sample at tt and -40 C without an operating point.
 .options method=gear reltol=1e-4 abstol=1e-13
 .csparam stop={(periods+0.3)*ts}
 .control

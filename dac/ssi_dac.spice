@@ -133,7 +133,7 @@ XTS2 BOTTOM2 TRIM2 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=4
 XTS3 BOTTOM3 TRIM3 VSS VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1 m=8
 .ends
 
-* PHI2 and PHI2B gate DP and DN in the quantizer latch, and PHI2B gates the pull-down of a1
+* PHI2 and PHI2B gate DP and DN in the quantizer latch, and PHI2B gates the pull-down of a1 and BOOST
 .subckt ssi_dac VDD VSS VREF VCM IREF PHI1 PHI1B PHI2 PHI2B DP DPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 OUTP OUTN
 
 * shared reference stack, Iref0 sunk into IREF. M2, M1 and M7 are stacks of two units in series, so
