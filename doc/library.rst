@@ -4,7 +4,7 @@ Library
 Leaf cells
 ----------
 
-Every leaf cell is one Magic layout in ``cells/mag`` with a SPICE subcircuit of its own in ``cells/spice``. The subcircuit is written by hand from the intended circuit, never extracted, so that LVS compares two independent descriptions. Every port is labelled on metal.
+Every leaf cell is one Magic layout in ``cells/mag`` with a SPICE subcircuit of its own in ``cells/spice``. The subcircuit is written by hand from the intended circuit, never extracted, so that LVS compares two independent descriptions. Every port but the body ports VSUB and VWELL is labelled on metal. The device leaves hold no tap, so the body of each is connected only by the tap of its check cell or ring, and neither switch can be extracted alone.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The mirror units are those of the first sizing attempts. The switch and MIM unit
      - 9.6 /V
      - 204 mV
 
-The MIM unit is sized to the trim step. The same run gives 31.1 fF for one unit at the typical corner, against 30.4 fF from the area term alone at 1.5 fF/um2, so the perimeter adds about 2 %. Four binary trim groups of 1 to 8 units reach 15 % of C either way in steps of at most 3 % only for 34 to 46 units at mid-code, so C lies between 1.06 pF and 1.43 pF.
+The MIM unit is sized to the trim step. The same run gives 31.1 fF for one unit at the typical corner, against 30.4 fF from the area term alone at 1.5 fF/um2, so the perimeter adds about 2 %. On the schematic, four binary trim groups of 1 to 8 units reach 15 % of C either way in steps of at most 3 % only for 34 to 46 units at mid-code, so C lies between 1.06 pF and 1.43 pF.
 
 Check cells
 -----------
@@ -187,7 +187,7 @@ Cascode mirror
    * - branches
      - branch name, one word of letters, to ``{mirror N cascode N output N}``, the units of M1b, M3b and M5b, output 0 for none
 
-Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. A row whose units share one gate net, such as the cascode row on IREF, joins its gates with a Metal1 line just above the bars, crossing a dummy in the row on a short Metal2 jumper, so that no IREF track runs beside a branch track. In the pex netlist of lofts_mirror_dac from ``signoff run signoff/lofts.toml`` at the commit that added this line, a1P and a1N carry 296.6 fF and 298.1 fF of wiring capacitance, and couple to IREF by 1.3 fF and 5.7 fF. Two branches fill the five tracks over the diffusion of a cascode row, so a third has no room, and the procedure refuses it. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
+Every row has a dummy unit at each end. The nets, in the order D G S B, are MIRROR MIRROR VSS VSS for M2, IREF IREF MIRROR VSS for M4, A1b MIRROR VSS VSS for M1b, TOPb IREF A1b VSS for M3b, DRAINb A1b VSS VSS for M5b, and VSS on every terminal of a dummy. Metal2 tracks along each row, up to five over the diffusion and the gate tracks above it, take the drains, sources and gates by Via1, with the Metal1 bars widened under each via. One Metal3 vertical per net joins the rows and carries its port label. The tracks of the two branches stand in mirrored order about MIRROR and swap places in alternate rows, so that both halves see the same wiring. A row whose units share one gate net, such as the cascode row on IREF, joins its gates with a Metal1 line just above the bars, crossing a dummy in the row on a short Metal2 jumper, so that no IREF track runs beside a branch track. In the pex netlist of lofts_mirror_dac from ``signoff run signoff/lofts.toml`` at commit 20f22eb, a1P and a1N carry 324.7 fF and 324.1 fF of wiring capacitance. The a1 tracks couple to the M5 drains of both branches, by 67.1 fF to that of their own branch and 63.1 fF and 63.9 fF to that of the other, to MIRROR by 103.5 fF and 102.2 fF and to their own TOP by about 40 fF. They couple to IREF by 1.1 fF and 2.7 fF. Two branches fill the five tracks over the diffusion of a cascode row, so a third has no room, and the procedure refuses it. The ports are IREF, MIRROR, VSS, and TOPb, A1b and DRAINb for each branch, DRAINb only where the branch has output devices. The B rails of the units join into Metal1 rails on VSS, and the bottom edge of the cell is the bottom rail alone.
 
 Interdigitated pair
 ~~~~~~~~~~~~~~~~~~~

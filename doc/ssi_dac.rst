@@ -26,7 +26,7 @@ The steering pair sends the M5 current to OUTP while DP is high, and to VCM othe
 
 Each half has its own steering driver (subcircuit ``ssi_dac_driver``), built from sg13_lv_nmos and sg13_lv_pmos, which takes DP and DPB (DN and DNB) as logic levels with the 100 ps edges of the latch and drives the two gates of its steering pair, STEER_OUT and STEER_VCM. The two gates come from cross-coupled NAND gates, so that a gate falls only after the other gate has been sensed high, and the pair makes before it breaks. Each gate is driven by an inverter whose current is limited by long devices that stay on. A long device that switched would pour its channel charge onto the gate. A rising gate takes about 1 ns. A falling gate first drops to half of VDD within about 100 ps, as it shares its charge with the node between the switching device and its limiter, and the rest is slow (0.70 ns from 90 % to 10 % at ss_bcs and -40 C). Each gate is sensed by a skewed inverter whose weak pull-down discharges a gate capacitor of about 90 fF, so the other gate starts to fall only once this gate has settled near VDD. The gates therefore cross near 1.19 V, well above the switch source plus a threshold where the pair makes. The output switch turns on when DPB falls and off after DP falls, so DPB times the start of the pulse and DP its end. The driver draws current from VDD only while it switches.
 
-The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats and adds almost nothing. The lines IREF and MIRROR are decoupled to VSS by MIM arrays.
+The capacitor of each half is a fixed array of MIM units plus four binary trim groups of 1, 2, 4 and 8 units. An nmos switch grounds the bottom plates of a group while its TRIM bit is high. A group whose bit is low floats. In lofts_mim_dac the floating bottom plate still couples to VSS and to the plates of the neighbouring groups, so the group adds a share of its units and the step of a bit depends on the other bits. The lines IREF and MIRROR are decoupled to VSS by MIM arrays.
 
 Pins
 ----

@@ -1738,7 +1738,7 @@ The device data come from the kit. For each condition the model writes one ngspi
    * - CI time
      - The CPU minutes of each bench at commit 054ed28 scaled by the MOS count of the point, over two cores, with the 9.8 min of the steps around them. The extracted count takes every unit of a stack as a device and leaves out the dummy units of the tiled arrays.
 
-The model leaves out the glitch of the drivers, which it takes at the row's limit, the slow node of the booster in the fall, and the wiring of the layout except 297 fF on a1, the wiring of the tiled mirror in its pex netlist, and 155 fF on the top plate, the wiring of lofts_mim_dac in the timed transient of the extracted half (section Run times).
+The model leaves out the glitch of the drivers, which it takes at the row's limit, the slow node of the booster in the fall, and the wiring of the layout except 297 fF on a1 and 155 fF on the top plate, both carried as capacitance to VSS. The 297 fF was the wiring of the tiled mirror in its pex netlist when the model was written, and the 155 fF is the wiring of lofts_mim_dac in the timed transient of the extracted half (section Run times). The model therefore leaves out the coupling of a1 to the M5 drains of both branches, which fails the peak row once the wiring of lofts_mirror_dac is added to the schematic (Library, section Cascode mirror).
 
 The cross-checks of ``tests/crosscheck.test`` run the model at tt and 27 C with the code of the trim table and compare it with the benches of the same file, each within a tolerance that a factor of 2 or a swapped edge would break. On attempt 11 the model gave a plateau of 10.24 uA against 10.06 uA from the pulse bench, a charge of 1.382 against 1.338 pC, a peak ratio of 1.491 against 1.530, a supply of 44.06 against 43.58 uA, a time to half the plateau of 140.3 against 139.0 ns and a noise of 11.61 against 11.61 pA/rtHz from the noise bench. The charge and the time carry the 155 fF of wiring on the top plate, which the schematic lacks. Its droop of 0.014 % against 0.98 % is off by a factor of about 70, because the droop of the booster design does not come from the gain of M3 and the booster, and crosscheck-model-droop stays in the suite as a listed miss.
 
