@@ -1670,8 +1670,12 @@ The halves and bias benches run in the steps of the charge deck. The runs of ``.
      - the same with the trim search beside the test suite
      - 47 min 17 s
      - 89 min 46 s
+   * - c0633bb
+     - the same, with only two documents changed
+     - 54 min 27 s
+     - 103 min 28 s
 
-In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. In the run at 054ed28 the same parts took 6 min 28 s, 1 min 31 s, 1 min 49 s and 27 min 32 s, so two runs of nearly the same files differ by about 10 % in wall time. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI. In the run at 1a1baa9 the test suite took 7 min 48 s, the trim search and the sign-off of the library 5 min 29 s together, and the sign-off of the DAC 38 min 30 s. From the times of its run folders, the 21 jitter runs took 13.0 min of wall time on the two cores, the pulse and noise runs 5.8 min, the 270 runs of the halves bench 17.0 min, and the bias and steering runs 2.8 min. The jitter and halves runs cost about half as much again as on attempt 8, because the pull-down's one-shot gives the solver fast edges in every period. That puts ``.ci/run`` past the 45 minutes that leave room for the Monte Carlo, though within its 60. The design model predicted 42.1 min for the schematic of attempt 11, from the MOS count alone, and so missed the cost of the edges. From this commit ``make check`` runs the trim search beside the test suite, which runs on one core. In the run at 6776559 the test suite and the trim search took 8 min 5 s together, the sign-off of the library 2 min 10 s and the sign-off of the DAC 37 min 0 s.
+In the run at f8a5ffa the test suite took 4 min 49 s, the trim search 1 min 30 s, the sign-off of the library 1 min 52 s and the sign-off of the DAC 25 min 52 s, most of it in the halves row. In the run at 054ed28 the same parts took 6 min 28 s, 1 min 31 s, 1 min 49 s and 27 min 32 s, so two runs of nearly the same files differ by about 10 % in wall time. Taken from the times of the files in each run folder of that sign-off, the 270 runs of the halves bench lasted 21.7 min in all, the 21 jitter runs 17.0 min, the 21 pulse runs 8.2 min, the 21 bias runs 2.8 min, the two steering runs 1.1 min and the 21 noise runs 0.4 min, each run on a core of its own. The test suite spends most of its time in the cross-checks that run benches, about 90 s in the transient-noise cross-check and 50 s in the ten samples of ``tests/halves.test``. The characterisation of the halves row at every corner with 200 samples is ``make monte-carlo``, outside CI. In the run at 1a1baa9 the test suite took 7 min 48 s, the trim search and the sign-off of the library 5 min 29 s together, and the sign-off of the DAC 38 min 30 s. From the times of its run folders, the 21 jitter runs took 13.0 min of wall time on the two cores, the pulse and noise runs 5.8 min, the 270 runs of the halves bench 17.0 min, and the bias and steering runs 2.8 min. The jitter and halves runs cost about half as much again as on attempt 8, because the pull-down's one-shot gives the solver fast edges in every period. That puts ``.ci/run`` past the 45 minutes that leave room for the Monte Carlo, though within its 60. The design model predicted 42.1 min for the schematic of attempt 11, from the MOS count alone, and so missed the cost of the edges. From this commit ``make check`` runs the trim search beside the test suite, which runs on one core. In the run at 6776559 the test suite and the trim search took 8 min 5 s together, the sign-off of the library 2 min 10 s and the sign-off of the DAC 37 min 0 s. The run at c0633bb spent 15 % more processor time on the same files, with no other simulation on the machine, so one run gives the time of ``.ci/run`` here only to within about that much.
 
 ``make extracted-time`` (``sim/extracted_half.tcl``) times the jitter bench of the DAC three ways, on the schematic, with the capacitor array of half P and the decoupling of both bias lines taken from the pex netlists of ``signoff run signoff/lofts.toml``, and with the tiled mirror as well. Every MOS of the DAC stays a schematic device in the second deck. The tiled mirror places M2 and M1 in parallel where the DAC stacks them, and ties the gates of M3 to IREF, so its deck is not the DAC's circuit and gives a run time alone. The runs below were made on attempt 8 at tt and 27 C with code 5, each on one core of the loaded machine, four times each, and the solver counts come from the ``rusage`` line of each log.
 
